@@ -1,0 +1,79 @@
+# kulref: build and test. `make` builds what exists and runs the demo at tt; `make test` runs
+# every test and both signoff runs, then prints signoff/pending.
+
+SHELL      := /bin/bash
+export PDK := ihp-sg13g2
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+KLVS       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+KPY        ?= $(or $(PYTHON_EXE),python3)
+
+VENV   := build/venv
+PY     := $(VENV)/bin/python
+CELLS  := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
+GDS    := $(CELLS:%=build/gds/%.gds)
+OSDI   := build/osdi/mtj.osdi
+SAMPLES ?= 200
+
+.PHONY: all venv osdi gds demo test pytest signoff-primitives signoff-readpath pending klvs mc clean
+
+all: venv osdi gds demo
+
+# Python dependencies install themselves here on the first make (pyproject.toml).
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+osdi: $(OSDI)
+$(OSDI): models/mtj.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+gds: $(GDS)
+# PYTHONPATH: a copy of the project (a planted fault) draws with its own kulref, not the installed one.
+build/gds/%.gds: cells/%/layout.py $(wildcard kulref/*.py) | $(VENV)/.installed
+	mkdir -p build/gds
+	PYTHONPATH=$(CURDIR) $(PY) $< build/gds/$*.gds
+
+# The demo at tt: the hand analysis of the paper's device table, the independent ngspice sweep,
+# and the mirror bench of the primitives at tt (one plain run, no mismatch).
+demo: venv osdi gds
+	$(PY) -m kulref.analysis --rh 2500 --rl 1220 --drh 600 --drl 100 --rt 917 --imax 200e-6
+	$(PY) -m kulref.sweep
+	signoff sim signoff/primitives.toml mirror --corner tt --samples 0
+
+test: pytest signoff-primitives signoff-readpath pending
+
+pytest: venv osdi gds
+	$(PY) -m pytest -q
+
+signoff-primitives: venv osdi gds
+	signoff run signoff/primitives.toml
+
+signoff-readpath: venv osdi gds
+	signoff run signoff/readpath.toml
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# The kit's KLayout LVS deck on every cell (the customer asked for it; signoff's LVS is the sign-off).
+# The deck reads CDL, where a kit MOS is an M line; the schematics call the kit's subcircuits (X lines)
+# so that ngspice can simulate them, so each is turned into CDL under build/klvs first.
+klvs: gds
+	@fail=0; for c in $(CELLS); do \
+	  mkdir -p build/klvs/$$c; \
+	  sed -E 's/^X(M[^ ]*) /M\1 /' cells/$$c/$$c.spice > build/klvs/$$c/$$c.cdl; \
+	  if $(KPY) $(KLVS) --layout=build/gds/$$c.gds --netlist=build/klvs/$$c/$$c.cdl --topcell=$$c \
+	       --run_dir=build/klvs/$$c > build/klvs/$$c/run.log 2>&1 && grep -q "netlists match" build/klvs/$$c/run.log; then \
+	    echo "klvs $$c: netlists match"; else echo "klvs $$c: MISMATCH or failed run (build/klvs/$$c/run.log)"; fail=1; fi; \
+	done; exit $$fail
+
+# More mismatch samples than CI draws: make mc SAMPLES=300
+mc: venv osdi gds
+	signoff sim signoff/primitives.toml mirror --samples $(SAMPLES)
+
+clean:
+	rm -rf build

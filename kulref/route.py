@@ -1,0 +1,77 @@
+"""Wires, contacts, via stacks, pins and labels. Coordinates are in nm (the layout's database unit)."""
+
+import klayout.db as db
+
+from . import tech
+from .devices import nm
+
+# Rule values in nm, from the kit's techParams
+CNT = nm(tech.rule("Cnt_a"))          # contact size
+CNT_SPACE = nm(tech.rule("Cnt_b"))    # contact to contact
+CNT_IN_ACT = nm(tech.rule("Cnt_c"))   # Activ enclosure of Cont
+CNT_IN_POLY = nm(tech.rule("Cnt_d"))  # GatPoly enclosure of Cont
+M1_END = nm(tech.rule("M1_c1"))       # Metal1 end enclosure of Cont
+VIA = nm(tech.rule("V1_a"))           # Via1 size (Via2 the same: Vn_a)
+VIA_SPACE = nm(tech.rule("V1_b"))
+VIA_END = nm(tech.rule("V1_c1"))      # end enclosure of a via by the metal below or above (Vn_c1 the same)
+M1_MIN = nm(tech.rule("M1_a"))
+MN_MIN = nm(tech.rule("Mn_a"))
+
+
+def shapes(cell, name):
+    return cell.shapes(cell.layout().layer(*tech.layer(name)))
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    """A rectangle on a kit layer ('Metal1', 'Metal2.pin', ...), corners in nm in any order."""
+    box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    if box.empty() or box.width() == 0 or box.height() == 0:
+        raise ValueError(f"an empty {name} rectangle {box}")
+    shapes(cell, name).insert(box)
+    return box
+
+
+def cuts(lo, hi, size, space, inset):
+    """Centres of as many cuts of the given size as fit between lo and hi with the inset at both ends."""
+    room = hi - lo - 2 * inset
+    if room < size:
+        return []
+    n = (room - size) // (size + space) + 1
+    used = n * size + (n - 1) * space
+    grid = round(tech.GRID * 1000)
+    start = lo + inset + (room - used) // 2 // grid * grid + size // 2  # centred, on the kit's grid
+    return [start + k * (size + space) for k in range(n)]
+
+
+def contacts(cell, box, inset):
+    """Fill a box (nm) with a contact array, the inset from its edges; returns the count."""
+    xs = cuts(box.left, box.right, CNT, CNT_SPACE, inset)
+    ys = cuts(box.bottom, box.top, CNT, CNT_SPACE, inset)
+    for x in xs:
+        for y in ys:
+            rect(cell, "Cont", x - CNT // 2, y - CNT // 2, x + CNT // 2, y + CNT // 2)
+    return len(xs) * len(ys)
+
+
+def via(cell, level, x, y):
+    """A single Via1 (level 1) or Via2 (level 2) centred at (x, y) with its metal pads."""
+    below, cut, above = {1: ("Metal1", "Via1", "Metal2"), 2: ("Metal2", "Via2", "Metal3")}[level]
+    h = VIA // 2
+    pad = h + VIA_END
+    rect(cell, cut, x - h, y - h, x + h, y + h)
+    rect(cell, below, x - pad, y - pad, x + pad, y + pad)
+    rect(cell, above, x - pad, y - pad, x + pad, y + pad)
+
+
+def pin(cell, metal, text, box):
+    """A port: the pin shape and its label, on a metal of the top cell."""
+    rect(cell, f"{metal}.pin", box.left, box.bottom, box.right, box.top)
+    shapes(cell, f"{metal}.text").insert(db.Text(text, box.center().x, box.center().y))
+
+
+def write(layout, cell, path):
+    """Write the layout of one top cell to GDS, with the kit's PCell variants as plain cells."""
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.select_all_cells()
+    layout.write(str(path), options)

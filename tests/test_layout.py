@@ -1,0 +1,111 @@
+"""kulref's layout core: bad parameters give a clear error; the mirror's placement is a common centroid."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kulref import devices, guardring, mirror, tech
+from kulref.devices import ParameterError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def layout():
+    return tech.new_layout()
+
+
+# ---- devices.mos: each bound just inside passes, just outside fails ----
+
+def test_mos_least_sizes_draw(layout):
+    d = devices.mos(layout, "pmosHV", w=0.3, l=0.4)
+    assert d.ng == 1 and len(d.strips) == 2 and len(d.gates) == 1
+
+
+@pytest.mark.parametrize("kind, w, l, ng", [
+    ("nmosLV", 1.0, 1.0, 1),       # not a thick-oxide device
+    ("pmosHV", 0.29, 1.0, 1),      # w under the least width
+    ("pmosHV", 1.0, 0.39, 1),      # l under the hv pmos least length
+    ("nmosHV", 1.0, 0.44, 1),      # l under the hv nmos least length
+    ("pmosHV", 1.005, 1.0, 1),     # w off the 10 nm grid
+    ("pmosHV", 0.5, 1.0, 2),       # fingers of 0.25 um, under the least width
+    ("pmosHV", 1.0, 1.0, 0),       # no finger
+    ("pmosHV", 1.0, 1.0, 1.5),     # half a finger
+    ("pmosHV", "1u", 1.0, 1),      # a string, not a number
+    ("pmosHV", 1.0, -1.0, 1),      # negative length
+])
+def test_mos_bad_parameters(layout, kind, w, l, ng):
+    with pytest.raises(ParameterError):
+        devices.mos(layout, kind, w=w, l=l, ng=ng)
+
+
+# ---- mirror.centroid_grid ----
+
+def centroid(grid, group):
+    cells = [(r, c) for r, row in enumerate(grid) for c, g in enumerate(row) if g == group]
+    return (sum(r for r, _ in cells) / len(cells), sum(c for _, c in cells) / len(cells)), len(cells)
+
+
+@pytest.mark.parametrize("counts, rows", [([1, 2], 1), ([4, 28, 13], 3), ([2, 4, 6], 2), ([13, 28, 4], 3)])
+def test_centroid_grid_is_common_centroid(counts, rows):
+    grid = mirror.centroid_grid(counts, rows)
+    cols = sum(counts) // rows
+    assert len(grid) == rows and all(len(row) == cols for row in grid)
+    for g, n in enumerate(counts):
+        (rc, cc), found = centroid(grid, g)
+        assert found == n
+        assert rc == pytest.approx((rows - 1) / 2) and cc == pytest.approx((cols - 1) / 2)
+
+
+@pytest.mark.parametrize("counts, rows", [
+    ([4, 28, 13], 2),     # 45 units do not fill 2 rows
+    ([3, 5], 1),          # two odd counts
+    ([5, 3], 1),          # the same, the other order
+    ([1, 3, 4], 2),       # even total with odd groups
+    ([], 1),              # no group
+    ([4, 0], 1),          # an empty group
+    ([4, 2.5], 1),        # a fraction of a unit
+    ([1, 2], 0),          # no row
+])
+def test_centroid_grid_bad_counts(counts, rows):
+    with pytest.raises(ParameterError):
+        mirror.centroid_grid(counts, rows)
+
+
+# ---- mirror.mirror and guardring.ring ----
+
+@pytest.mark.parametrize("groups, dummies", [
+    ([("IN", 1)], 1),                    # no output
+    ([("IN", 1), ("IN", 2)], 1),         # the same name twice
+    ([("VDD", 1), ("OUT", 2)], 1),       # a group named as the supply
+    ([("IN", 1), ("OUT", 2)], 0),        # no end dummy
+])
+def test_mirror_bad_parameters(layout, groups, dummies):
+    with pytest.raises(ParameterError):
+        mirror.mirror(layout, "bad", groups, w=2.0, l=1.0, dummies=dummies)
+
+
+def test_ring_bad_parameters(layout):
+    import klayout.db as db
+    cell = layout.create_cell("ring_probe")
+    box = db.Box(0, 0, 5000, 5000)
+    with pytest.raises(ParameterError):
+        guardring.ring(cell, box, kind="nwell")
+    least = guardring.WIDTH_MIN
+    with pytest.raises(ParameterError):
+        guardring.ring(cell, box, width=round(least - 0.005, 3))
+    with pytest.raises(ParameterError):
+        guardring.ring(cell, db.Box(0, 0, 0, 5000))
+    guardring.ring(cell, box, kind="ptap", width=round(least, 3))  # just inside: draws
+
+
+# ---- a missing kit fails loudly ----
+
+def test_missing_kit_fails(tmp_path):
+    probe = "from kulref import tech; tech.new_layout()"
+    env = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(tmp_path / "nokit"), "HOME": str(tmp_path)}
+    proc = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert "ihp-sg13g2 is not at" in proc.stderr

@@ -1,0 +1,54 @@
+# kulref
+
+kulref is a Python layout-primitive library for IHP SG13G2 thick-oxide (3.3 V) devices, and a
+nondestructive self-reference read path for 1T1J magnetic cells built from it.
+
+## Set up and run
+
+    make          # Python dependencies into build/venv, the MTJ model, every cell's GDS, the demo at tt
+    make test     # every test and both signoff runs, then the list of what is still open
+
+`make` installs the Python dependencies itself on its first run (pyproject.toml: klayout, numpy,
+sympy; test extra: pytest). It also needs, on PATH: GNU make, python3 (3.11) with venv, ngspice 45,
+OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+The project's sign-off is the `signoff` command (`signoff help`), a tool the project needs and does
+not ship. Only a run that ends **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure is
+on `signoff/pending`, the list of what is not met or not built yet; no release is cut while it holds a
+row.
+
+| target | what it builds or runs |
+|---|---|
+| `make gds` | `build/gds/NAME.gds` from `cells/NAME/layout.py` |
+| `make osdi` | `build/osdi/mtj.osdi` from `models/mtj.va` (OpenVAF) |
+| `make demo` | the hand analysis of the paper's cell, the independent ngspice sweeps, the mirror bench at tt |
+| `make test` | pytest, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
+| `make klvs` | the kit's KLayout LVS deck on each cell (the customer's request; signoff's LVS is the sign-off) |
+| `make mc SAMPLES=N` | the mirror bench with N mismatch samples at each corner (not a sign-off) |
+| `make clean` | removes build/ |
+
+`.ci/run` is the CI entry: it installs what it uses and runs `make test`.
+
+## What is here
+
+| part | where | state |
+|---|---|---|
+| hand analysis (equal-margin beta, bounds on beta, alpha, R_T shift) | kulref/analysis, docs/analysis.md | done; BSEL table over corners not built |
+| MTJ compact model (Verilog-A) | models/mtj.va | done |
+| independent ngspice sweep of beta and margins | benches/own/beta_sweep*.sp, kulref/sweep.py | done |
+| ratioed common-centroid PMOS mirror, two cells | kulref/mirror.py, cells/mirror_1x2, cells/mirror_28x13 | SIGNOFF PASS (primitives) |
+| guard rings, ABBA pair, cap array, resistor string, rule check | | not built |
+| read path blocks and macro | | not built: see signoff/pending |
+
+## Results
+
+Mirror ratio error, extracted layout, 3 sigma about the mean over 40 mismatch samples at each corner
+(`signoff run signoff/primitives.toml`, SIGNOFF PASS, run of 2026-12-22 on the commit that adds this
+table; figures from build/signoff/primitives/report.json):
+
+| row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| mirror28_ratio (28:13, 4 um x 4 um units) | +/-0.7 % | see docs/primitives.md | | |
+| mirror12_ratio (1:2, 2 um x 1 um units) | +/-6.6 % | see docs/primitives.md | | |
+
+The review table of the plan's design review is docs/review.md.
