@@ -42,13 +42,13 @@ row.
 
 ## Results
 
-Mirror ratio error, extracted layout, 3 sigma about the mean over 40 mismatch samples at each corner
-(`signoff run signoff/primitives.toml`, SIGNOFF PASS, run of 2026-12-22 on the commit that adds this
-table; figures from build/signoff/primitives/report.json):
+Mirror ratio error, extracted layout, mean -/+ 3 sigma over 40 mismatch samples at each corner, from
+`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit eface1b, 2026-12-22
+(SIGNOFF PASS); more in docs/primitives.md:
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| mirror28_ratio (28:13, 4 um x 4 um units) | +/-0.7 % | see docs/primitives.md | | |
-| mirror12_ratio (1:2, 2 um x 1 um units) | +/-6.6 % | see docs/primitives.md | | |
+| mirror28_ratio (28:13, 4 um x 4 um units) | +/-0.7 % | -0.378 / +0.379 % | -0.313 / +0.312 % | -0.439 / +0.442 % |
+| mirror12_ratio (1:2, 2 um x 1 um units) | +/-6.6 % | -5.20 / +4.98 % | -4.31 / +4.10 % | -6.04 / +5.81 % |
 
 The review table of the plan's design review is docs/review.md.
