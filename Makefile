@@ -15,7 +15,7 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 OSDI   := build/osdi/mtj.osdi
 SAMPLES ?= 200
 
-.PHONY: all venv osdi gds demo test pytest signoff-primitives signoff-readpath pending klvs mc clean
+.PHONY: all venv osdi gds rules demo test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom clean
 
 all: venv osdi gds demo
 
@@ -44,7 +44,11 @@ demo: venv osdi gds
 	$(PY) -m kulref.sweep
 	signoff sim signoff/primitives.toml mirror --corner tt --samples 0
 
-test: pytest signoff-primitives signoff-readpath pending
+test: pytest rules signoff-primitives signoff-readpath pending
+
+# kulref's layout rule check over every GDS in build/gds: guard rings and end dummies (kulref/rules.py)
+rules: gds
+	PYTHONPATH=$(CURDIR) $(PY) -m kulref.rules build/gds
 
 pytest: venv osdi gds
 	$(PY) -m pytest -q
@@ -71,9 +75,14 @@ klvs: gds
 	    echo "klvs $$c: netlists match"; else echo "klvs $$c: MISMATCH or failed run (build/klvs/$$c/run.log)"; fail=1; fi; \
 	done; exit $$fail
 
+# docs/pelgrom.png from the last `signoff run signoff/primitives.toml`: make pelgrom RUN="what made it"
+pelgrom: venv
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test,plot]'
+	$(PY) scripts/pelgrom.py --run "$(RUN)"
+
 # More mismatch samples than CI draws: make mc SAMPLES=300
 mc: venv osdi gds
-	signoff sim signoff/primitives.toml mirror --samples $(SAMPLES)
+	for bench in mirror pair; do signoff sim signoff/primitives.toml $$bench --samples $(SAMPLES) || exit 1; done
 
 clean:
 	rm -rf build

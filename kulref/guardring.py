@@ -7,7 +7,7 @@ covered by pSD. Returns the ring's Metal1 as a region (nm) and its outer box.
 
 import klayout.db as db
 
-from . import route, tech
+from . import devices, route, tech
 from .devices import ParameterError, check_length, nm
 
 KINDS = ("ntap", "ptap")
@@ -45,3 +45,43 @@ def ring(cell, inner, kind="ntap", width=0.5, thick=False):
     else:
         route.shapes(cell, "pSD").insert(db.Region(outer.enlarged(PSD_OVER_ACT, PSD_OVER_ACT)) - db.Region(inner.enlarged(-PSD_OVER_ACT, -PSD_OVER_ACT)))
     return band, outer
+
+
+
+PROBE_W, PROBE_L = 2.0, 1.0   # um, the probe device of a stand-alone ring cell
+PROBE_DEVICE = {"ntap": "pmosHV", "ptap": "nmosHV"}
+
+
+def ring_cell(layout, name, kind, width_um, height_um, ring_width=0.5, net=None):
+    """A stand-alone ring as a new top cell `name`: its inner box width_um x height_um (um) at the
+    origin, the ring's net (default VDD for ntap, VSS for ptap) pinned on Metal1. Returns the cell.
+
+    The ring holds a probe device at its centre, one unit of W 2 um, L 1 um of the kind the ring
+    serves (sg13_hv_pmos in an ntap ring, sg13_hv_nmos in a ptap ring), gate and source on the ring's
+    net and drain the port D, so that LVS sees the ring tie the device's body (well or substrate)."""
+    if kind not in KINDS:
+        raise ParameterError(f"kind = {kind!r}: one of {', '.join(KINDS)}")
+    check_length("width_um", width_um, 8.0, tech.GRID)   # room for the probe and its wiring
+    check_length("height_um", height_um, 6.0, tech.GRID)
+    net = net or {"ntap": "VDD", "ptap": "VSS"}[kind]
+    top = layout.create_cell(name)
+    box = db.Box(0, 0, nm(width_um), nm(height_um))
+    band, outer = ring(top, box, kind, ring_width)
+    w = nm(ring_width)
+    route.pin(top, "Metal1", net, db.Box(outer.left, outer.bottom, outer.left + w, outer.bottom + w))
+    # the probe device at the centre, gate bar below it
+    unit = devices.mos(layout, PROBE_DEVICE[kind], PROBE_W, PROBE_L)
+    x0 = (box.width() - unit.active.width()) // 2 // 10 * 10
+    y0 = (box.height() - unit.active.height()) // 2 // 10 * 10
+    top.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(x0, y0)))
+    g = unit.gates[0]
+    route.rect(top, "GatPoly", x0 + g.left, y0, x0 + g.right, y0 - 550)
+    bar = db.Box(x0 + g.left, y0 - 550, x0 + g.right, y0 - 250)
+    route.contacts(top, bar, route.CNT_IN_POLY)
+    route.rect(top, "Metal1", bar.left, bar.center().y - 130, bar.right, bar.center().y + 130)
+    gx = bar.center().x
+    route.rect(top, "Metal1", gx - 145, bar.center().y, gx + 145, 0)            # gate to the ring
+    source, drain = unit.strips[0], unit.strips[1]
+    route.rect(top, "Metal1", x0 + source.left, y0 + source.top - 10, x0 + source.right, box.top)  # source to the ring
+    route.pin(top, "Metal1", "D", db.Box(x0 + drain.left, y0 + drain.bottom, x0 + drain.right, y0 + drain.top))
+    return top

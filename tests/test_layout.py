@@ -109,3 +109,39 @@ def test_missing_kit_fails(tmp_path):
     proc = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, env=env, capture_output=True, text=True)
     assert proc.returncode != 0
     assert "ihp-sg13g2 is not at" in proc.stderr
+
+
+# ---- pair.pair, array.array, guardring.ring_cell ----
+
+@pytest.mark.parametrize("kind, rows", [("nmosLV", 1), ("pmosHV", 0), ("nmosHV", 1.5), ("nmosHV", -1)])
+def test_pair_bad_parameters(layout, kind, rows):
+    from kulref import pair
+    with pytest.raises(ParameterError):
+        pair.pair(layout, "bad", kind, w=1.0, l=0.5, rows=rows)
+
+
+def test_abba_grid_rows_alternate():
+    from kulref import pair
+    grid = pair.abba_grid(2)
+    assert [u[0] for u in grid[0]] == ["GA", "GB", "GB", "GA"]
+    assert [u[0] for u in grid[1]] == ["GB", "GA", "GA", "GB"]
+
+
+@pytest.mark.parametrize("grid, order", [
+    ([], None),                                            # no row
+    ([[("G", "D", "S")], []], None),                       # rows of unequal length
+    ([[("G", "D")]], None),                                # a unit without its source
+    ([[("VSS", "VSS", "VSS")]], None),                     # nothing but the ring's net
+    ([[("G", "D", "S")]], ["G", "D"]),                     # an order that leaves a net out
+    ([[("G", "D", "S")]], ["G", "D", "S", "X"]),           # an order with a net the grid lacks
+])
+def test_array_bad_parameters(layout, grid, order):
+    from kulref import array
+    with pytest.raises(ParameterError):
+        array.array(layout, "bad", "nmosHV", grid, w=1.0, l=0.5, ring_net="VSS", order=order)
+
+
+@pytest.mark.parametrize("kind, w, h", [("nwell", 20.0, 10.0), ("ntap", 7.99, 10.0), ("ptap", 20.0, 5.99)])
+def test_ring_cell_bad_parameters(layout, kind, w, h):
+    with pytest.raises(ParameterError):
+        guardring.ring_cell(layout, "bad", kind, w, h)

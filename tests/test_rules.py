@@ -1,0 +1,225 @@
+"""kulref.rules, the layout rule check: each case just past its rule fails, the clean cells pass, and
+what cannot be read fails."""
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from kulref import array, mirror, pair, route, rules, tech
+
+ROOT = rules.Path(__file__).resolve().parents[1]
+
+
+def draw(path, build):
+    """Build one top cell with `build(layout)` and write it to path; returns the path."""
+    layout = tech.new_layout()
+    cell = build(layout)
+    route.write(layout, cell, path)
+    return path
+
+
+def small_pair(layout, name="p", kind="nmosHV", rows=1):
+    return pair.pair(layout, name, kind, w=1.0, l=0.5, rows=rows)
+
+
+def findings(path):
+    found, errors = rules.check_file(path)
+    assert not errors, errors
+    return found
+
+
+def layer_shapes(cell, name):
+    return cell.shapes(cell.layout().layer(*tech.layer(name)))
+
+
+def cut(cell, names, box):
+    """Remove box from the top-level shapes of cell on the named layers."""
+    for name in names:
+        shapes = layer_shapes(cell, name)
+        left = db.Region(shapes) - db.Region(box)
+        shapes.clear()
+        shapes.insert(left)
+
+
+def unit_instances(cell):
+    """The unit PCell instances of an array cell, as {(x, y): instance}."""
+    return {(i.trans.disp.x, i.trans.disp.y): i for i in cell.each_inst()}
+
+
+# ---- clean cells pass ----
+
+def test_clean_cells_pass(tmp_path):
+    for name, build in [("mirror", lambda ly: mirror.mirror(ly, "m", [("IN", 1), ("OUT", 2)], w=2.0, l=1.0)),
+                        ("pair_n", lambda ly: small_pair(ly, rows=2)),
+                        ("pair_p", lambda ly: small_pair(ly, kind="pmosHV"))]:
+        assert findings(draw(tmp_path / f"{name}.gds", build)) == [], name
+
+
+def test_built_cells_pass():
+    gds = sorted((ROOT / "build" / "gds").glob("*.gds"))
+    assert gds, "make gds first (pytest runs after it in make test)"
+    for path in gds:
+        assert findings(path) == [], path.name
+
+
+# ---- guard rings ----
+
+def test_ring_gap_of_one_grid_step(tmp_path):
+    def build(layout):
+        cell = small_pair(layout)
+        box = db.Region(layer_shapes(cell, "Activ")).bbox()
+        y = active_row_y(cell) - 200   # beside the active row: no tap strip closes the loop there
+        cut(cell, ["Activ", "Metal1", "Cont", "pSD"], db.Box(box.right - 600, y, box.right + 10, y + 5))
+        return cell
+    found = findings(draw(tmp_path / "gap.gds", build))
+    assert any(f.startswith("MISSING GUARD RING") for f in found), found
+
+
+def test_gap_outside_a_closing_strip_is_no_finding(tmp_path):
+    # The rule's definition (kulref/rules.py): a gap in the ring's bottom side, below the first tap
+    # strip, leaves every unit inside a closed loop of tap (strip, sides, top): no finding.
+    def build(layout):
+        cell = small_pair(layout)
+        box = db.Region(layer_shapes(cell, "Activ")).bbox()
+        x = box.center().x
+        cut(cell, ["Activ", "Metal1", "Cont", "pSD"], db.Box(x, box.bottom - 10, x + 5, box.bottom + 500))
+        return cell
+    assert findings(draw(tmp_path / "gap_low.gds", build)) == []
+
+
+def test_ring_gap_on_metal1_only(tmp_path):
+    def build(layout):
+        cell = small_pair(layout)
+        box = db.Region(layer_shapes(cell, "Activ")).bbox()
+        y = active_row_y(cell) - 200   # beside the active row: no tap strip closes the loop there
+        cut(cell, ["Metal1"], db.Box(box.left - 10, y, box.left + 600, y + 5))   # across the 0.5 um band
+        return cell
+    found = findings(draw(tmp_path / "gap_m1.gds", build))
+    assert any("not closed on Metal1" in f for f in found), found
+
+
+def test_ring_without_contacts_on_one_side(tmp_path):
+    def build(layout):
+        cell = small_pair(layout)
+        box = db.Region(layer_shapes(cell, "Activ")).bbox()
+        # every contact of the bottom side's middle 3 um: a stretch past CONTACT_GAP_MAX
+        x = box.center().x
+        cut(cell, ["Cont"], db.Box(x - 1500, box.bottom - 10, x + 1500, box.bottom + 500))
+        return cell
+    found = findings(draw(tmp_path / "nocont.gds", build))
+    assert any("without a contact" in f for f in found), found
+
+
+def test_ring_of_the_wrong_kind(tmp_path, monkeypatch):
+    monkeypatch.setitem(array.RING_KIND, "pmosHV", "ptap")   # pmos units in a ptap ring
+    found = findings(draw(tmp_path / "wrong.gds", lambda ly: small_pair(ly, kind="pmosHV")))
+    assert any(f.startswith("MISSING GUARD RING") and "wrong kind" in f for f in found), found
+
+
+def test_ring_removed(tmp_path):
+    def build(layout):
+        cell = small_pair(layout)
+        box = db.Region(layer_shapes(cell, "Activ")).bbox()
+        inner = box.enlarged(-600, -600)     # keep the units and the strips' middles; drop the ring band
+        for name in ("Activ", "Metal1", "Cont", "pSD"):
+            shapes = layer_shapes(cell, name)
+            kept = db.Region(shapes) & db.Region(inner)
+            shapes.clear()
+            shapes.insert(kept)
+        return cell
+    found = findings(draw(tmp_path / "noring.gds", build))
+    assert any(f.startswith("MISSING GUARD RING") for f in found), found
+
+
+# ---- end dummies ----
+
+def row_units(cell, y):
+    """The unit instances of the row at y (instance displacement), sorted by x."""
+    return sorted((i for (x, yy), i in unit_instances(cell).items() if yy == y), key=lambda i: i.trans.disp.x)
+
+
+def active_row_y(cell):
+    ys = sorted({y for (_, y) in unit_instances(cell)})
+    return ys[1]   # the first row above the dummy row
+
+
+def test_dummy_one_pitch_too_far(tmp_path):
+    def build(layout):
+        cell = small_pair(layout)
+        units = row_units(cell, active_row_y(cell))
+        pitch = units[1].trans.disp.x - units[0].trans.disp.x
+        last = units[-1]
+        last.transform(db.Trans(pitch, 0))
+        return cell
+    found = findings(draw(tmp_path / "far.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "on the right" in f for f in found), found
+
+
+def test_dummy_row_removed(tmp_path):
+    def build(layout):
+        cell = small_pair(layout, rows=2)
+        top_y = max(y for (_, y) in unit_instances(cell))
+        for i in row_units(cell, top_y):
+            i.delete()
+        return cell
+    found = findings(draw(tmp_path / "norow.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "top row" in f for f in found), found
+
+
+def two_arrays(layout, lacking_second):
+    """Two small pairs side by side in one top cell; one has the left end dummy of its active row
+    removed: the second (right, made second) when lacking_second, else the first (left, made first)."""
+    top = layout.create_cell("two")
+    cells = [small_pair(layout, "a0"), small_pair(layout, "a1")]
+    victim = cells[1] if lacking_second else cells[0]
+    row_units(victim, active_row_y(victim))[0].delete()
+    width = cells[0].bbox().width() + 5000
+    for k, c in enumerate(cells):
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(k * width, 0)))
+    return top, width
+
+
+@pytest.mark.parametrize("lacking_second", [True, False])
+def test_two_arrays_one_lacks_a_dummy(tmp_path, lacking_second):
+    def build(layout):
+        top, width = two_arrays(layout, lacking_second)
+        build.width = width
+        return top
+    found = findings(draw(tmp_path / f"two_{lacking_second}.gds", build))
+    dummies = [f for f in found if f.startswith("MISSING END DUMMY")]
+    assert len(dummies) == 1, found
+    x = float(dummies[0].split("at (")[1].split(",")[0]) * 1000
+    assert (x > build.width) == lacking_second, dummies
+
+
+# ---- what cannot be read fails ----
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "empty.gds").write_bytes(b"")
+    found, errors = rules.check_file(tmp_path / "empty.gds")
+    assert errors and not found
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    found, errors = rules.check_file(tmp_path / "garbled.gds")
+    assert errors and not found
+
+
+def test_missing_file_fails(tmp_path):
+    assert rules.main([str(tmp_path / "nowhere.gds")]) == 1
+
+
+def test_empty_folder_fails(tmp_path):
+    assert rules.main([str(tmp_path)]) == 1
+
+
+def test_command_line_exit_status(tmp_path):
+    good = draw(tmp_path / "good" / "p.gds", lambda ly: small_pair(ly)) if (tmp_path / "good").mkdir() is None else None
+    ok = subprocess.run([sys.executable, "-m", "kulref.rules", str(good.parent)], cwd=ROOT, capture_output=True, text=True)
+    assert ok.returncode == 0, ok.stdout + ok.stderr
+    (tmp_path / "good" / "bad.gds").write_bytes(b"not a gds")
+    bad = subprocess.run([sys.executable, "-m", "kulref.rules", str(good.parent)], cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode == 1 and "ERROR" in bad.stdout

@@ -20,10 +20,12 @@ row.
 | target | what it builds or runs |
 |---|---|
 | `make gds` | `build/gds/NAME.gds` from `cells/NAME/layout.py` |
+| `make rules` | kulref's layout rule check over build/gds (guard rings, end dummies) |
 | `make osdi` | `build/osdi/mtj.osdi` from `models/mtj.va` (OpenVAF) |
 | `make demo` | the hand analysis of the paper's cell, the independent ngspice sweeps, the mirror bench at tt |
-| `make test` | pytest, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
+| `make test` | pytest, `make rules`, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
 | `make klvs` | the kit's KLayout LVS deck on each cell (the customer's request; signoff's LVS is the sign-off) |
+| `make pelgrom RUN="..."` | docs/pelgrom.png from the last primitives run (installs the plot extra, matplotlib) |
 | `make mc SAMPLES=N` | the mirror bench with N mismatch samples at each corner (not a sign-off) |
 | `make clean` | removes build/ |
 
@@ -36,8 +38,12 @@ row.
 | hand analysis (equal-margin beta, bounds on beta, alpha, R_T shift) | kulref/analysis, docs/analysis.md | done; BSEL table over corners not built |
 | MTJ compact model (Verilog-A) | models/mtj.va | done |
 | independent ngspice sweep of beta and margins | benches/own/beta_sweep*.sp, kulref/sweep.py | done |
+| matched MOS array (end dummies, dummy rows, tap strips, ring, trunks) | kulref/array.py | shared by the mirror and the pair |
 | ratioed common-centroid PMOS mirror, two cells | kulref/mirror.py, cells/mirror_1x2, cells/mirror_28x13 | SIGNOFF PASS (primitives) |
-| guard rings, ABBA pair, cap array, resistor string, rule check | | not built |
+| ABBA matched pair, three NMOS gate areas and one PMOS | kulref/pair.py, cells/pair_n1, pair_n8, pair_n64, pair_p8 | SIGNOFF PASS (primitives) |
+| guard rings (ntap, ptap), one cell each | kulref/guardring.py, cells/ring_ntap_20x10, ring_ptap_20x10 | SIGNOFF PASS (primitives) |
+| layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
+| cap array, resistor string | | not built |
 | read path blocks and macro | | not built: see signoff/pending |
 
 ## Results

@@ -42,3 +42,5 @@ when the part is built.
 |---|---|---|---|
 | F1 | The paper's Table I fits a low-state roll-off dR_Lmax of 10 ohm (the source text loses zeros), not the plan's 100 ohm: beta_equal 2.131 and 12.57 mV with 10 ohm against 2.155 and 9.64 mV with 100 ohm | docs/analysis.md, second reading (`python3 -m kulref.analysis ... --alt-drl 10`) | open: the design keeps 100 ohm (the smaller margin); which value the specification means is a question for the memory group |
 | F2 | The linear roll-off extended past I_max made V = I R(I) fall above 417 uA in the high state and R negative further out; a bitline held at 1.92 V drove -2.5 mA out of a low cell (a solution on the negative-resistance branch) | models/mtj.va saturates the roll-off above I_max; tests/test_mtj.py (law past I_max, V rising at every 1 uA step, a too-steep table refused) | answered |
+| F3 | signoff's LVS refuses a cell whose schematic holds no device, so a bare guard ring (a wire) cannot be judged | the ring cells ring_ntap_20x10 and ring_ptap_20x10 hold one probe device each (gate and source on the ring, drain on D): LVS then also shows that the ring ties the device's body | answered (primitives: LVS pass) |
+| F4 | kulref's rule check counts a closed loop of tap around a unit as its ring, so a gap in the ring's outer side beyond a tap strip that still closes the loop is no finding | tests/test_rules.py, test_gap_outside_a_closing_strip_is_no_finding; the contact check looks at the ring's outer band alone | by definition (kulref/rules.py docstring); stated here so that a stricter reading can be asked for |
