@@ -7,7 +7,9 @@ kit's KLayout layer properties (sg13g2.lyp), as the kit's own PCell library read
 import functools
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.dom.minidom
 from pathlib import Path
 
@@ -76,7 +78,16 @@ def load_pcells():
     for folder in (base, base / "pycell4klayout-api/source/python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's library writes each PCell module through a file of a fixed name in the temporary
+    # folder (<tmp>/via_stack_code_pre.py, ...) and deletes it: two processes that load it at once
+    # (make -j, signoff's parallel fault builds) race on it. Load it through a folder of our own.
+    private = tempfile.mkdtemp(prefix="kulref-pcells-")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:

@@ -8,7 +8,7 @@ samples), writes docs/pelgrom.png and prints the table. The run is named on the 
 
 The lines are the kit's mismatch model (sg13g2_moshv_mismatch.lib): sigma(delta Vt) = sqrt(2) A_VT /
 sqrt(W L), A_VT = 7 mV um (sg13_hv_nmos) and 4.5 mV um (sg13_hv_pmos); the beta and W, L terms add
-under 1 % at these gm/Id (signoff/primitives.toml, the pair rows' derivation).
+about 1 % (nmos) and 5 % (pmos) at these gm/Id (signoff/primitives.toml, the pair rows' derivation).
 """
 
 import argparse

@@ -145,3 +145,13 @@ def test_array_bad_parameters(layout, grid, order):
 def test_ring_cell_bad_parameters(layout, kind, w, h):
     with pytest.raises(ParameterError):
         guardring.ring_cell(layout, "bad", kind, w, h)
+
+
+def test_pcells_load_in_parallel(tmp_path):
+    # The kit's PCell library writes through fixed file names in the temporary folder; kulref loads
+    # it through a folder of its own, so that eight processes at once all draw.
+    probe = "from kulref import devices, tech; devices.mos(tech.new_layout(), 'pmosHV', 1.0, 1.0)"
+    procs = [subprocess.Popen([sys.executable, "-c", probe], cwd=ROOT, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True) for _ in range(8)]
+    outs = [(p.wait(timeout=120), p.stdout.read()) for p in procs]
+    assert all(code == 0 for code, _ in outs), [o for c, o in outs if c]

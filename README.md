@@ -48,13 +48,17 @@ row.
 
 ## Results
 
-Mirror ratio error, extracted layout, mean -/+ 3 sigma over 40 mismatch samples at each corner, from
-`signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit eface1b, 2026-12-22
-(SIGNOFF PASS); more in docs/primitives.md:
+From `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit 6b80042,
+2026-12-22 (SIGNOFF PASS): extracted layouts, mean -/+ 3 sigma over 40 mismatch samples at each
+corner. More, with the derivations and the Pelgrom plot, in docs/primitives.md.
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
 | mirror28_ratio (28:13, 4 um x 4 um units) | +/-0.7 % | -0.378 / +0.379 % | -0.313 / +0.312 % | -0.439 / +0.442 % |
 | mirror12_ratio (1:2, 2 um x 1 um units) | +/-6.6 % | -5.20 / +4.98 % | -4.31 / +4.10 % | -6.04 / +5.81 % |
+| pair_n1_dvgs (nmos, 1 um^2 each) | +/-39.7 mV | -25.35 / +28.73 mV | -25.15 / +28.40 mV | -25.49 / +28.99 mV |
+| pair_n8_dvgs (nmos, 8 um^2 each) | +/-14.1 mV | -12.15 / +12.52 mV | -12.18 / +12.51 mV | -12.13 / +12.52 mV |
+| pair_n64_dvgs (nmos, 64 um^2 each) | +/-5.0 mV | -4.04 / +4.12 mV | -4.03 / +4.10 mV | -4.04 / +4.12 mV |
+| pair_p8_dvgs (pmos, 8 um^2 each) | +/-9.4 mV | -7.60 / +8.25 mV | -7.63 / +8.33 mV | -7.60 / +8.21 mV |
 
 The review table of the plan's design review is docs/review.md.

@@ -44,3 +44,4 @@ when the part is built.
 | F2 | The linear roll-off extended past I_max made V = I R(I) fall above 417 uA in the high state and R negative further out; a bitline held at 1.92 V drove -2.5 mA out of a low cell (a solution on the negative-resistance branch) | models/mtj.va saturates the roll-off above I_max; tests/test_mtj.py (law past I_max, V rising at every 1 uA step, a too-steep table refused) | answered |
 | F3 | signoff's LVS refuses a cell whose schematic holds no device, so a bare guard ring (a wire) cannot be judged | the ring cells ring_ntap_20x10 and ring_ptap_20x10 hold one probe device each (gate and source on the ring, drain on D): LVS then also shows that the ring ties the device's body | answered (primitives: LVS pass) |
 | F4 | kulref's rule check counts a closed loop of tap around a unit as its ring, so a gap in the ring's outer side beyond a tap strip that still closes the loop is no finding | tests/test_rules.py, test_gap_outside_a_closing_strip_is_no_finding; the contact check looks at the ring's outer band alone | by definition (kulref/rules.py docstring); stated here so that a stricter reading can be asked for |
+| F5 | The kit's PCell library loads each PCell module through a file of a fixed name in the temporary folder and deletes it: two processes drawing at once race, and one fails (seen in `.ci/run` on 2 cores, where signoff builds two fault copies at once) | kulref/tech.py loads the library through a temporary folder of its own; tests/test_layout.py, test_pcells_load_in_parallel (eight processes at once: fails three times in three without the change, passes with it) | answered |
