@@ -64,12 +64,15 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # The kit's KLayout LVS deck on every cell (the customer asked for it; signoff's LVS is the sign-off).
-# The deck reads CDL, where a kit MOS is an M line; the schematics call the kit's subcircuits (X lines)
-# so that ngspice can simulate them, so each is turned into CDL under build/klvs first.
+# The deck reads CDL, where a kit MOS is an M line, a resistor an R line and a MIM a C line; the
+# schematics call the kit's subcircuits (X lines) so that ngspice can simulate them, so each is turned
+# into CDL under build/klvs first (XM.. -> MM.., XR.. -> RX.., XC.. -> CX..). Each cell's run folder is
+# emptied first: the deck reads its own log, to which KLayout appends, so an old match would hide a
+# new mismatch.
 klvs: gds
 	@fail=0; for c in $(CELLS); do \
-	  mkdir -p build/klvs/$$c; \
-	  sed -E 's/^X(M[^ ]*) /M\1 /' cells/$$c/$$c.spice > build/klvs/$$c/$$c.cdl; \
+	  rm -rf build/klvs/$$c; mkdir -p build/klvs/$$c; \
+	  sed -E 's/^X(M[^ ]*) /M\1 /; s/^X([RC])([^ ]*) /\1X\2 /' cells/$$c/$$c.spice > build/klvs/$$c/$$c.cdl; \
 	  if $(KPY) $(KLVS) --layout=build/gds/$$c.gds --netlist=build/klvs/$$c/$$c.cdl --topcell=$$c \
 	       --run_dir=build/klvs/$$c > build/klvs/$$c/run.log 2>&1 && grep -q "netlists match" build/klvs/$$c/run.log; then \
 	    echo "klvs $$c: netlists match"; else echo "klvs $$c: MISMATCH or failed run (build/klvs/$$c/run.log)"; fail=1; fi; \
@@ -82,7 +85,7 @@ pelgrom: venv
 
 # More mismatch samples than CI draws: make mc SAMPLES=300
 mc: venv osdi gds
-	for bench in mirror pair; do signoff sim signoff/primitives.toml $$bench --samples $(SAMPLES) || exit 1; done
+	for bench in mirror pair string cap; do signoff sim signoff/primitives.toml $$bench --samples $(SAMPLES) || exit 1; done
 
 clean:
 	rm -rf build

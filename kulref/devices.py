@@ -73,3 +73,61 @@ def mos(layout, kind, w, l, ng=1):
     if len(strips) != ng + 1 or len(gates) != ng:
         raise RuntimeError(f"the PCell {kind} drew {len(strips)} source/drain strips and {len(gates)} gates for ng = {ng}")
     return Mos(cell, kind, w, l, ng, active, strips, gates)
+
+
+RES = {"rhigh": ("rhigh", 0.96), "rppd": ("rppd", 0.50)}  # PCell, least length in um (Rhi.*, Rppd.*)
+RES_W_MIN = 0.50  # um, least width of both (Rhi_a, Rppd_a)
+
+
+@dataclasses.dataclass
+class Res:
+    """A placed rhigh or rppd PCell variant (straight, no bend): its body and its two Metal1 end pads."""
+
+    cell: db.Cell
+    kind: str
+    w: float
+    l: float
+    body: db.Box     # the resistor body (PolyRes), nm
+    pads: tuple      # (lower, upper) Metal1 pads, nm
+
+
+def resistor(layout, kind, w, l):
+    """One straight rhigh or rppd of width w and body length l in um (no bends)."""
+    if kind not in RES:
+        raise ParameterError(f"kind = {kind!r}: one of {', '.join(RES)}")
+    check_length("w", w, RES_W_MIN)
+    check_length("l", l, RES[kind][1])
+    lib = tech.load_pcells()
+    cell = layout.create_cell(RES[kind][0], lib.name(), {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": "0"})
+    if cell is None:
+        raise RuntimeError(f"the kit's PCell {kind} did not draw")
+    m1, body = (layout.layer(*tech.layer(name)) for name in ("Metal1", "PolyRes"))
+    pads = sorted((s.box for s in cell.shapes(m1).each() if s.is_box()), key=lambda b: b.bottom)
+    bodies = [s.box for s in cell.shapes(body).each() if s.is_box()]
+    if len(pads) != 2 or len(bodies) != 1:
+        raise RuntimeError(f"the PCell {kind} drew {len(pads)} Metal1 pads and {len(bodies)} bodies")
+    return Res(cell, kind, w, l, bodies[0], (pads[0], pads[1]))
+
+
+@dataclasses.dataclass
+class Mim:
+    """A placed cap_cmim PCell variant: its MIM box (nm, the capacitor's own area)."""
+
+    cell: db.Cell
+    w: float
+    l: float
+    mim: db.Box
+
+
+def mim(layout, w, l):
+    """One cap_cmim of w x l um (the MIM), drawn by the kit's cmim PCell."""
+    check_length("w", w, 1.14, 0.005)
+    check_length("l", l, 1.14, 0.005)
+    lib = tech.load_pcells()
+    cell = layout.create_cell("cmim", lib.name(), {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
+    if cell is None:
+        raise RuntimeError("the kit's PCell cmim did not draw")
+    boxes = [s.box for s in cell.shapes(layout.layer(*tech.layer("MIM"))).each() if s.is_box()]
+    if len(boxes) != 1:
+        raise RuntimeError(f"the PCell cmim drew {len(boxes)} MIM shapes")
+    return Mim(cell, w, l, boxes[0])

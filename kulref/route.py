@@ -53,14 +53,28 @@ def contacts(cell, box, inset):
     return len(xs) * len(ys)
 
 
+VIAS = {1: ("Metal1", "Via1", "Metal2"), 2: ("Metal2", "Via2", "Metal3"),
+        3: ("Metal3", "Via3", "Metal4"), 4: ("Metal4", "Via4", "Metal5")}
+MN_AREA = tech.rule("Mn_d")           # um^2, least area of Metal2 to Metal5 (a stack's lone pads)
+
+
 def via(cell, level, x, y):
-    """A single Via1 (level 1) or Via2 (level 2) centred at (x, y) with its metal pads."""
-    below, cut, above = {1: ("Metal1", "Via1", "Metal2"), 2: ("Metal2", "Via2", "Metal3")}[level]
+    """A single Via1 .. Via4 (level 1 .. 4) centred at (x, y) with its metal pads."""
+    below, cut, above = VIAS[level]
     h = VIA // 2
     pad = h + VIA_END
     rect(cell, cut, x - h, y - h, x + h, y + h)
     rect(cell, below, x - pad, y - pad, x + pad, y + pad)
     rect(cell, above, x - pad, y - pad, x + pad, y + pad)
+
+
+def stack(cell, x, y, top):
+    """Vias from Metal1 up to Metal`top` (2 .. 5) at (x, y); each metal above Metal1 gets a pad of at
+    least the least area (Mn.d), since a stack's middle pads join nothing else."""
+    side = (int((MN_AREA ** 0.5) * 1000) // 10 + 1) * 10
+    for level in range(1, top):
+        via(cell, level, x, y)
+        rect(cell, VIAS[level][2], x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 
 
 def pin(cell, metal, text, box):

@@ -3,12 +3,16 @@
 Over every GDS it is given (default: every *.gds under build/gds), from the geometry of each flattened
 top cell, not from any marker that a generator writes:
 
-- MOS units: Activ islands crossed by GatPoly; a unit's kind is pmos where its gates lie in pSD, else
-  nmos; its size is W x L and its finger count.
+- Units: MOS units (Activ islands crossed by GatPoly; pmos where the gates lie in pSD, else nmos; size
+  W x L and finger count), resistor units (PolyRes bodies; rhigh where nSD covers the body, else rppd;
+  size W x L) and capacitor units (MIM shapes; size W x L).
 - Matched arrays: units of one kind and size in a row at one pitch (runs of two or more, split where
-  the spacing is not the row's most common pitch), rows of the same columns stacked inside one ring.
-- Dummies: a unit whose gate and every source/drain piece are one net (traced through Cont, Metal1 to
-  Metal3 and the vias by KLayout's netlist extraction).
+  the spacing is not the row's most common pitch); rows of one unit size that overlap in x, stacked,
+  are one array (for MOS units, those inside one ring).
+- Dummies, traced through every conductor and via from GatPoly and Activ to TopMetal2 by KLayout's
+  netlist extraction: a MOS unit whose gate and every source/drain piece are one net, a resistor whose
+  two heads are one net, a capacitor whose top plate (MIM, through Vmim) and bottom plate (the Metal5
+  under it) are one net.
 
 Findings, one line each:
 - MISSING GUARD RING: a unit of a matched array does not lie inside a closed tap ring of its kind (ntap
@@ -16,8 +20,10 @@ Findings, one line each:
   band has a stretch of more than CONTACT_GAP_MAX without a contact. A ring is a closed loop of tap
   Activ around the unit: the tap strips that join the ring count, so a gap in the ring outside a
   strip that still closes the loop around the unit is no finding (tests/test_rules.py shows it).
-- MISSING END DUMMY: a row of a matched array ends in a unit that is not a dummy, or the array's bottom
-  or top row holds a unit that is not a dummy.
+- MISSING END DUMMY: a row of a matched array ends in a unit that is not a dummy (every kind: a
+  resistor string is one row), or a MOS array's or a capacitor array's bottom or top row (a capacitor
+  array's ring of dummies) holds a unit that is not a dummy. Capacitors that lie over resistor bodies
+  (a paired string) are one row and need only their end dummies.
 
 Exit status: 0 with no finding; 1 with any finding, a missing, empty or unreadable GDS, a GDS with no
 top cell, or no GDS at all.
@@ -34,10 +40,18 @@ from . import tech
 
 CONTACT_GAP_MAX = 2.0   # um: the longest stretch of a ring without a contact
 OUTER_BAND = 0.34       # um: the ring's outer band that holds its contacts (the least ring width, guardring.WIDTH_MIN)
-LAYERS = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+LAYERS = ("Activ", "GatPoly", "pSD", "nSD", "NWell", "PolyRes", "MIM", "Cont", "Metal1", "Via1", "Metal2",
+          "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2",
+          "Vmim")
+CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
 class Unit:
+    """A MOS unit: an Activ island and the gate fingers across it."""
+
+    family = "mos"
+
     def __init__(self, polygon, gates, kind):
         self.polygon = polygon
         self.box = polygon.bbox()
@@ -57,6 +71,20 @@ class Unit:
     def where(self, dbu):
         c = self.box.center()
         return f"({c.x * dbu:.3f}, {c.y * dbu:.3f}) um"
+
+
+class Part(Unit):
+    """A resistor body (family "res") or a capacitor's MIM (family "mim")."""
+
+    def __init__(self, polygon, family, kind, terminals=()):
+        self.polygon = polygon
+        self.box = polygon.bbox()
+        self.family = family
+        self.kind = kind
+        self.terminals = terminals      # a resistor's two heads (GatPoly polygons)
+        self.w, self.l = sorted((self.box.width(), self.box.height()))
+        self.ng = 0
+        self.dummy = False
 
 
 def _region(layout, cell, name):
@@ -92,22 +120,38 @@ def _units(layout, cell, shapes):
     return units
 
 
+def _parts(shapes):
+    """Resistor bodies with their heads, and MIM units."""
+    parts = []
+    for body in shapes["PolyRes"].each():
+        heads = list(shapes["GatPoly"].interacting(db.Region(body).sized(5)).each())
+        kind = "rhigh" if not (db.Region(body) & shapes["nSD"]).is_empty() else "rppd"
+        parts.append(Part(body, "res", kind, heads))
+    for mim in shapes["MIM"].each():
+        parts.append(Part(mim, "mim", "cmim"))
+    return parts
+
+
 def _mark_dummies(layout, cell, units):
     """Trace the nets of each unit's gate and source/drain pieces; a unit on one net is a dummy."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     lay = {}
-    for name in LAYERS:
+    for name in ("Activ", "GatPoly", "MIM", "Vmim") + CONDUCTORS:
         index = layout.find_layer(*tech.layer(name))
         lay[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
     sd = lay["Activ"] - lay["GatPoly"]
     l2n.register(sd, "sd")
     l2n.connect(sd)
     l2n.connect(lay["GatPoly"])
-    chain = [sd, lay["Cont"], lay["Metal1"], lay["Via1"], lay["Metal2"], lay["Via2"], lay["Metal3"]]
+    l2n.connect(lay["MIM"])
+    chain = [sd] + [lay[name] for name in CONDUCTORS]
     for a, b in zip(chain, chain[1:]):
         l2n.connect(b)
         l2n.connect(a, b)
     l2n.connect(lay["GatPoly"], lay["Cont"])
+    l2n.connect(lay["Vmim"])
+    l2n.connect(lay["MIM"], lay["Vmim"])
+    l2n.connect(lay["Vmim"], lay["TopMetal1"])
     l2n.extract_netlist()
 
     def net(region, polygon):
@@ -118,8 +162,13 @@ def _mark_dummies(layout, cell, units):
         return None if n is None else n.cluster_id
 
     for u in units:
-        pieces = db.Region(u.polygon) - db.Region(u.gates)
-        nets = {net(lay["GatPoly"], g) for g in u.gates} | {net(sd, p) for p in pieces.each()}
+        if u.family == "mos":
+            pieces = db.Region(u.polygon) - db.Region(u.gates)
+            nets = {net(lay["GatPoly"], g) for g in u.gates} | {net(sd, p) for p in pieces.each()}
+        elif u.family == "res":
+            nets = {net(lay["GatPoly"], h) for h in u.terminals} if len(u.terminals) >= 2 else {None}
+        else:
+            nets = {net(lay["MIM"], u.polygon), net(lay["Metal5"], u.polygon)}
         u.dummy = len(nets) == 1 and None not in nets
 
 
@@ -174,21 +223,22 @@ def check_cell(layout, cell):
     dbu = layout.dbu
     shapes = {name: _region(layout, cell, name) for name in LAYERS}
     units = _units(layout, cell, shapes)
-    if not units:
+    parts = _parts(shapes)
+    if not units and not parts:
         return []
-    _mark_dummies(layout, cell, units)
+    _mark_dummies(layout, cell, units + parts)
     gated = shapes["GatPoly"] & shapes["Activ"]
     tap = shapes["Activ"] - db.Region([u.polygon for u in units]) - gated
     rings = {"ntap": _interiors((tap & shapes["NWell"]) - shapes["pSD"]),
              "ptap": _interiors((tap & shapes["pSD"]) - shapes["NWell"])}
     want = {"pmos": "ntap", "nmos": "ptap"}
     findings = []
-    runs = _rows(units)
+    runs = _rows(units + parts)
 
     # guard rings: every unit of a matched array, inside a closed ring of its kind
     ring_of = {}
     problems = collections.OrderedDict()
-    for u in (u for r in runs for u in r):
+    for u in (u for r in runs for u in r if r[0].family == "mos"):
         ring_kind = want[u.kind]
         here = db.Region(u.polygon)
         found = [(p, inner) for p, inner in rings[ring_kind] if not here.inside(inner).is_empty()]
@@ -226,14 +276,19 @@ def check_cell(layout, cell):
         y = run[0].box.center().y * dbu
         for side, u in (("left", run[0]), ("right", run[-1])):
             if not u.dummy:
-                findings.append(f"MISSING END DUMMY {cell.name}: the row at y = {y:.3f} um ({len(run)} units) "
-                                f"ends on the {side} in an active unit at {u.where(dbu)}")
+                findings.append(f"MISSING END DUMMY {cell.name}: the row of {u.kind} units at y = {y:.3f} um "
+                                f"({len(run)} units) ends on the {side} in an active unit at {u.where(dbu)}")
     for rows in _arrays(runs, ring_of):
+        family = rows[0][0].family
+        paired = family == "mim" and all(not (db.Region(u.polygon) & shapes["PolyRes"]).is_empty()
+                                         for row in rows for u in row)
+        if family == "res" or paired:
+            continue   # a string is one row, and so are the capacitors paired over its units
         for side, row in (("bottom", rows[0]), ("top", rows[-1])):
             if not all(u.dummy for u in row):
                 y = row[0].box.center().y * dbu
-                findings.append(f"MISSING END DUMMY {cell.name}: the array's {side} row at y = {y:.3f} um "
-                                f"holds active units (no dummy row)")
+                findings.append(f"MISSING END DUMMY {cell.name}: the {row[0].kind} array's {side} row at "
+                                f"y = {y:.3f} um holds active units (no dummy row)")
     return findings
 
 

@@ -30,6 +30,8 @@ DECKS = {
               "dbeta_pct", "dsm1_mv", "dsm0_mv", "nflipped"], True),
     "bl": ("benches/own/bl_discharge.sp",
            ["vbl0_v", "peak_float_ua", "peak_dis_ua", "hand_ua", "imax_ua", "nflipped"], True),
+    "cstring": ("benches/own/compensated_string.sp",
+                ["a_12ns_pct", "b_12ns_pct", "c_12ns_pct", "a_dc_pct", "b_dc_pct", "c_dc_pct"], True),
 }
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")

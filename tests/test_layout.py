@@ -155,3 +155,38 @@ def test_pcells_load_in_parallel(tmp_path):
                               stderr=subprocess.STDOUT, text=True) for _ in range(8)]
     outs = [(p.wait(timeout=120), p.stdout.read()) for p in procs]
     assert all(code == 0 for code, _ in outs), [o for c, o in outs if c]
+
+
+# ---- resstring.resstring and devices.resistor / devices.mim ----
+
+@pytest.mark.parametrize("kwargs", [
+    dict(kind="rsil"),                              # not a kit resistor of the specification
+    dict(n=1),                                      # one unit is no string
+    dict(n=4.0),                                    # not a whole number
+    dict(taps={"TAP": 0}),                          # node 0 is TOP
+    dict(taps={"TAP": 4}),                          # node n is BOT
+    dict(taps={"A": 1, "B": 1}),                    # two names on one node
+    dict(taps={"BOT": 2}),                          # a reserved name
+    dict(dummies=0),                                # no end dummy
+    dict(w=0.45),                                   # under the least width
+    dict(kind="rhigh", l=0.95),                     # under rhigh's least length
+    dict(l=1.0, paired=True),                       # too short to carry a capacitor
+])
+def test_resstring_bad_parameters(layout, kwargs):
+    from kulref import resstring
+    args = dict(kind="rppd", n=4, w=0.5, l=2.0, taps={"TAP": 2})
+    args.update(kwargs)
+    with pytest.raises(ParameterError):
+        resstring.resstring(layout, "bad", **args)
+
+
+def test_resstring_just_inside_draws(layout):
+    from kulref import resstring
+    resstring.resstring(layout, "ok", "rhigh", n=2, w=0.5, l=0.96, taps={"TAP": 1})
+    resstring.resstring(layout, "okp", "rppd", n=2, w=0.5, l=0.5)
+
+
+@pytest.mark.parametrize("w, l", [(1.13, 5.0), (5.0, 1.13), (5.002, 5.0)])
+def test_mim_bad_sizes(layout, w, l):
+    with pytest.raises(ParameterError):
+        devices.mim(layout, w, l)

@@ -223,3 +223,99 @@ def test_command_line_exit_status(tmp_path):
     (tmp_path / "good" / "bad.gds").write_bytes(b"not a gds")
     bad = subprocess.run([sys.executable, "-m", "kulref.rules", str(good.parent)], cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and "ERROR" in bad.stdout
+
+
+# ---- resistor strings and their paired capacitors ----
+
+def small_string(layout, paired=False):
+    from kulref import resstring
+    return resstring.resstring(layout, "s", "rhigh", n=4, w=0.5, l=10.0 if paired else 2.0, taps={"TAP": 2},
+                               paired=paired)
+
+
+def instances_of(cell, name):
+    return sorted((i for i in cell.each_inst() if i.cell.name.startswith(name)), key=lambda i: i.trans.disp.x)
+
+
+def test_clean_strings_pass(tmp_path):
+    assert findings(draw(tmp_path / "s.gds", small_string)) == []
+    assert findings(draw(tmp_path / "sc.gds", lambda ly: small_string(ly, paired=True))) == []
+
+
+def test_string_without_its_left_dummy(tmp_path):
+    def build(layout):
+        cell = small_string(layout)
+        instances_of(cell, "rhigh")[0].delete()
+        return cell
+    found = findings(draw(tmp_path / "s_nodummy.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "rhigh" in f and "on the left" in f for f in found), found
+
+
+def test_string_dummy_not_tied(tmp_path):
+    # the right dummy's upper end loses its Metal1 to the ring: it is a resistor, no longer a dummy
+    def build(layout):
+        cell = small_string(layout)
+        last = instances_of(cell, "rhigh")[-1]
+        box = last.bbox()
+        cut(cell, ["Metal1"], db.Box(box.right + 100, box.center().y, box.right + 300, box.top + 1000))
+        return cell
+    found = findings(draw(tmp_path / "s_untied.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "on the right" in f for f in found), found
+
+
+def test_paired_string_without_a_dummy_capacitor(tmp_path):
+    def build(layout):
+        cell = small_string(layout, paired=True)
+        instances_of(cell, "cmim")[-1].delete()
+        return cell
+    found = findings(draw(tmp_path / "sc_nodummy.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "on the right" in f for f in found), found
+
+
+# ---- capacitor arrays ----
+
+def small_caps(layout):
+    from kulref import caparray
+    return caparray.caparray(layout, "c", [("A", 2), ("B", 2)], 2.0, 2.0, rows=1, cols=4)
+
+
+def mim_rows(cell):
+    """The cmim instances of a capacitor array by row (instance y), bottom first."""
+    rows = {}
+    for i in instances_of(cell, "cmim"):
+        rows.setdefault(i.trans.disp.y, []).append(i)
+    return [sorted(rows[y], key=lambda i: i.trans.disp.x) for y in sorted(rows)]
+
+
+def test_clean_cap_array_passes(tmp_path):
+    assert findings(draw(tmp_path / "c.gds", small_caps)) == []
+
+
+def test_cap_array_without_its_top_dummy_row(tmp_path):
+    def build(layout):
+        cell = small_caps(layout)
+        for i in mim_rows(cell)[-1]:
+            i.delete()
+        return cell
+    found = findings(draw(tmp_path / "c_norow.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "top row" in f for f in found), found
+
+
+def test_cap_array_without_an_end_dummy(tmp_path):
+    def build(layout):
+        cell = small_caps(layout)
+        mim_rows(cell)[1][0].delete()     # the left dummy of the first active row
+        return cell
+    found = findings(draw(tmp_path / "c_noend.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "on the left" in f for f in found), found
+
+
+def test_one_row_cap_array_without_both_dummy_rows(tmp_path):
+    def build(layout):
+        cell = small_caps(layout)
+        rows = mim_rows(cell)
+        for i in rows[0] + rows[-1]:
+            i.delete()
+        return cell
+    found = findings(draw(tmp_path / "c_onerow.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "row" in f for f in found), found

@@ -58,3 +58,19 @@ def test_floating_bitline_overdrives_the_next_cell():
     assert 0.5 < got["peak_float_ua"] / got["hand_ua"] < 1.0
     assert got["peak_dis_ua"] < 0.1 * got["imax_ua"]
     assert got["nflipped"] == 0
+
+
+def test_compensated_string_against_the_ladder():
+    # The paired string's miss at 12 ns (docs/primitives.md): three designs simulated with the kit's
+    # models against the ladder model with the shunt from the kit's rhigh model card. The simulation
+    # lies within 25 % (relative) of the ladder and on its side of zero; at DC every design is at 0.5.
+    from kulref.analysis.ladder import rhigh_node_shunt, tap_ratio
+    got = sweep("cstring", RUNS / "compensated_string")
+    mim = 1.5e-15   # F/um^2, cap_cmim
+    designs = {"a": (2.3e-6, 180e-6, 1.7 * 178.1), "b": (2.3e-6, 180e-6, 17 * 178.1),
+               "c": (0.5e-6, 39e-6, 1.7 * 178.1)}
+    for k, (w, l, area) in designs.items():
+        hand = (tap_ratio(16, rhigh_node_shunt(w, l) / (mim * area), 8) / 0.5 - 1) * 100
+        assert got[f"{k}_12ns_pct"] == pytest.approx(hand, rel=0.25), k
+        assert got[f"{k}_12ns_pct"] < -10, k
+        assert abs(got[f"{k}_dc_pct"]) < 0.01, k

@@ -43,7 +43,8 @@ row.
 | ABBA matched pair, three NMOS gate areas and one PMOS | kulref/pair.py, cells/pair_n1, pair_n8, pair_n64, pair_p8 | SIGNOFF PASS (primitives) |
 | guard rings (ntap, ptap), one cell each | kulref/guardring.py, cells/ring_ntap_20x10, ring_ptap_20x10 | SIGNOFF PASS (primitives) |
 | layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
-| cap array, resistor string | | not built |
+| resistor string (rhigh, rppd), end dummies, taps on Metal2, optional paired cap_cmim units | kulref/resstring.py, cells/rstring_rhigh16, rstring_rppd16, rstring_rhigh16c | SIGNOFF PASS (primitives); the paired string's 12 ns ratio is unmet (stretch row; signoff/pending) |
+| cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
 | read path blocks and macro | | not built: see signoff/pending |
 
 ## Results

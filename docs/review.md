@@ -13,7 +13,7 @@ not is said). Where a part is not built, its rule stands in the reason of its ro
 |---|---|---|---|
 | R1 | R_T of the access NMOS moves 917 to 1546 ohm over the corners; one beta leaves SM1 < 0 at slow_hot. Beta selectable by temperature band (BSEL) from a table the analysis computes | the analysis's BSEL table (R_T(I) of the access device over five MOS corners, four temperatures, 3.0 to 3.6 V) and the column test at three corners x 40 samples | open. Done so far: the access device's R_T at I1 and I2 at tt, 27 C (benches/own/beta_sweep_nmos.sp: 894.2 / 917.5 ohm, beta_equal 2.134; `python3 -m kulref.sweep`, tests/test_sweep.py) |
 | R2 | RD1 and RD2 on one edge slew BL and C1 at 0.24 mV/ps while SLT1 conducts; AZ and SLT1 shared an edge | read bench `hold_error_mv` at three corners, sequencer ordering AZ off, SLT1 off, then I1 to I2 | open (sequencer and sample-hold not built) |
-| R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (error at LAT and at DC, the larger printed), fault `divider_unit_shorted` | open (divider and resistor string not built) |
+| R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (error at LAT and at DC, the larger printed), fault `divider_unit_shorted` | open (divider not built). The resistor string and its paired form are built; the paired form misses its 12 ns ratio by far more than R3 feared (F6) |
 | R4 | a trim search at each corner hides supply and temperature drift of I2 | `ratio` and `column` benches: trim found at 27 C, 3.3 V in the run, then held at the corner | open (read-current source not built); see also C2 |
 | R5 | nothing enforced the read-disturb limit | locked row `column_peak_current` | open (column test not built); the MTJ model prints the flip count (tests/test_mtj.py) |
 | R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the read and column benches | open (sample-hold not built) |
@@ -45,3 +45,7 @@ when the part is built.
 | F3 | signoff's LVS refuses a cell whose schematic holds no device, so a bare guard ring (a wire) cannot be judged | the ring cells ring_ntap_20x10 and ring_ptap_20x10 hold one probe device each (gate and source on the ring, drain on D): LVS then also shows that the ring ties the device's body | answered (primitives: LVS pass) |
 | F4 | kulref's rule check counts a closed loop of tap around a unit as its ring, so a gap in the ring's outer side beyond a tap strip that still closes the loop is no finding | tests/test_rules.py, test_gap_outside_a_closing_strip_is_no_finding; the contact check looks at the ring's outer band alone | by definition (kulref/rules.py docstring); stated here so that a stricter reading can be asked for |
 | F5 | The kit's PCell library loads each PCell module through a file of a fixed name in the temporary folder and deletes it: two processes drawing at once race, and one fails (seen in `.ci/run` on 2 cores, where signoff builds two fault copies at once) | kulref/tech.py loads the library through a temporary folder of its own; tests/test_layout.py, test_pcells_load_in_parallel (eight processes at once: fails three times in three without the change, passes with it) | answered |
+| F6 | The compensated divider of the plan (a cap_cmim unit in parallel with each resistor unit, architecture section 6.3) does not give the resistive ratio 12 ns after a step: the rhigh bodies' capacitance to the substrate (about 47 fF at each inner node for units of 2.3 um x 180 um, which the DC matching needs) is a shunt at every node of the capacitive ladder; the tap reads -79 % against 0.5. The ladder needs a shunt under 1e-4 of a unit's capacitance for 0.3 % | rstring_rhigh16c in signoff/primitives.toml (stretch row string_rhighc_ratio: -79.7 / -78.1 / -80.7 % at tt / slow_hot / fast_cold); benches/own/compensated_string.sp, three designs, held against kulref/analysis/ladder.py by tests/test_sweep.py | open: listed on signoff/pending (brief:primitive:resistor_string, brief:block:divider); R3's divider needs another way to the ratio at LAT |
+| F7 | The kit's KLayout LVS script reads the log in its run folder, to which KLayout appends, and looks for a match first: an old match in the folder hides a new mismatch (seen while the cap array was drawn). Also, a bare instance name `XC` turned into CDL gave an unnamed C line that the deck misreads | the Makefile's klvs target empties each cell's run folder before its run, and turns XR../XC.. into RX../CX.. lines | answered |
+| F8 | In the cap array, the outer active columns alone faced the ring, so their group took more wiring capacitance: +0.97 % ratio error at tt with columns A B B A | kulref/caparray.py puts a dummy column between two neighbouring columns of one group (cap_2x8: D A B D B A D): +0.011 % | answered (primitives: cap2_ratio) |
+| F9 | A first cut of kulref's rule check asked a capacitor array for dummy rows only when it had two rows or more (so that the paired string's one row of capacitors would need only its end dummies): an array drawn as one active row with both dummy rows left out passed | kulref/rules.py now exempts only capacitors that lie over resistor bodies; tests/test_rules.py, test_one_row_cap_array_without_both_dummy_rows | answered |
