@@ -49,9 +49,10 @@ row.
 
 ## Results
 
-From `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit 6b80042,
+From `signoff run signoff/primitives.toml` in `.ci/run` on a clean clone of commit c584691,
 2026-12-22 (SIGNOFF PASS): extracted layouts, mean -/+ 3 sigma over 40 mismatch samples at each
-corner. More, with the derivations and the Pelgrom plot, in docs/primitives.md.
+corner (the stretch row: one nominal run a corner). More, with the derivations and the Pelgrom plot,
+in docs/primitives.md.
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -61,5 +62,13 @@ corner. More, with the derivations and the Pelgrom plot, in docs/primitives.md.
 | pair_n8_dvgs (nmos, 8 um^2 each) | +/-14.1 mV | -12.15 / +12.52 mV | -12.18 / +12.51 mV | -12.13 / +12.52 mV |
 | pair_n64_dvgs (nmos, 64 um^2 each) | +/-5.0 mV | -4.04 / +4.12 mV | -4.03 / +4.10 mV | -4.04 / +4.12 mV |
 | pair_p8_dvgs (pmos, 8 um^2 each) | +/-9.4 mV | -7.60 / +8.25 mV | -7.63 / +8.33 mV | -7.60 / +8.21 mV |
+| string_rhigh_ratio (16 x rhigh 2.3 x 180 um, tap at half) | +/-0.3 % | -0.170 / +0.193 % | -0.170 / +0.193 % | -0.170 / +0.193 % |
+| string_rppd_ratio (16 x rppd 2 x 20 um) | +/-0.3 % | -0.228 / +0.190 % | -0.229 / +0.190 % | -0.228 / +0.189 % |
+| string_rhigh_r (every sample) | at least 1.5 Mohm | 1.767 Mohm least | 1.756 Mohm least | 1.543 Mohm least |
+| string_rhighc_ratio_dc (paired string, DC) | +/-0.3 % | -0.131 / +0.159 % | -0.131 / +0.159 % | -0.130 / +0.159 % |
+| string_rhighc_ratio (paired, 12 ns after a step; stretch, unmet) | +/-0.3 % | -79.70 % | -78.13 % | -80.72 % |
+| cap2_ratio (2 x 8 units of 7 x 7 um) | +/-0.3 % | -0.181 / +0.213 % | -0.183 / +0.212 % | -0.179 / +0.213 % |
+| cap2_ca | 566 to 687 fF | 625.2 / 627.2 fF | 684.2 / 686.3 fF | 566.4 / 568.1 fF |
+| cap300_c (4 units) | 280 to 342 fF | 310.0 / 311.3 fF | 339.5 / 340.8 fF | 280.6 / 281.7 fF |
 
 The review table of the plan's design review is docs/review.md.

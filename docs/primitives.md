@@ -1,7 +1,9 @@
 # kulref primitives: characterisation
 
 Figures from `signoff run signoff/primitives.toml` inside `.ci/run`, on a clean clone of commit
-6b80042, 2026-12-22 (SIGNOFF PASS; the mirror figures are the same as in the run of eface1b). Extracted layout netlists (signoff's pex), kit mismatch models,
+6b80042, 2026-12-22 (SIGNOFF PASS; the mirror figures are the same as in the run of eface1b), and,
+for the resistor strings and the cap arrays, of commit c584691, 2026-12-22 (SIGNOFF PASS; the mirror
+and pair figures of that run are the same to the last digit). Extracted layout netlists (signoff's pex), kit mismatch models,
 40 fixed-seed samples at each corner. A row's figure is mean +/- 3 sigma about the mean; the row's
 limit applies to both.
 
@@ -92,15 +94,107 @@ The ntap ring is drawn 1 um wide, the width the kit's ntap1 needs for NBL.a; kul
 rings (Activ, contacts and Metal1, no nBuLay), which pass the kit's deck at 0.5 um as well (the
 ptap cell and every array's ring).
 
+## Resistor string (kulref/resstring.py)
+
+N equal units side by side in series (alternate ends joined on Metal1), a dummy unit at each end with
+both ends on the ring, a ptap ring on VSS (the units' body), ports TOP (node 0), TAP and BOT on Metal2.
+`paired=True` lays a cap_cmim unit over each resistor unit, in parallel with it (the compensated divider
+of the architecture, section 6.3): the bottom plate meets the unit's lower end by a via stack, the top
+plate runs past the MIM to a TopVia1 and a stack onto the upper end.
+
+| cell | units | unit W x L | capacitor a unit | R (tt) | area | wiring cap |
+|---|---|---|---|---|---|---|
+| rstring_rhigh16 | 16 rhigh + 2 dummies, tap at node 8 | 2.3 um x 180 um | | 1.77 Mohm | 11456 um^2 | 909 fF |
+| rstring_rppd16 | 16 rppd + 2 dummies, tap at node 8 | 2.0 um x 20 um | | 41.9 kohm | 1437 um^2 | 105 fF |
+| rstring_rhigh16c | as rstring_rhigh16, paired | 2.3 um x 180 um | cap_cmim 1.7 um x 178.1 um, 454 fF | 1.77 Mohm | 11456 um^2 | 1539 fF |
+
+The unit areas are set by the ratio limit: sigma(alpha) = sigma(unit) / sqrt(N), and sigma(unit) of
+rhigh is about 5.5 % um / sqrt(W L) (a probe of single units over 200 seeds, tt: 0.5 x 40 um 1.25 %,
+2 x 40 um 0.58 %, 2.3 x 180 um 0.252 %; rppd 2 x 20 um 0.259 %). rhigh's length gives at least 1.5 Mohm
+at every corner (fast_cold, bcs: 1.543 Mohm least of 40 samples).
+
+Bench `string` (benches/string.sp): 1 V across each string, DC; the paired string also stepped 0 to
+1 V in 100 ps and read 12 ns after the step.
+
+| row | limit | tt | slow_hot | fast_cold | hand 3 sigma |
+|---|---|---|---|---|---|
+| string_rhigh_ratio, mean -/+ 3 sigma | +/-0.3 % | -0.170 / +0.193 % | -0.170 / +0.193 % | -0.170 / +0.193 % | 0.189 % |
+| string_rppd_ratio | +/-0.3 % | -0.228 / +0.190 % | -0.229 / +0.190 % | -0.228 / +0.189 % | 0.194 % |
+| string_rhigh_r, every sample | at least 1.5 Mohm | 1.767 to 1.771 Mohm | 1.756 to 1.760 Mohm | 1.543 to 1.546 Mohm | |
+| string_rhighc_ratio_dc | +/-0.3 % | -0.131 / +0.159 % | -0.131 / +0.159 % | -0.130 / +0.159 % | 0.189 % |
+| string_rhighc_ratio (stretch: 12 ns and DC, the larger), nominal | +/-0.3 % | **-79.70 %** | **-78.13 %** | **-80.72 %** | see below |
+
+### The paired string misses at 12 ns
+
+12 ns after the step the tap is set by the capacitive ladder that the paired units form, and every
+inner node of that ladder carries the rhigh bodies' capacitance to the substrate: in the kit's rhigh
+model card about 47 fF a node for these units, against 454 fF a unit. A ladder of 16 series
+capacitors C with a shunt c at each inner node (kulref/analysis/ladder.py, a nodal solution) gives
+at the half:
+
+| c / C | tap error |
+|---|---|
+| 0.1026 (this cell, from the model card) | -84.5 % |
+| 0.01 | -25.2 % |
+| 0.001 | -3.1 % |
+| 0.0001 | -0.32 % |
+
+Three designs simulated with the kit's models at tt, schematic, no mismatch
+(benches/own/compensated_string.sp, run by `python3 -m kulref.sweep` and held against the ladder by
+tests/test_sweep.py):
+
+| design | resistor unit | capacitor unit | 12 ns (simulated) | ladder | DC |
+|---|---|---|---|---|---|
+| a, the drawn cell | rhigh 2.3 x 180 um | 1.7 x 178.1 um, 454 fF | -79.4 % | -84.5 % | -0.0001 % |
+| b, ten times the capacitance | rhigh 2.3 x 180 um | 17 x 178.1 um, 4.5 pF | -25.2 % | -25.7 % | -0.0001 % |
+| c, a narrow body | rhigh 0.5 x 39 um | 1.7 x 178.1 um, 454 fF | -18.1 % | -21.9 % | -0.0001 % |
+
+The shunt would have to be under 1e-4 of a unit's capacitance (hundreds of pF a unit), and a narrow
+body that shrinks it loses the DC matching (sigma(alpha) grows as 1/sqrt(W L)). Grading the units'
+capacitors to cancel the shunt would have to track the shunt's corners to 0.4 %. The row stays open
+on signoff/pending (brief:primitive:resistor_string), best figure -18.1 % (design c); the divider
+block must reach the ratio at the latch another way (review F6).
+
+## cap_cmim unit array (kulref/caparray.py)
+
+Whole columns per group in a mirror-symmetric order (every group's centroid at the centre), a dummy
+column between two neighbouring columns of one group, a ring of dummy units; one Metal5 plane under
+every unit (BOT); each column's top plates one TopMetal1 strip, each group's columns joined over the
+ring by TopMetal2 hops to the group's TopMetal1 bus; every dummy's top plate on BOT.
+
+| cell | groups | unit | layout | area | wiring cap |
+|---|---|---|---|---|---|
+| cap_2x8 | A 8, B 8 units | 7 um x 7 um, 74.6 fF | columns D A B D B A D, 4 active rows, dummy ring | 3075.5 um^2 | 86.6 fF |
+| cap_300f | C 4 units | 7 um x 7 um | 2 x 2 active, dummy ring | 1180.9 um^2 | 28.9 fF |
+
+Bench `cap` (benches/cap.sp): AC at 1 MHz, 1 V on one group's port, every other port at 0 V,
+C = -Im(I) / (2 pi f); A and B from the same mismatch sample.
+
+| row | limit | tt | slow_hot | fast_cold | hand |
+|---|---|---|---|---|---|
+| cap2_ratio, mean -/+ 3 sigma | +/-0.3 % | -0.181 / +0.213 % | -0.183 / +0.212 % | -0.179 / +0.213 % | 3 sigma 0.205 %, mean +0.011 % |
+| cap2_ca | 566 to 687 fF | 625.2 / 627.2 fF | 684.2 / 686.3 fF | 566.4 / 568.1 fF | 626.1 / 685.2 / 567.2 fF nominal |
+| cap300_c | 280 to 342 fF | 310.0 / 311.3 fF | 339.5 / 340.8 fF | 280.6 / 281.7 fF | 310.7 / 340.2 / 281.2 fF nominal |
+
+The hand column is the derivation beside each row in signoff/primitives.toml (the kit's cap_cmim area
+and perimeter terms, its wcs/bcs scale of 1.1 and 0.9 on the area term, its temperature coefficients,
+the extracted wiring, 1 % / sqrt(W L) per unit for mismatch). Without the dummy column between the two
+B columns the ratio carried +0.97 % at tt (one run at --samples 0): the outer active columns alone
+faced the ring.
+
 ## Layout rule check (kulref/rules.py, `make rules`)
 
 Over every GDS in build/gds, from the flattened geometry: every unit of a matched MOS array lies inside
-a closed tap ring of its kind, closed on Metal1 and contacted all round, and every array has a dummy at
-both ends of each row and a dummy row at the bottom and top. In the same run: 8 GDS files, no finding.
+a closed tap ring of its kind, closed on Metal1 and contacted all round; every matched array (MOS,
+resistor string, capacitors) has a dummy at both ends of each row, and every MOS or capacitor array a
+dummy row at the bottom and top (capacitors paired over a string excepted). In the run of c584691:
+13 GDS files, no finding.
 The read path's planted faults guard_ring_removed and dummy_row_removed (tests/faults/) are both caught
 (`make rules` prints MISSING GUARD RING and MISSING END DUMMY) by `signoff run signoff/readpath.toml`.
 
 ## KLayout LVS
 
-`make klvs` (the kit's KLayout LVS deck, run 2026-12-22 on the tree of 6b80042): mirror_1x2,
-mirror_28x13, pair_n1, pair_n8, pair_n64, pair_p8, ring_ntap_20x10 and ring_ptap_20x10: netlists match.
+`make klvs` (the kit's KLayout LVS deck, run 2026-12-22 on the tree of c584691, each cell's run folder
+emptied first): mirror_1x2, mirror_28x13, pair_n1, pair_n8, pair_n64, pair_p8, ring_ntap_20x10,
+ring_ptap_20x10, rstring_rhigh16, rstring_rppd16, rstring_rhigh16c, cap_2x8 and cap_300f: netlists
+match. (KLayout merges each string's series units, as netgen does.)
