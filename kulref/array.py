@@ -21,7 +21,7 @@ from .devices import ParameterError, nm
 
 # Layout constants in nm, built from the kit's rules (see the module docstring of route.py)
 GAP_X = 600          # Activ to Activ between units in a row
-BAR_NEAR, BAR_FAR = 250, 550   # gate bar's edges from the Activ edge, on the gate side
+BAR_NEAR, BAR_FAR = devices.GATE_BAR   # gate bar's edges from the Activ edge, on the gate side
 TAP_NEAR, TAP_FAR = 690, 1050  # tap strip's Activ from the Activ edge in a gate channel (one gate net)
 TAP_W = TAP_FAR - TAP_NEAR     # tap strip's Activ width
 TRACK_W, TRACK_PITCH, TRACK_EDGE = 290, 560, 450  # Metal2 tracks of a channel

@@ -15,6 +15,7 @@ MOS = {"pmosHV": ("sg13_hv_pmos", "Lmin_pmosHV"), "nmosHV": ("sg13_hv_nmos", "Lm
 L_MIN = {"pmosHV": 0.40, "nmosHV": 0.45}  # um, thick-oxide gate length minima of the PCells (Gat.a3/a4)
 W_MIN = 0.30  # um, the PCells' least finger width
 STEP = 0.01  # um, finger widths and lengths on this step draw with contacts
+GATE_BAR = (250, 550)  # nm, a contacted gate bar's near and far edge beyond the Activ edge (kulref's own)
 
 
 class ParameterError(ValueError):

@@ -75,8 +75,9 @@ def ring_cell(layout, name, kind, width_um, height_um, ring_width=0.5, net=None)
     y0 = (box.height() - unit.active.height()) // 2 // 10 * 10
     top.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(x0, y0)))
     g = unit.gates[0]
-    route.rect(top, "GatPoly", x0 + g.left, y0, x0 + g.right, y0 - 550)
-    bar = db.Box(x0 + g.left, y0 - 550, x0 + g.right, y0 - 250)
+    near, far = devices.GATE_BAR
+    route.rect(top, "GatPoly", x0 + g.left, y0, x0 + g.right, y0 - far)
+    bar = db.Box(x0 + g.left, y0 - far, x0 + g.right, y0 - near)
     route.contacts(top, bar, route.CNT_IN_POLY)
     route.rect(top, "Metal1", bar.left, bar.center().y - 130, bar.right, bar.center().y + 130)
     gx = bar.center().x

@@ -1,6 +1,6 @@
 * rstring_rhigh16c: rstring_rhigh16 (16 rhigh units of W = 2.3 um, L = 180 um in series, tapped at
 * node 8) with a cap_cmim of W = 1.7 um, L = 178.1 um in parallel with each unit, its top plate on the
-* unit's upper end. Written by hand, apart from the layout. The body terminal is VSS (the ring). The
+* unit's upper end. Written apart from the layout (not extracted from it). The body terminal is VSS (the ring). The
 * layout's two end dummies (resistor and capacitor) have both ends on VSS; netgen drops them.
 .subckt rstring_rhigh16c TOP TAP BOT VSS
 XR1 TOP n1 VSS rhigh w=2.3u l=180.0u

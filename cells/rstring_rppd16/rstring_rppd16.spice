@@ -1,5 +1,5 @@
 * rstring_rppd16: 16 rppd units of W = 2.0 um, L = 20.0 um in series, tapped at the half (node 8).
-* Written by hand, apart from the layout. The body terminal is VSS (the ring). The layout's two
+* Written apart from the layout (not extracted from it). The body terminal is VSS (the ring). The layout's two
 * end dummies have both ends on VSS; netgen drops them, so they are not listed here.
 .subckt rstring_rppd16 TOP TAP BOT VSS
 XR1 TOP n1 VSS rppd w=2.0u l=20.0u
