@@ -80,6 +80,7 @@ klvs: gds
 
 # docs/pelgrom.png from the last `signoff run signoff/primitives.toml`: make pelgrom RUN="what made it"
 pelgrom: venv
+	@test -n "$(RUN)" || { echo 'make pelgrom: say which run made the values: RUN="..."'; exit 1; }
 	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test,plot]'
 	$(PY) scripts/pelgrom.py --run "$(RUN)"
 

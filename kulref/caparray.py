@@ -168,9 +168,7 @@ def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, sep
         inner_edge = pad_at(0, 0).right if side < 0 else pad_at(nx - 1, 0).left
         route.rect(top, "TopMetal1", min(out, inner_edge), y0, max(out, inner_edge), y1)
         lo, hi = (out, edge - TV1_OFF_MIM + TV1_IN_TM1) if side < 0 else (edge + TV1_OFF_MIM - TV1_IN_TM1, out)
-        for x in route.cuts(lo, hi, TV1, TV1_SPACE, TV1_IN_TM1):
-            for y in route.cuts(y0, y1, TV1, TV1_SPACE, TV1_IN_TM1):
-                route.rect(top, "TopVia1", x - TV1 // 2, y - TV1 // 2, x + TV1 - TV1 // 2, y + TV1 - TV1 // 2)
+        route.cut_array(top, "TopVia1", db.Box(lo, y0, hi, y1), TV1, TV1_SPACE, TV1_IN_TM1)
         ties.append(tie)
 
     # buses: TopMetal1 bars outside the dummy rows, each across all the active columns
@@ -196,9 +194,7 @@ def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, sep
 
     # hops: TopMetal2 from each active column's end unit over the ring to its bus, TopVia2 at both ends
     def vias2(box):
-        for x in route.cuts(box.left, box.right, TV2, TV2_SPACE, TV2_IN_TM1):
-            for y in route.cuts(box.bottom, box.top, TV2, TV2_SPACE, TV2_IN_TM1):
-                route.rect(top, "TopVia2", x - TV2 // 2, y - TV2 // 2, x + TV2 - TV2 // 2, y + TV2 - TV2 // 2)
+        route.cut_array(top, "TopVia2", box, TV2, TV2_SPACE, TV2_IN_TM1)
 
     for i, g in enumerate(columns):
         if g is None:

@@ -76,8 +76,15 @@ def mos(layout, kind, w, l, ng=1):
     return Mos(cell, kind, w, l, ng, active, strips, gates)
 
 
-RES = {"rhigh": ("rhigh", 0.96), "rppd": ("rppd", 0.50)}  # PCell, least length in um (Rhi.*, Rppd.*)
-RES_W_MIN = 0.50  # um, least width of both (Rhi_a, Rppd_a)
+def _um(value):
+    """A techParams length such as '0.96u', in um."""
+    return float(str(value).rstrip("u"))
+
+
+# PCell, least width and least length in um, from the kit's techParams (Rhi_a, rhigh_minL, ...)
+RES = {kind: (kind, tech.rule(rule), _um(tech.rules()[f"{kind}_minL"]))
+       for kind, rule in (("rhigh", "Rhi_a"), ("rppd", "Rppd_a"))}
+MIM_MIN = tech.rule("Mim_a")  # um, the least MIM side (MIM.a)
 
 
 @dataclasses.dataclass
@@ -96,8 +103,8 @@ def resistor(layout, kind, w, l):
     """One straight rhigh or rppd of width w and body length l in um (no bends)."""
     if kind not in RES:
         raise ParameterError(f"kind = {kind!r}: one of {', '.join(RES)}")
-    check_length("w", w, RES_W_MIN)
-    check_length("l", l, RES[kind][1])
+    check_length("w", w, RES[kind][1])
+    check_length("l", l, RES[kind][2])
     lib = tech.load_pcells()
     cell = layout.create_cell(RES[kind][0], lib.name(), {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": "0"})
     if cell is None:
@@ -122,8 +129,8 @@ class Mim:
 
 def mim(layout, w, l):
     """One cap_cmim of w x l um (the MIM), drawn by the kit's cmim PCell."""
-    check_length("w", w, 1.14, 0.005)
-    check_length("l", l, 1.14, 0.005)
+    check_length("w", w, MIM_MIN, tech.GRID)
+    check_length("l", l, MIM_MIN, tech.GRID)
     lib = tech.load_pcells()
     cell = layout.create_cell("cmim", lib.name(), {"w": f"{w:.3f}u", "l": f"{l:.3f}u"})
     if cell is None:

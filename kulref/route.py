@@ -43,14 +43,20 @@ def cuts(lo, hi, size, space, inset):
     return [start + k * (size + space) for k in range(n)]
 
 
-def contacts(cell, box, inset):
-    """Fill a box (nm) with a contact array, the inset from its edges; returns the count."""
-    xs = cuts(box.left, box.right, CNT, CNT_SPACE, inset)
-    ys = cuts(box.bottom, box.top, CNT, CNT_SPACE, inset)
+def cut_array(cell, layer, box, size, space, inset):
+    """Fill a box (nm) with square cuts on `layer` (Cont, TopVia1, ...), the inset from its edges;
+    returns the count."""
+    xs = cuts(box.left, box.right, size, space, inset)
+    ys = cuts(box.bottom, box.top, size, space, inset)
     for x in xs:
         for y in ys:
-            rect(cell, "Cont", x - CNT // 2, y - CNT // 2, x + CNT // 2, y + CNT // 2)
+            rect(cell, layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
     return len(xs) * len(ys)
+
+
+def contacts(cell, box, inset):
+    """Fill a box (nm) with a contact array, the inset from its edges; returns the count."""
+    return cut_array(cell, "Cont", box, CNT, CNT_SPACE, inset)
 
 
 VIAS = {1: ("Metal1", "Via1", "Metal2"), 2: ("Metal2", "Via2", "Metal3"),
