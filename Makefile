@@ -15,7 +15,7 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 OSDI   := build/osdi/mtj.osdi
 SAMPLES ?= 200
 
-.PHONY: all venv osdi gds rules demo test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom clean
+.PHONY: all venv osdi gds rules demo analysis test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom clean
 
 all: venv osdi gds demo
 
@@ -37,14 +37,22 @@ build/gds/%.gds: cells/%/layout.py $(wildcard kulref/*.py) | $(VENV)/.installed
 	mkdir -p build/gds
 	PYTHONPATH=$(CURDIR) $(PY) $< build/gds/$*.gds
 
-# The demo at tt: the hand analysis of the paper's device table, the independent ngspice sweep,
-# and the mirror bench of the primitives at tt (one plain run, no mismatch).
+# The demo at tt: the hand analysis of the design's cell (and the pessimistic one beside it), the
+# BSEL table, the independent ngspice sweep, and the mirror bench of the primitives at tt (one plain
+# run, no mismatch).
 demo: venv osdi gds
-	$(PY) -m kulref.analysis --rh 2500 --rl 1220 --drh 600 --drl 100 --rt 917 --imax 200e-6
+	$(PY) -m kulref.analysis
+	$(PY) -m kulref.analysis.bsel
 	$(PY) -m kulref.sweep
 	signoff sim signoff/primitives.toml mirror --corner tt --samples 0
 
 test: pytest rules signoff-primitives signoff-readpath pending
+
+# The analysis report and the committed BSEL table, both generated (tests/test_bsel.py regenerates
+# the table and compares); the report runs ngspice for R_T, the bitline and the budget.
+analysis: venv osdi
+	$(PY) -m kulref.analysis.bsel --write
+	$(PY) -m kulref.analysis --budget-mv 2.7 --report docs/analysis.md
 
 # kulref's layout rule check over every GDS in build/gds: guard rings and end dummies (kulref/rules.py)
 rules: gds

@@ -68,6 +68,11 @@ def run(deck, folder, names, kit=False, osdi=OSDI, timeout=600):
     The folder is emptied first and gets a .spiceinit: the kit's (if `kit`) and the osdi line of
     the MTJ model. Returns {name: float}; raises SpiceError on any failure.
     """
+    return parse(run_raw(deck, folder, kit, osdi, timeout), names)
+
+
+def run_raw(deck, folder, kit=False, osdi=OSDI, timeout=600):
+    """As run(), but returns what ngspice printed on its standard output, unparsed."""
     folder = Path(folder).resolve()
     if ROOT / "build" not in folder.parents:
         raise SpiceError(f"{folder}: run folders live under {ROOT / 'build'}")
@@ -94,14 +99,29 @@ def run(deck, folder, names, kit=False, osdi=OSDI, timeout=600):
     if proc.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed (exit {proc.returncode}) in {folder}: "
                          + "; ".join(errors[:3] or log.splitlines()[-3:]))
-    return parse(proc.stdout, names)
+    return proc.stdout
 
 
-def sweep(prefix, folder=None):
-    """Run one of DECKS in build/sweep/<deck>/ (or `folder`); returns {name: float}."""
+def with_params(text, params):
+    """The deck's text with `name=value` of its .param lines replaced; each name must be on exactly
+    one .param line (for example {"drl": "100"}, the pessimistic cell)."""
+    lines = text.splitlines(keepends=True)
+    for name, value in (params or {}).items():
+        pattern = re.compile(rf"(?<![\w]){re.escape(name)}=\S+")
+        hits = [k for k, line in enumerate(lines) if line.lower().startswith(".param") and pattern.search(line)]
+        if len(hits) != 1:
+            raise SpiceError(f".param {name}: found on {len(hits)} .param lines of the deck, not one")
+        lines[hits[0]] = pattern.sub(f"{name}={value}", lines[hits[0]], count=1)
+    return "".join(lines)
+
+
+def sweep(prefix, folder=None, params=None):
+    """Run one of DECKS in build/sweep/<deck>/ (or `folder`), its .param values replaced by
+    `params`; returns {name: float}."""
     deck, names, kit = DECKS[prefix]
     folder = folder or ROOT / "build" / "sweep" / Path(deck).stem
-    return run(Path(deck), folder, names, kit=kit)
+    text = with_params((ROOT / deck).read_text(), params)
+    return run(text, folder, names, kit=kit)
 
 
 def main():

@@ -34,7 +34,8 @@
 //   rh       2500      ohm   high-state resistance at near-zero current
 //   rl       1220      ohm   low-state resistance at near-zero current
 //   drh      600       ohm   high-state roll-off at imax
-//   drl      100       ohm   low-state roll-off at imax
+//   drl      10        ohm   low-state roll-off at imax (the design's cell: the paper's Table I rows,
+//                             R_L1 - R_L2 = 5.3 ohm at beta 2.13; 100 ohm is the pessimistic case)
 //   imax     200e-6    A     largest non-disturbing read current (roll-off reference)
 //   state0   0         -     initial state: 0 low, 1 high
 //   ic       500e-6    A     switching current (Section V: ~500 uA with a 4 ns write pulse)
@@ -82,7 +83,7 @@ module mtj(p, n);
   parameter real rh = 2500 from (0:inf);
   parameter real rl = 1220 from (0:inf);
   parameter real drh = 600 from [0:inf);
-  parameter real drl = 100 from [0:inf);
+  parameter real drl = 10 from [0:inf);
   parameter real imax = 200e-6 from (0:inf);
   parameter integer state0 = 0 from [0:1];
   parameter real ic = 500e-6 from (0:inf);

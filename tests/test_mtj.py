@@ -14,7 +14,9 @@ from kulref.analysis.law import resistance
 from kulref.sweep import OSDI, ROOT, SpiceError, parse, run
 
 RUNS = ROOT / "build" / "test" / "mtj"
-TABLE = {0: (1220, 100), 1: (2500, 600)}   # state0: (R0, dRmax) in ohm, paper's Table I
+TABLE = {0: (1220, 10), 1: (2500, 600)}    # state0: (R0, dRmax) in ohm, the model's defaults: the
+                                           # design's cell (paper's Table I, review finding F1)
+PESSIMISTIC_DRL = 100                      # ohm, the pessimistic low state
 IMAX = 200e-6
 POINTS_UA = [1, 2, 3, 5, 7] + list(range(10, 201, 10))   # 25 points, 1 uA to I_max
 # The sweep steps 0.1 uA: ngspice's DC sweep leaves a second-order error of dR/dI * step^2 on V
@@ -31,12 +33,14 @@ def osdi():
     return OSDI
 
 
-@pytest.mark.parametrize("state0", [0, 1])
-def test_dc_sweep_matches_law(state0):
+@pytest.mark.parametrize("state0, drl", [(0, None), (1, None), (0, PESSIMISTIC_DRL)])
+def test_dc_sweep_matches_law(state0, drl):
+    # The model's defaults (the design's cell), and the pessimistic low state given on the card
     meas = "\n".join(f"meas dc v{k} find v(p) at={ua}u" for k, ua in enumerate(POINTS_UA))
     echo = "\n".join(f'echo "v{k} = $&v{k}"' for k in range(len(POINTS_UA)))
+    card = "" if drl is None else f" drl={drl}"
     deck = f"""* mtj DC sweep, state0 = {state0}
-.model mtjx mtj state0={state0}
+.model mtjx mtj state0={state0}{card}
 N1 p 0 mtjx
 I1 0 p DC 1u
 .control
@@ -51,9 +55,10 @@ echo "nflip = $&nflip"
 .end
 """
     names = [f"v{k}" for k in range(len(POINTS_UA))]
-    got = run(deck, RUNS / f"dc_state{state0}", names + ["nflip"])
+    got = run(deck, RUNS / f"dc_state{state0}_drl{drl}", names + ["nflip"])
     assert got["nflip"] == 0
     r0, dr = TABLE[state0]
+    dr = dr if drl is None else drl
     for k, ua in enumerate(POINTS_UA):
         i = ua * 1e-6
         want = resistance(r0, dr, IMAX, i)

@@ -9,7 +9,8 @@ import pytest
 from kulref.analysis import Cell, beta_equal, margins
 from kulref.sweep import OSDI, ROOT, sweep
 
-CELL = Cell(rh=2500, rl=1220, drh=600, drl=100, rt=917, imax=200e-6)   # paper's Table I
+CELL = Cell(rh=2500, rl=1220, drh=600, drl=10, rt=917, imax=200e-6)    # the design's cell
+PESSIMISTIC = Cell(rh=2500, rl=1220, drh=600, drl=100, rt=917, imax=200e-6)   # the first reading
 RUNS = ROOT / "build" / "test" / "sweep"
 
 
@@ -22,10 +23,12 @@ def osdi():
         pytest.fail(f"make osdi failed:\n{made.stdout}{made.stderr}")
 
 
-def test_resistor_sweep_matches_analysis():
-    got = sweep("resistor", RUNS / "beta_sweep")
-    beta = beta_equal(CELL)
-    sm1, sm0 = margins(CELL, beta)
+@pytest.mark.parametrize("cell, params", [(CELL, None), (PESSIMISTIC, {"drl": "100"})],
+                         ids=["design", "pessimistic"])
+def test_resistor_sweep_matches_analysis(cell, params):
+    got = sweep("resistor", RUNS / f"beta_sweep_drl{cell.drl:g}", params)
+    beta = beta_equal(cell)
+    sm1, sm0 = margins(cell, beta)
     assert got["beta_equal"] == pytest.approx(beta, rel=2e-3)
     assert got["sm1_mv"] == pytest.approx(sm1 * 1e3, abs=0.05)
     assert got["sm0_mv"] == pytest.approx(sm0 * 1e3, abs=0.05)

@@ -6,18 +6,19 @@
 * Four read branches (high and low cell, each at I1 and at I2), each an ideal current source into
 * models/mtj.va in series with R_T. I2 = I_max = 200 uA; I1 = I2 / beta. beta is the DC value of
 * Vbeta, swept from 2.000 in steps of 1e-4 (3000 points, the last 2.2999); meas finds SM1 = SM0.
-* Device table: paper's Table I (rh 2500, rl 1220, drh 600, drl 100 ohm, imax 200 uA), alpha 0.5.
+* Device table: the design's cell, paper's Table I (rh 2500, rl 1220, drh 600, drl 10 ohm, imax 200 uA),
+* alpha 0.5; drl = 100 ohm is the pessimistic case (tests/test_sweep.py runs both).
 * No MOS device: temperature and corner do not enter. Load build/osdi/mtj.osdi first
 * (python3 -m kulref.sweep writes a .spiceinit with the osdi line into its run folder).
 *
 * Prints: beta_equal (-), sm1_mv = sm0_mv at beta_equal (mV), i1_ua at beta_equal (uA; = 200 / beta),
 *         nflipped (MTJ instances whose state flipped anywhere in the sweep; must be 0).
 
-.param imax=200u rt=917 alpha=0.5
+.param imax=200u rt=917 alpha=0.5 drl=10
 
 * the cells under test
-.model mtjh mtj state0=1 rh=2500 rl=1220 drh=600 drl=100 imax={imax}
-.model mtjl mtj state0=0 rh=2500 rl=1220 drh=600 drl=100 imax={imax}
+.model mtjh mtj state0=1 rh=2500 rl=1220 drh=600 drl={drl} imax={imax}
+.model mtjl mtj state0=0 rh=2500 rl=1220 drh=600 drl={drl} imax={imax}
 NH1 h1 th1 mtjh
 RH1 th1 0 {rt}
 NH2 h2 th2 mtjh

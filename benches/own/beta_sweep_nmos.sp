@@ -17,12 +17,12 @@
 *         nflipped (MTJ instances whose state flipped anywhere in the sweep; must be 0).
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.param imax=200u rt=917 alpha=0.5 wacc=1.655u lacc=0.45u vwl=3.3
+.param imax=200u rt=917 alpha=0.5 wacc=1.655u lacc=0.45u vwl=3.3 drl=10
 .temp 27
 
 * the cells under test: MTJ over the access transistor
-.model mtjh mtj state0=1 rh=2500 rl=1220 drh=600 drl=100 imax={imax}
-.model mtjl mtj state0=0 rh=2500 rl=1220 drh=600 drl=100 imax={imax}
+.model mtjh mtj state0=1 rh=2500 rl=1220 drh=600 drl={drl} imax={imax}
+.model mtjl mtj state0=0 rh=2500 rl=1220 drh=600 drl={drl} imax={imax}
 NH1 h1 th1 mtjh
 XH1 th1 wl 0 0 sg13_hv_nmos w={wacc} l={lacc} ng=1 m=1
 NH2 h2 th2 mtjh

@@ -4,7 +4,7 @@
 * stops, I2 charges the bitline and divider (about 0.3 pF) for the rest of the latch phase and BL is
 * left floating high; the next word line then discharges it through its cell. Hand figure of the case:
 * 192 uA x 3 ns / 0.3 pF = 1.92 V, then 1.92 V / (1220 + 917 ohm) = 0.90 mA through the cell.
-* Cell: low-state MTJ (R_L 1220 ohm, the larger current) over the access sg13_hv_nmos of
+* Cell: low-state MTJ (R_L 1220 ohm, dR_Lmax 10 ohm, the larger current) over the access sg13_hv_nmos of
 * beta_sweep_nmos.sp (W = 1.655 um, L = 0.45 um), word line 0 -> 3.3 V in 100 ps at 1 ns; mos_tt, 27 C.
 * Two bitlines: bl_f starts at 1.92 V (left floating), bl_d at 0 V (discharged to VSS first, the fix).
 * The run starts from these initial conditions (uic), so the cell's inner node charges through the MTJ
@@ -17,11 +17,11 @@
 *         nflipped (MTJ instances whose state flipped; a low cell is not disturbed by a read current).
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.param imax=200u wacc=1.655u lacc=0.45u vwl=3.3 cbl=0.3p vbl0=1.92
+.param imax=200u wacc=1.655u lacc=0.45u vwl=3.3 cbl=0.3p vbl0=1.92 drl=10
 .temp 27
 
 * the cells under test
-.model mtjl mtj state0=0 rh=2500 rl=1220 drh=600 drl=100 imax={imax}
+.model mtjl mtj state0=0 rh=2500 rl=1220 drh=600 drl={drl} imax={imax}
 VSF bl_f cf 0
 NF cf tf mtjl
 XF tf wl 0 0 sg13_hv_nmos w={wacc} l={lacc} ng=1 m=1

@@ -9,6 +9,8 @@ models/mtj.va, so that V = I R(I) keeps rising; up to I_max the law is the paper
 
 import math
 
+import numpy as np
+
 ISMOOTH = 1e-9  # A, the same constant as `ismooth` in models/mtj.va
 RSAT = 0.2      # the same as `rsat` in models/mtj.va
 
@@ -24,3 +26,11 @@ def resistance(r0, dr, imax, current, scale=1.0):
     if ia > imax:
         ia = imax + RSAT * imax * math.tanh((ia - imax) / (RSAT * imax))
     return scale * (r0 - dr * ia / imax)
+
+
+def resistance_array(r0, dr, imax, current, scale=1.0):
+    """resistance() over numpy arrays (current and scale broadcast), in ohm; the same law."""
+    i = np.asarray(current, dtype=float)
+    ia = np.sqrt(i * i + ISMOOTH * ISMOOTH) - ISMOOTH
+    ia = np.where(ia > imax, imax + RSAT * imax * np.tanh((ia - imax) / (RSAT * imax)), ia)
+    return np.asarray(scale, dtype=float) * (r0 - dr * ia / imax)
