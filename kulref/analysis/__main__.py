@@ -245,16 +245,19 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: error: {message}\n")
 
 
-def git_commit():
-    """The short hash of HEAD, with '+changes' when the tree differs from it; 'unknown' without git."""
+def git_commit(ignore=None):
+    """The short hash of HEAD, with '+changes' when a tracked file other than `ignore` (the report
+    being written) differs from it; 'unknown' without git."""
     import subprocess
     from pathlib import Path
     root = Path(__file__).resolve().parents[2]
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout.splitlines()
+        skip = Path(ignore).resolve() if ignore else None
+        dirty = [line for line in status if (root / line[3:]).resolve() != skip]
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
     return head + ("+changes" if dirty else "")
@@ -311,8 +314,9 @@ def main(argv=None):
         print(f"{name} = {fmt(value)}")
     if args.report:
         command = "python3 -m kulref.analysis " + shlex.join(sys.argv[1:] if argv is None else argv)
+        commit = git_commit(ignore=args.report)
         with open(args.report, "w") as fh:
-            fh.write(report(cell, f, pf, args.pessimistic_drl, command.strip(), git_commit(), extra))
+            fh.write(report(cell, f, pf, args.pessimistic_drl, command.strip(), commit, extra))
         print(f"report = {args.report}")
     return 0
 
