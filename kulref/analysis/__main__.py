@@ -206,8 +206,9 @@ def report(cell, f, pess, p, command, commit, extra=""):
         "straight line against the measured curve.",
         "- B. The paper's alpha range is at its beta 2.13. At 2.13 our upper edge "
         f"({f['paper_beta_alpha_dev_max_pct']:+.2f} %, set by SM1) and lower edge "
-        f"({f['paper_beta_alpha_dev_min_pct']:+.2f} %, set by SM0) lie within 0.4 % of the paper's "
-        "+4.13 % / -5.71 %.",
+        f"({f['paper_beta_alpha_dev_min_pct']:+.2f} %, set by SM0) lie "
+        f"{f['paper_beta_alpha_dev_max_pct'] - 4.13:+.2f} and {f['paper_beta_alpha_dev_min_pct'] + 5.71:+.2f} "
+        "points from the paper's +4.13 % / -5.71 %.",
         f"- C. The paper's +/-130 ohm is at beta 2.13; at that beta our limits are "
         f"{f['paper_beta_rt_shift_neg_ohm']:+.1f} / {f['paper_beta_rt_shift_pos_ohm']:+.1f} ohm. At beta_equal "
         "both limits are the equal margin over alpha I2.",
@@ -224,6 +225,9 @@ def report(cell, f, pess, p, command, commit, extra=""):
     ]
     out += table(hand_rows(pess, HAND_PESSIMISTIC, "pessimistic"))
     out += [
+        "",
+        f"Notes A to E as above. With this cell the law gives R_L1 - R_L2 = {pess['paper_beta_dr_l_ohm']:.1f} "
+        "ohm at beta 2.13 against Table I's 5.3 ohm: the reason the design takes 10 ohm.",
         "",
         "Eq. 10 (Section III-B), derived with sympy from SM1 = SM0 and the linear law (|I| = I):",
         "",

@@ -100,15 +100,18 @@ def bsel_section(tables):
                  else "The pessimistic cell (dR_Lmax = 100 ohm)")
         out += [f"### {title}", ""] + bsel_rows(cell, grid, bands, plan)
         more = bsel.more_units(bands[:bsel.N_CODES], n2_to=1000)
+        whole = [abs(p["whole"][2]) for p in plan]
+        quant = max(abs(p["fractional"][3]) for p in plan)
         out += ["", "Whole units cannot reach the steps: with the I2 group of 28 units the I1 group is "
-                "13 or 14 units (beta 2.154 or 2.000), 2 to 4 % off every code (cost in the last column). "
+                f"13 or 14 units (beta 2.154 or 2.000), {min(whole):.1f} to {max(whole):.1f} % off the "
+                "codes (cost in the last column). "
                 "Whole units alone bring every code within 0.12 % of its beta only at " +
                 (f"{more[0]} units for I2 ({', '.join(map(str, more[1]))} for I1)" if more
                  else "no I2 group up to 1000 units") +
                 ". The unit plan is therefore 28 whole units for I2 and, for I1, 13 whole units and m "
                 "sub-units of 1/16 of a unit (same L, a sixteenth of the current; a sub-unit's own "
                 "systematic error of a few % is about 0.02 % of I1, and its mismatch weighs 1/16), "
-                "m set by BSEL: quantisation under 1/32 of a unit, at most 0.15 % of beta.", ""]
+                f"m set by BSEL: quantisation at most 1/32 of a unit, here {quant:.3f} % of beta at most.", ""]
     dw = [b.worst.margin * 1e3 for b in results["design"][0][:bsel.N_CODES]]
     pw = [b.worst.margin * 1e3 for b in results["pessimistic"][0][:bsel.N_CODES]]
     gain = [d - q for d, q in zip(dw, pw)]
