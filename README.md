@@ -22,7 +22,8 @@ row.
 | `make gds` | `build/gds/NAME.gds` from `cells/NAME/layout.py` |
 | `make rules` | kulref's layout rule check over build/gds (guard rings, end dummies) |
 | `make osdi` | `build/osdi/mtj.osdi` from `models/mtj.va` (OpenVAF) |
-| `make demo` | the hand analysis of the paper's cell, the independent ngspice sweeps, the mirror bench at tt |
+| `make demo` | the hand analysis of the design's cell, the BSEL table, the independent ngspice sweeps, the mirror bench at tt |
+| `make analysis` | kulref/analysis/bsel_table.txt and docs/analysis.md (both generated; runs ngspice) |
 | `make test` | pytest, `make rules`, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
 | `make klvs` | the kit's KLayout LVS deck on each cell (the customer's request; signoff's LVS is the sign-off) |
 | `make pelgrom RUN="..."` | docs/pelgrom.png from the last primitives run (installs the plot extra, matplotlib) |
@@ -35,7 +36,11 @@ row.
 
 | part | where | state |
 |---|---|---|
-| hand analysis (equal-margin beta, bounds on beta, alpha, R_T shift) | kulref/analysis, docs/analysis.md | done; BSEL table over corners not built |
+| hand analysis of the design's cell (dR_Lmax 10 ohm) and the pessimistic one (100 ohm): equal-margin beta, bounds on beta, alpha, R_T shift | kulref/analysis, `python3 -m kulref.analysis`, docs/analysis.md | done |
+| R_T(I) of the access device over five MOS corners, -40 to 125 C, 3.0 to 3.6 V | benches/own/rt_access.sp, kulref/analysis/access.py | done |
+| BSEL table: four temperature bands, beta of each over its whole band, in the mirror's units | `python3 -m kulref.analysis.bsel`, kulref/analysis/bsel_table.txt (generated, committed) | done |
+| bitline capacitance, settling, read-time budget; error budget of each band | kulref/analysis/bitline.py, budget.py, docs/analysis.md sections 4 and 5 | done |
+| CI budget of the specification, column stand-in timed | benches/own/column_standin.sp, docs/ci-time.md | projection |
 | MTJ compact model (Verilog-A) | models/mtj.va | done |
 | independent ngspice sweep of beta and margins | benches/own/beta_sweep*.sp, kulref/sweep.py | done |
 | matched MOS array (end dummies, dummy rows, tap strips, ring, trunks) | kulref/array.py | shared by the mirror and the pair |
