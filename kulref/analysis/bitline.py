@@ -745,18 +745,13 @@ def figures(data, w_top=None, w_bot=W_BOT, beta=BETA, i2=I2, s=S_SLOW, timing=Ti
                                         beta, i2, s)["c1_mv"]
     # 4. settling tables (one solve a corner and table)
     for name, cd in data.items():
-        cases = [_case1(cd, c, wd, w_bot, beta, i2, s) for c in C1_TABLE for wd in WIDTHS]
-        t, _ = solve(cases)
-        t = _settled(t, 200e-9).reshape(len(C1_TABLE), len(WIDTHS))
-        for a, c in enumerate(C1_TABLE):
-            for b, wd in enumerate(WIDTHS):
-                f[f"t1_{name}_c{c * 1e15:.0f}_w{_tag(wd)}_ns"] = t[a, b] * 1e9
-        cases = [_case1(cd, c, w_top, wd, beta, i2, s) for c in C1_TABLE for wd in WIDTHS]
-        t, _ = solve(cases)
-        t = _settled(t, 200e-9).reshape(len(C1_TABLE), len(WIDTHS))
-        for a, c in enumerate(C1_TABLE):
-            for b, wd in enumerate(WIDTHS):
-                f[f"t1_{name}_c{c * 1e15:.0f}_wb{_tag(wd)}_ns"] = t[a, b] * 1e9
+        # read 1 against C1 and the top switch's width, then against C1 and the bottom switch's
+        for tag, switches in (("w", lambda wd: (wd, w_bot)), ("wb", lambda wd: (w_top, wd))):
+            t, _ = solve([_case1(cd, c, *switches(wd), beta, i2, s) for c in C1_TABLE for wd in WIDTHS])
+            t = _settled(t, 200e-9).reshape(len(C1_TABLE), len(WIDTHS))
+            for a, c in enumerate(C1_TABLE):
+                for b, wd in enumerate(WIDTHS):
+                    f[f"t1_{name}_c{c * 1e15:.0f}_{tag}{_tag(wd)}_ns"] = t[a, b] * 1e9
         t, _ = solve([_case2(cd, c, w_top, beta, i2, s) for c in CDIV_TABLE])
         for c, x in zip(CDIV_TABLE, _settled(t, 200e-9)):
             f[f"t2_{name}_cdiv{c * 1e15:.0f}_ns"] = x * 1e9
