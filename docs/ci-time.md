@@ -214,4 +214,8 @@ signoff runs), wall time of `make test` as `.ci/run` prints it:
 | commit | cores | make test (s) | pytest |
 |---|---|---|---|
 | ec509c4 | 8 | 115 | 261 passed in 28.2 s |
-| CI2_COMMIT | 2 (`taskset -c 0,1`) | CI2_SECONDS | CI2_PYTEST |
+| bf80a50 | 2 (`taskset -c 0,1`) | 200 | 261 passed in 28.4 s |
+| 7ed87f1 | 2 (`taskset -c 0,1`) | 199 | 261 passed in 25.5 s |
+| 7ed87f1 | 8 | 95 | 261 passed in 20.2 s |
+
+All four green: primitives SIGNOFF PASS, readpath SIGNOFF OPEN with every failure on signoff/pending.
