@@ -102,17 +102,76 @@ def run_raw(deck, folder, kit=False, osdi=OSDI, timeout=600):
     return proc.stdout
 
 
-def with_params(text, params):
-    """The deck's text with `name=value` of its .param lines replaced; each name must be on exactly
-    one .param line (for example {"drl": "100"}, the pessimistic cell)."""
+def with_params(text, params, deck="deck"):
+    """The deck's text with `name=value` of its .param lines replaced (for example {"drl": 100},
+    the pessimistic cell). A number must be finite and is written with 9 digits; a string goes in
+    as it is. Each name must stand exactly once on the deck's .param lines."""
     lines = text.splitlines(keepends=True)
     for name, value in (params or {}).items():
+        if not isinstance(value, str):
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ValueError(f"{deck}: .param {name} = {value!r}: not a finite number")
+            value = f"{value:.9g}"
         pattern = re.compile(rf"(?<![\w]){re.escape(name)}=\S+")
         hits = [k for k, line in enumerate(lines) if line.lower().startswith(".param") and pattern.search(line)]
-        if len(hits) != 1:
-            raise SpiceError(f".param {name}: found on {len(hits)} .param lines of the deck, not one")
+        if len(hits) != 1 or len(pattern.findall(lines[hits[0]])) != 1:
+            raise SpiceError(f"{deck}: .param {name}: expected once, found on {len(hits)} .param lines")
         lines[hits[0]] = pattern.sub(f"{name}={value}", lines[hits[0]], count=1)
     return "".join(lines)
+
+
+def sub_once(pattern, repl, text, what, deck):
+    """re.subn over the deck's lines that must replace exactly one line."""
+    new, n = re.subn(pattern, repl, text, flags=re.M)
+    if n != 1:
+        raise SpiceError(f"{deck}: expected one {what} line, found {n}")
+    return new
+
+
+def table_rows(text, tag, nfields, label, key=None):
+    """The numeric rows `tag f1 f2 ...` of a deck's output and its count `tag_points = N`. Any
+    garbled, non-finite or missing line, a point printed twice (its first `key` fields, when key is
+    given), or a count that disagrees raises SpiceError."""
+    rows, declared, seen = [], None, set()
+    for line in text.splitlines():
+        if line.startswith(tag + "_points"):
+            m = re.fullmatch(rf"{tag}_points = (\d+)", line.strip())
+            if not m:
+                raise SpiceError(f"{label}: garbled line {line!r}")
+            declared = int(m.group(1))
+            continue
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            if line.startswith(tag):
+                raise SpiceError(f"{label}: garbled line {line!r}")
+            continue
+        if len(fields) != nfields + 1:
+            raise SpiceError(f"{label}: garbled line {line!r}")
+        try:
+            values = [float(x) for x in fields[1:]]
+        except ValueError:
+            raise SpiceError(f"{label}: garbled line {line!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise SpiceError(f"{label}: line {line!r} is not finite")
+        if key:
+            if tuple(values[:key]) in seen:
+                raise SpiceError(f"{label}: line {line!r}: this point was printed twice")
+            seen.add(tuple(values[:key]))
+        rows.append(values)
+    if declared is None:
+        raise SpiceError(f"{label}: ngspice printed no `{tag}_points = N` (the run did not finish)")
+    if declared != len(rows):
+        raise SpiceError(f"{label}: {len(rows)} `{tag}` lines read, the deck counted {declared} "
+                         "(lines missing or added)")
+    return rows
+
+
+def grid_index(grid, value, what, label, tol):
+    """The index of value on a deck's swept grid (within tol); off the grid raises SpiceError."""
+    for k, g in enumerate(grid):
+        if abs(g - value) <= tol:
+            return k
+    raise SpiceError(f"{label}: {what} {value!r} is not on the swept grid")
 
 
 def sweep(prefix, folder=None, params=None):

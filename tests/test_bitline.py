@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from kulref.analysis import bitline as bl
-from kulref.sweep import OSDI, ROOT, SpiceError
+from kulref.sweep import OSDI, ROOT, SpiceError, with_params
 
 RUNS = ROOT / "build" / "test" / "bitline"
 
@@ -300,13 +300,13 @@ def test_corner_text_sets_the_three_lines():
 
 def test_set_params_refuses_unknown_and_doubled_names():
     text = bl.corner_text(bl.DECK_SETTLE, "slow_hot")
-    assert "c1=2.5e-13 " in bl.set_params(text, {"c1": 250e-15})
+    assert "c1=2.5e-13 " in with_params(text, {"c1": 250e-15})
     with pytest.raises(SpiceError):
-        bl.set_params(text, {"nokit": 1.0})
+        with_params(text, {"nokit": 1.0})
     with pytest.raises(SpiceError):
-        bl.set_params(text + ".param c1=1\n", {"c1": 250e-15})
+        with_params(text + ".param c1=1\n", {"c1": 250e-15})
     with pytest.raises(ValueError):
-        bl.set_params(text, {"c1": float("nan")})
+        with_params(text, {"c1": float("nan")})
 
 
 def test_wire_from_the_kit_lef(tmp_path):

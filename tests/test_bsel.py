@@ -147,7 +147,8 @@ def test_parse_reads_a_whole_run():
     (lambda t: t.replace("rt 27 3.3 0.0001 0.09\n", "rt 28 3.3 0.0001 0.09\n"), "not on the swept grid"),
     (lambda t: t.replace("rt 27 3.3 0.0001 0.09\n", "rt 27 3.3 0.0001 0.09\nrt 27 3.3 0.0001 0.09\n"),
      "twice"),
-    (lambda t: t.replace("rt 27 3.3 0.0001 0.09\n", "rt 27 3.3 0.0001 nan\n"), "positive number"),
+    (lambda t: t.replace("rt 27 3.3 0.0001 0.09\n", "rt 27 3.3 0.0001 nan\n"), "not finite"),
+    (lambda t: t.replace("rt 27 3.3 0.0001 0.09\n", "rt 27 3.3 0.0001 -0.09\n"), "positive number"),
     (lambda t: t.split("rt_points")[0], "rt_points"),                            # run cut short
     (lambda t: t.replace("rt_points = ", "rt_points = 1"), "counted"),
     (lambda t: "", "rt_points"),

@@ -77,3 +77,17 @@ def test_compensated_string_against_the_ladder():
         assert got[f"{k}_12ns_pct"] == pytest.approx(hand, rel=0.25), k
         assert got[f"{k}_12ns_pct"] < -10, k
         assert abs(got[f"{k}_dc_pct"]) < 0.01, k
+
+
+def test_with_params_replaces_once_and_refuses_the_rest():
+    from kulref.sweep import SpiceError, with_params
+    deck = ".param imax=200u rt=917 drl=10\n.model m mtj drl={drl}\n"
+    assert with_params(deck, {"drl": "100"}).splitlines()[0] == ".param imax=200u rt=917 drl=100"
+    assert with_params(deck, {"rt": 1000.5}).splitlines()[0] == ".param imax=200u rt=1000.5 drl=10"
+    for bad in ({"nokit": "1"}, {"rl": "1"}):                    # on no .param line
+        with pytest.raises(SpiceError):
+            with_params(deck, bad)
+    with pytest.raises(SpiceError):                                # on two .param lines
+        with_params(deck + ".param drl=20\n", {"drl": "100"})
+    with pytest.raises(ValueError):
+        with_params(deck, {"drl": float("inf")})

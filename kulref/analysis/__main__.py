@@ -324,5 +324,6 @@ def main(argv=None):
         print(f"report = {args.report}")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -12,13 +12,12 @@ garbled or off-grid line, or a count that disagrees with `rt_points`, is an erro
 """
 
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ..sweep import ROOT, SpiceError, run_raw
+from ..sweep import ROOT, SpiceError, grid_index, run_raw, sub_once, table_rows
 
 DECK = Path("benches/own/rt_access.sp")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")         # the five MOS corners of cornerMOShv.lib
@@ -27,7 +26,7 @@ VDDS = (3.0, 3.3, 3.6)                           # V, word line at VDD
 CURRENTS = tuple(round(60e-6 + 2e-6 * k, 12) for k in range(81))   # A, 60 to 220 uA
 DEVICE = "sg13_hv_nmos W 1.655 um, L 0.45 um, ng 1, m 1; word line at VDD, source and body at VSS"
 
-_LIB = re.compile(r"^(\.lib\s+\S+cornerMOShv\.lib\s+)mos_tt\s*$", re.M)
+_LIB = r"^(\.lib\s+\S+cornerMOShv\.lib\s+)mos_tt[ \t]*$"
 
 
 class RtTable:
@@ -64,60 +63,27 @@ def _index(grid, value, what):
 
 def parse(text, corner="?"):
     """An RtTable from the deck's standard output. Raises SpiceError on any missing or garbled line."""
+    label = f"rt_access {corner}"
     vds = np.full((len(TEMPS), len(VDDS), len(CURRENTS)), np.nan)
-    count, declared = 0, None
-    for line in text.splitlines():
-        if line.startswith("rt_points"):
-            m = re.fullmatch(r"rt_points = (\d+)", line.strip())
-            if not m:
-                raise SpiceError(f"{corner}: garbled line {line!r}")
-            declared = int(m.group(1))
-            continue
-        if not line.startswith("rt"):
-            continue
-        fields = line.split()
-        if fields[0] != "rt" or len(fields) != 5:
-            raise SpiceError(f"{corner}: garbled line {line!r}")
-        try:
-            t, v, i, vd = (float(x) for x in fields[1:])
-        except ValueError:
-            raise SpiceError(f"{corner}: garbled line {line!r}") from None
-        try:
-            ti, vi = _index(TEMPS, t, "temperature"), _index(VDDS, v, "VDD")
-            ii = _current_index(i)
-        except ValueError as e:
-            raise SpiceError(f"{corner}: line {line!r}: {e}") from None
-        if not (math.isfinite(vd) and vd > 0):
-            raise SpiceError(f"{corner}: line {line!r}: V_DS must be a positive number")
+    for t, v, i, vd in table_rows(text, "rt", 4, label, key=3):
+        ti, vi = grid_index(TEMPS, t, "temperature", label, 1e-6), grid_index(VDDS, v, "VDD", label, 1e-6)
+        ii = grid_index(CURRENTS, i, "current", label, 1e-9)
+        if not vd > 0:
+            raise SpiceError(f"{label}: V_DS {vd!r} at {t:g} C, {v:g} V, {i:g} A: must be a positive number")
         if not math.isnan(vds[ti, vi, ii]):
-            raise SpiceError(f"{corner}: line {line!r}: this point was printed twice")
+            raise SpiceError(f"{label}: {t:g} C, {v:g} V, {i:g} A: this point was printed twice")
         vds[ti, vi, ii] = vd
-        count += 1
-    if declared is None:
-        raise SpiceError(f"{corner}: ngspice printed no `rt_points = N` (the run did not finish)")
-    if declared != count or np.isnan(vds).any():
-        missing = int(np.isnan(vds).sum())
-        raise SpiceError(f"{corner}: {count} rt lines read, the deck counted {declared}; "
-                         f"{missing} grid points missing")
+    if np.isnan(vds).any():
+        raise SpiceError(f"{label}: {int(np.isnan(vds).sum())} grid points missing")
     return RtTable(corner, vds)
-
-
-def _current_index(i):
-    k = round((i - CURRENTS[0]) / 2e-6)
-    if not (0 <= k < len(CURRENTS)) or abs(CURRENTS[k] - i) > 1e-9:
-        raise ValueError(f"current {i!r} A is not on the swept grid")
-    return k
 
 
 def deck_text(corner):
     """The deck with its .lib line set to mos_<corner>."""
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: one of {', '.join(CORNERS)}")
-    text = (ROOT / DECK).read_text()
-    new, n = _LIB.subn(lambda m: m.group(1) + f"mos_{corner}", text)
-    if n != 1:
-        raise SpiceError(f"{DECK}: expected one `.lib ...cornerMOShv.lib mos_tt` line, found {n}")
-    return new
+    return sub_once(_LIB, lambda m: m.group(1) + f"mos_{corner}", (ROOT / DECK).read_text(),
+                    "`.lib ...cornerMOShv.lib mos_tt`", str(DECK))
 
 
 def sweep_corner(corner, folder):

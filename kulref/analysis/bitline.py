@@ -36,7 +36,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..sweep import ROOT, SpiceError, parse as parse_names, run_raw
+from ..sweep import (ROOT, SpiceError, grid_index, parse as parse_names, run_raw, sub_once, table_rows,
+                     with_params)
 from . import access
 from .law import resistance_array
 
@@ -85,80 +86,19 @@ LEF = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")   # under P
 
 # ---- deck text -----------------------------------------------------------------------------------
 
-def _sub_once(pattern, repl, text, what, deck):
-    new, n = re.subn(pattern, repl, text, flags=re.M)
-    if n != 1:
-        raise SpiceError(f"{deck}: expected one {what} line, found {n}")
-    return new
-
-
 def corner_text(deck, corner):
     """The deck's text with its .lib corner, .temp and vdd lines set to `corner` (a CORNERS name)."""
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: one of {', '.join(CORNERS)}")
     c = CORNERS[corner]
     text = (ROOT / deck).read_text()
-    text = _sub_once(r"^(\.lib\s+\S+/cornerMOShv\.lib\s+)mos_\w+[ \t]*$", rf"\g<1>mos_{c.mos}", text,
+    text = sub_once(r"^(\.lib\s+\S+/cornerMOShv\.lib\s+)mos_\w+[ \t]*$", rf"\g<1>mos_{c.mos}", text,
                      "`.lib ...cornerMOShv.lib mos_..`", deck)
-    text = _sub_once(r"^\.temp\s+\S+[ \t]*$", f".temp {c.temp:g}", text, "`.temp`", deck)
-    return _sub_once(r"^(\.param\s+vdd=)\S+", rf"\g<1>{c.vdd:g}", text, "`.param vdd=`", deck)
-
-
-def set_params(text, values, deck="deck"):
-    """The deck's text with the .param values of `values` ({name: number}) replaced; each name must
-    stand exactly once on the deck's .param lines."""
-    lines = text.splitlines(keepends=True)
-    for name, value in values.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise ValueError(f"{deck}: .param {name} = {value!r}: not a finite number")
-        pat = re.compile(rf"(?<=\s){re.escape(name)}=\S+")
-        hits = [k for k, line in enumerate(lines) if line.startswith(".param") and pat.search(line)]
-        if len(hits) != 1 or len(pat.findall(lines[hits[0]])) != 1:
-            raise SpiceError(f"{deck}: expected .param {name}= once, found it on {len(hits)} lines")
-        lines[hits[0]] = pat.sub(f"{name}={value:.9g}", lines[hits[0]])
-    return "".join(lines)
+    text = sub_once(r"^\.temp\s+\S+[ \t]*$", f".temp {c.temp:g}", text, "`.temp`", deck)
+    return sub_once(r"^(\.param\s+vdd=)\S+", rf"\g<1>{c.vdd:g}", text, "`.param vdd=`", deck)
 
 
 # ---- strict readers of the decks' tables ---------------------------------------------------------
-
-def _rows(text, tag, nfields, label):
-    """The numeric rows `tag f1 f2 ...` and the count `tag_points = N`; any garbled, non-finite or
-    missing line, or a count that disagrees, raises SpiceError."""
-    rows, declared = [], None
-    for line in text.splitlines():
-        if line.startswith(tag + "_points"):
-            m = re.fullmatch(rf"{tag}_points = (\d+)", line.strip())
-            if not m:
-                raise SpiceError(f"{label}: garbled line {line!r}")
-            declared = int(m.group(1))
-            continue
-        fields = line.split()
-        if not fields or fields[0] != tag:
-            if line.startswith(tag):
-                raise SpiceError(f"{label}: garbled line {line!r}")
-            continue
-        if len(fields) != nfields + 1:
-            raise SpiceError(f"{label}: garbled line {line!r}")
-        try:
-            values = [float(x) for x in fields[1:]]
-        except ValueError:
-            raise SpiceError(f"{label}: garbled line {line!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise SpiceError(f"{label}: line {line!r} is not finite")
-        rows.append(values)
-    if declared is None:
-        raise SpiceError(f"{label}: ngspice printed no `{tag}_points = N` (the run did not finish)")
-    if declared != len(rows):
-        raise SpiceError(f"{label}: {len(rows)} `{tag}` lines read, the deck counted {declared}")
-    return rows
-
-
-def _grid_index(grid, value, what, label, tol):
-    for k, g in enumerate(grid):
-        if abs(g - value) <= tol:
-            return k
-    raise SpiceError(f"{label}: {what} {value!r} is not on the deck's grid")
-
 
 @dataclass
 class AcTable:
@@ -177,8 +117,8 @@ def parse_ac(text, corner="?"):
     label = f"cbl_ac {corner}"
     head = parse_names(text, ["vg_v", "iunit_ua"])
     table = np.full((len(AC_V), 4), np.nan)
-    for v, cbl, ci2, ci1, ii2 in _rows(text, "cac", 5, label):
-        k = _grid_index(AC_V, v, "bias", label, 1e-6)
+    for v, cbl, ci2, ci1, ii2 in table_rows(text, "cac", 5, label):
+        k = grid_index(AC_V, v, "bias", label, 1e-6)
         if not np.isnan(table[k, 0]):
             raise SpiceError(f"{label}: bias {v} V printed twice")
         if min(cbl, ci2, ci1) <= 0 or ii2 <= 0:
@@ -202,8 +142,8 @@ class DcTable:
 def parse_dc(text, corner="?"):
     label = f"bl_dc {corner}"
     ron = np.full((len(RON_V), len(WIDTHS)), np.nan)
-    for v, w, r in _rows(text, "ron", 3, label):
-        i, j = _grid_index(RON_V, v, "node voltage", label, 1e-6), _grid_index(WIDTHS, w, "width", label, 1e-6)
+    for v, w, r in table_rows(text, "ron", 3, label):
+        i, j = grid_index(RON_V, v, "node voltage", label, 1e-6), grid_index(WIDTHS, w, "width", label, 1e-6)
         if not np.isnan(ron[i, j]):
             raise SpiceError(f"{label}: R_on at {v} V, {w} um printed twice")
         if r <= 0:
@@ -212,8 +152,8 @@ def parse_dc(text, corner="?"):
     if np.isnan(ron).any():
         raise SpiceError(f"{label}: {int(np.isnan(ron).sum())} R_on points missing")
     vds = np.full(len(IV_I), np.nan)
-    for i, v in _rows(text, "iv", 2, label):
-        k = _grid_index(IV_I, i, "current", label, 1e-10)
+    for i, v in table_rows(text, "iv", 2, label):
+        k = grid_index(IV_I, i, "current", label, 1e-10)
         if not np.isnan(vds[k]):
             raise SpiceError(f"{label}: access current {i} A printed twice")
         vds[k] = v
@@ -410,7 +350,7 @@ def settle_deck(cd, c1=C1_DESIGN, cdiv=CDIV_DESIGN, w_top=4.0, w_bot=W_BOT, beta
     values = {"i2": i2, "beta": beta, "s": s, "c1": c1, "cdiv": cdiv,
               "cx1": cd.wire_f + cd.c_src("i1", v1), "cx2": cd.wire_f + cd.c_src("i2", v2),
               "wtop": w_top * 1e-6, "wbot": w_bot * 1e-6}
-    return set_params(corner_text(DECK_SETTLE, cd.name), values, str(DECK_SETTLE))
+    return with_params(corner_text(DECK_SETTLE, cd.name), values, str(DECK_SETTLE))
 
 
 def settle_check(cd, folder=RUNS / "settle", c1=C1_DESIGN, cdiv=CDIV_DESIGN, w_top=4.0, w_bot=W_BOT,

@@ -11,7 +11,7 @@ column test (architecture section 8.3) to read every cell right.
 import math
 from dataclasses import dataclass
 
-from . import margins
+from . import _voltages, margins
 
 K_BOLTZMANN = 1.380649e-23       # J/K
 
@@ -82,12 +82,8 @@ def band_budget(cell, grid, worst, beta, temp_hi, c1=C1_F, settle_pct=SETTLE_PCT
     rss = math.sqrt(sum(v * v for v in terms.values()))
     # Residue: C1 short by settle_pct of V_BL1 lowers SM1; the tap short by settle_pct of alpha V_BL2
     # lowers SM0. Voltages at the worst condition.
-    i2, i1 = worst.i2, worst.i2 / beta
-    from .law import resistance
-    r0, dr = (cell.rh, cell.drh) if worst.state == "high" else (cell.rl, cell.drl)
-    v1 = i1 * (resistance(r0, dr, cell.imax, i1, worst.scale) + rt1)
-    v2 = i2 * (resistance(r0, dr, cell.imax, i2, worst.scale) + rt2)
-    settle = settle_pct / 100 * (v1 if worst.state == "high" else cell.alpha * v2) * 1e3
+    vh1, _, _, vl2, _ = _voltages(cell, beta, worst.i2, rt1, rt2, worst.scale)
+    settle = settle_pct / 100 * (vh1 if worst.state == "high" else cell.alpha * vl2) * 1e3
     w = worst.margin * 1e3
     return Budget(w, worst.state, terms["beta"], terms["alpha"], terms["offset"], terms["hold"],
                   terms["ktc"], terms["i2"], rss, settle, w - rss - settle)
