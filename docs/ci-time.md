@@ -217,5 +217,7 @@ signoff runs), wall time of `make test` as `.ci/run` prints it:
 | bf80a50 | 2 (`taskset -c 0,1`) | 200 | 261 passed in 28.4 s |
 | 7ed87f1 | 2 (`taskset -c 0,1`) | 199 | 261 passed in 25.5 s |
 | 7ed87f1 | 8 | 95 | 261 passed in 20.2 s |
+| 049bbf9 | 2 (`taskset -c 0,1`) | 207 | 263 passed in 27.3 s |
+| 049bbf9 | 8 | 106 | 263 passed in 22.7 s |
 
-All four green: primitives SIGNOFF PASS, readpath SIGNOFF OPEN with every failure on signoff/pending.
+All six green: primitives SIGNOFF PASS, readpath SIGNOFF OPEN with every failure on signoff/pending.
