@@ -15,7 +15,7 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 OSDI   := build/osdi/mtj.osdi
 SAMPLES ?= 200
 
-.PHONY: all venv osdi gds rules demo analysis test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom clean
+.PHONY: all venv osdi gds rules demo analysis test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom iref-extremes clean
 
 all: venv osdi gds demo
 
@@ -91,6 +91,11 @@ pelgrom: venv
 	@test -n "$(RUN)" || { echo 'make pelgrom: say which run made the values: RUN="..."'; exit 1; }
 	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test,plot]'
 	$(PY) scripts/pelgrom.py --run "$(RUN)"
+
+# The reference's I2-equivalent, least and greatest at each corner and extreme, from the last
+# `signoff run signoff/readpath.toml` (its values.csv): the table of docs/iref.md
+iref-extremes:
+	python3 scripts/iref_extremes.py build/signoff/readpath/spec/values.csv
 
 # More mismatch samples than CI draws: make mc SAMPLES=300
 mc: venv osdi gds

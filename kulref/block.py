@@ -1,0 +1,237 @@
+"""A block of primitives in one cell: place them, flatten them, and join their pins across a channel.
+
+Blocks stand in two rows, one below and one above a horizontal routing channel. Each net has one
+Metal4 track in the channel (nets whose tracks do not overlap in x share a row of the channel, left
+edge first). A pin below the channel rises to its track on Metal3, a pin above falls to it on Metal5,
+each at the pin's own x, with a via stack from the pin's metal; Metal3 and Metal5 never meet, so a
+riser crosses every track but its own freely. Risers of one side stand at least RISER_PITCH apart in
+x (checked), and blocks of one row may not overlap in x (checked), so that a block's risers pass no
+other block. A primitive's ring net (its pin on Metal1) is tapped at the ring's corner nearest the
+channel. A primitive may draw on Metal3 only under its own pins' risers (an array's trunks) and not
+on Metal4 or Metal5 (checked; a paired string does). Ports run on their track out to the channel's
+left end and are pinned there on Metal4.
+
+flatten() then makes the block one cell: the primitives' own labels and pin shapes go, so that after
+Magic flattens the layout no net is named or joined by a label other than the block's ports.
+Coordinates in nm.
+"""
+
+import dataclasses
+
+import klayout.db as db
+
+from . import route, tech
+from .devices import ParameterError
+
+RISER_W = 400        # Metal3 and Metal5 risers, Metal4 tracks (as array.TRUNK_W)
+RISER_PITCH = 800    # least distance in x between two risers of one side (as array.TRUNK_PITCH)
+TRACK_PITCH = 800    # rows of the channel
+TRACK_END_GAP = 800  # least gap between two tracks in one row of the channel
+EDGE = 1000          # from the channel's edge to its first and last row's centre
+PORT_PIN = 800       # length of a port's pin at the track's left end
+CHANNEL_METALS = ("Metal4", "Metal5")   # a placed primitive may not draw on these
+METALS = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
+
+
+@dataclasses.dataclass
+class Block:
+    """A placed primitive: its instance, box, ring (the outer box of its Metal1) and pins, in nm."""
+
+    inst: db.Instance
+    box: db.Box
+    ring: db.Box
+    pins: dict       # net -> [(metal level, box)]
+
+    def move(self, dx, dy):
+        t = db.Trans(dx, dy)
+        self.inst.transform(t)
+        self.box, self.ring = self.box.transformed(t), self.ring.transformed(t)
+        self.pins = {n: [(lv, b.transformed(t)) for lv, b in ps] for n, ps in self.pins.items()}
+
+
+def pins(cell):
+    """{net: [(metal level, pin box)]} of the labels on Metal1..Metal5 in `cell` itself."""
+    layout = cell.layout()
+    found = {}
+    for level, metal in METALS.items():
+        text = layout.find_layer(*tech.layer(f"{metal}.text"))
+        pin = layout.find_layer(*tech.layer(f"{metal}.pin"))
+        if text is None:
+            continue
+        boxes = [s.box for s in cell.shapes(pin).each() if s.is_box()] if pin is not None else []
+        for s in cell.shapes(text).each():
+            if not s.is_text():
+                continue
+            p = db.Point(s.text.x, s.text.y)
+            box = next((b for b in boxes if b.contains(p)), db.Box(p.x - 100, p.y - 100, p.x + 100, p.y + 100))
+            found.setdefault(s.text.string, []).append((level, box))
+    return found
+
+
+def place(top, cell, x, y, nets=None):
+    """Insert `cell` into `top` with the lower-left corner of its box at (x, y) (nm); returns a Block.
+    nets: the block's pins renamed to the nets they join ({"TOP": "NX"}); other pins keep their names."""
+    if cell.cell_index() == top.cell_index():
+        raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
+    box = cell.bbox()
+    if box.empty():
+        raise ParameterError(f"cell {cell.name}: nothing drawn to place")
+    for metal in CHANNEL_METALS:
+        index = cell.layout().find_layer(*tech.layer(metal))
+        if index is not None and not db.Region(cell.begin_shapes_rec(index)).is_empty():
+            raise ParameterError(f"cell {cell.name}: it draws on {metal}, which the channel's routes use")
+    m1 = cell.layout().find_layer(*tech.layer("Metal1"))
+    ring = db.Region(cell.begin_shapes_rec(m1)).bbox() if m1 is not None else db.Box()
+    if ring.empty():
+        raise ParameterError(f"cell {cell.name}: no Metal1 ring")
+    t = db.Trans(x - box.left, y - box.bottom)
+    inst = top.insert(db.CellInstArray(cell.cell_index(), t))
+    found, nets = pins(cell), dict(nets or {})
+    for pin in nets:
+        if pin not in found:
+            raise ParameterError(f"cell {cell.name}: no pin {pin!r} to rename (pins: {', '.join(found)})")
+    placed = {}
+    for pin, ps in found.items():
+        placed.setdefault(nets.get(pin, pin), []).extend((lv, b.transformed(t)) for lv, b in ps)
+    if not placed:
+        raise ParameterError(f"cell {cell.name}: no pin to join")
+    return Block(inst, box.transformed(t), ring.transformed(t), placed)
+
+
+def flatten(top):
+    """Flatten the placed primitives into `top` (one level: the kit's device cells stay cells), less
+    every label and pin shape of theirs; the labels of `top` itself (its ports) stay."""
+    layout = top.layout()
+    marks = [layout.find_layer(*tech.layer(name)) for name in tech.layers()
+             if name.endswith(".pin") or name.endswith(".text")]
+    for index in top.each_child_cell():
+        for layer in marks:
+            if layer is not None:
+                layout.cell(index).shapes(layer).clear()
+    top.flatten(1, True)
+
+
+def taps(block, side):
+    """The block's pins as channel taps (net, metal level, x, y): every pin on Metal2 or Metal3 at its
+    centre; the ring's net (Metal1) at the ring's corner on the channel's side ('below' the channel:
+    the top left corner; 'above': the bottom left)."""
+    if side not in ("below", "above"):
+        raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
+    out = []
+    for net, ps in block.pins.items():
+        for level, box in ps:
+            if level == 1:
+                half = min(box.width(), box.height()) // 2
+                x = block.ring.left + half
+                y = block.ring.top - half if side == "below" else block.ring.bottom + half
+            else:
+                x, y = box.center().x, box.center().y
+            out.append((net, level, x, y))
+    return out
+
+
+def _stack(cell, x, y, lo, hi):
+    """Vias from Metal`lo` up to Metal`hi` at (x, y); metals between get a pad of the least area."""
+    side = (int((route.MN_AREA ** 0.5) * 1000) // 10 + 1) * 10
+    for level in range(lo, hi):
+        route.via(cell, level, x, y)
+        if level + 1 < hi:
+            route.rect(cell, METALS[level + 1], x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+
+def _check_taps(side_taps):
+    for side, ts in side_taps.items():
+        for t in ts:
+            if (not isinstance(t, tuple) or len(t) != 4 or not isinstance(t[0], str) or not t[0]
+                    or t[1] not in (1, 2, 3) or not all(isinstance(v, int) for v in t[2:])):
+                raise ParameterError(f"tap {t!r}: a (net, metal level 1..3, x, y) tuple in nm")
+        mine = sorted(ts, key=lambda t: t[2])
+        for a, b in zip(mine, mine[1:]):
+            if b[2] - a[2] < RISER_PITCH and not (a[0] == b[0] and a[2] == b[2]):
+                raise ParameterError(f"taps {a} and {b} {side} the channel: risers "
+                                     f"{b[2] - a[2]} nm apart (at least {RISER_PITCH}, or one net at one x)")
+
+
+def plan(side_taps, ports=(), left=None):
+    """The channel's plan for taps {'below': [...], 'above': [...]}: ({net: row}, number of rows,
+    {net: (x0, x1) of its track})."""
+    _check_taps(side_taps)
+    every = side_taps["below"] + side_taps["above"]
+    if not every:
+        raise ParameterError("taps: nothing to route")
+    nets = {}
+    for t in every:
+        nets.setdefault(t[0], []).append(t)
+    for p in ports:
+        if p not in nets:
+            raise ParameterError(f"port {p!r}: no tap of that net")
+    for net, ts in nets.items():
+        if len(ts) < 2 and net not in ports:
+            raise ParameterError(f"net {net}: one tap and no port, nothing to join")
+    x_min = min(t[2] for t in every)
+    if left is None:
+        left = x_min - RISER_W // 2 - TRACK_END_GAP - PORT_PIN
+    elif left > x_min - RISER_W // 2 - TRACK_END_GAP - PORT_PIN:
+        raise ParameterError(f"left = {left} nm: the ports' pins need it at least "
+                             f"{RISER_W // 2 + TRACK_END_GAP + PORT_PIN} nm left of the leftmost tap ({x_min})")
+    half = RISER_W // 2
+    spans = {}
+    for net, ts in nets.items():
+        lo = left if net in ports else min(t[2] for t in ts) - half
+        spans[net] = (lo, max(t[2] for t in ts) + half)
+    # left edge first: each net in the lowest row whose last track ends a gap before it
+    rows, ends = {}, []
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        lo, hi = spans[net]
+        r = next((k for k, end in enumerate(ends) if end + TRACK_END_GAP <= lo), len(ends))
+        if r == len(ends):
+            ends.append(hi)
+        ends[r] = hi
+        rows[net] = r
+    return rows, len(ends), spans
+
+
+def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None):
+    """Join the nets of the blocks `lower` (below the channel) and `upper` (above it) on a channel
+    `gap` nm above the lower row's top; the upper row moves, as one, to `gap` nm above the channel.
+    internal: nets that a block joins inside itself (an array's trunk), left alone; each must be
+    in one block only. Every other net with one tap must be a port. Returns the channel's box (nm)."""
+    if not lower or not upper:
+        raise ParameterError("channel: a row of blocks below and a row above")
+    for name, row in (("lower", lower), ("upper", upper)):
+        row = sorted(row, key=lambda b: b.box.left)
+        for a, b in zip(row, row[1:]):
+            if b.box.left < a.box.right:
+                raise ParameterError(f"{name} row: two blocks overlap in x ({a.box} and {b.box}); a block's "
+                                     "risers would cross the other")
+    for net in internal:
+        owners = [b for b in lower + upper if net in b.pins]
+        if len(owners) != 1:
+            raise ParameterError(f"internal net {net!r}: in {len(owners)} blocks (one is needed)")
+    side_taps = {"below": [t for b in lower for t in taps(b, "below") if t[0] not in internal],
+                 "above": [t for b in upper for t in taps(b, "above") if t[0] not in internal]}
+    rows, n, spans = plan(side_taps, ports, left)
+    y0 = max(b.box.top for b in lower) + gap
+    y1 = y0 + 2 * EDGE + (n - 1) * TRACK_PITCH
+    dy = y1 + gap - min(b.box.bottom for b in upper)
+    for b in upper:
+        b.move(0, dy)
+    side_taps["above"] = [t for b in upper for t in taps(b, "above") if t[0] not in internal]
+    track_y = {net: y0 + EDGE + r * TRACK_PITCH for net, r in rows.items()}
+    half = RISER_W // 2
+    for net, (lo, hi) in spans.items():
+        y = track_y[net]
+        route.rect(cell, "Metal4", lo, y - half, hi, y + half)
+        if net in ports:
+            route.pin(cell, "Metal4", net, db.Box(lo, y - half, lo + PORT_PIN, y + half))
+    for net, level, x, y in side_taps["below"]:   # up to Metal3, a Metal3 riser, a Via3 onto the track
+        ty = track_y[net]
+        _stack(cell, x, y, level, 3)
+        route.rect(cell, "Metal3", x - half, y - half, x + half, ty + half)
+        route.via(cell, 3, x, ty)
+    for net, level, x, y in side_taps["above"]:   # up to Metal5, a Metal5 riser, a Via4 onto the track
+        ty = track_y[net]
+        _stack(cell, x, y, level, 5)
+        route.rect(cell, "Metal5", x - half, ty - half, x + half, y + half)
+        route.via(cell, 4, x, ty)
+    return db.Box(min(lo for lo, _ in spans.values()), y0, max(hi for _, hi in spans.values()), y1)

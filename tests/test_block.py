@@ -1,0 +1,157 @@
+"""kulref.block: two primitives joined across a channel come out as one flat cell with only its ports
+labelled, joined as asked and clean in the rule check; each limit just past fails, and so does a
+garbled or missing input."""
+
+import klayout.db as db
+import pytest
+
+from kulref import array, block, resstring, route, rules, tech
+from kulref.devices import ParameterError
+
+
+def two_blocks(layout, top, upper_x=0):
+    """An nmos pair below (nets GA DA GB DB S, ring VSS), a rppd string of 2 above (TOP = DA, BOT = DB)."""
+    pair = array.array(layout, "lo", "nmosHV", [[("GA", "DA", "S"), ("GB", "DB", "S")]], 1.0, 0.5, ring_net="VSS")
+    string = resstring.resstring(layout, "hi", "rppd", 2, 1.0, 2.0)
+    lower = [block.place(top, pair, 0, -pair.bbox().height())]
+    upper = [block.place(top, string, upper_x, 0, {"TOP": "DA", "BOT": "DB"})]
+    return lower, upper
+
+
+def nets_of(layout, top):
+    """A probe: the net of a point on a metal, by KLayout's extraction through Metal1..Metal5 and vias."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    chain = [l2n.make_layer(layout.layer(*tech.layer(n)), n) for n in
+             ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")]
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a)
+        l2n.connect(a, b)
+    l2n.connect(chain[-1])
+    l2n.extract_netlist()
+
+    def net(level, point):
+        n = l2n.probe_net(chain[2 * (level - 1)], point)
+        return None if n is None else n.cluster_id
+    return net
+
+
+def test_two_blocks_join_flat_and_clean(tmp_path):
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    box = block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"])
+    block.flatten(top)
+    assert [c.name for c in layout.top_cells()] == ["top"]
+    labels = sorted(s.text.string for li in layout.layer_indexes() for s in top.shapes(li).each() if s.is_text())
+    assert labels == ["GA", "GB", "S", "VSS"]
+    assert all(not layout.cell(i).name in ("lo", "hi") for i in top.each_child_cell())
+    net = nets_of(layout, top)
+    lo, hi = lower[0].pins, upper[0].pins
+    for name in ("DA", "DB"):
+        assert net(3, lo[name][0][1].center()) == net(2, hi[name][0][1].center()) is not None, name
+    assert net(3, lo["DA"][0][1].center()) != net(3, lo["DB"][0][1].center())
+    assert net(1, lo["VSS"][0][1].center()) == net(1, hi["VSS"][0][1].center())
+    assert box.bottom > lower[0].box.top and box.top < upper[0].box.bottom
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []
+
+
+def test_risers_at_the_pitch_pass_and_just_closer_fail():
+    below = [("A", 3, 0, -5000), ("B", 3, block.RISER_PITCH, -5000)]
+    above = [("A", 3, 0, 5000), ("B", 3, block.RISER_PITCH, 5000)]
+    rows, n, _ = block.plan({"below": below, "above": above})
+    assert n == 2 and rows["A"] != rows["B"]
+    for side in ("below", "above"):
+        close = {"below": below, "above": above}
+        close[side] = [close[side][0], ("B", 3, block.RISER_PITCH - 10, close[side][1][3])]
+        with pytest.raises(ParameterError, match="apart"):
+            block.plan(close)
+
+
+def test_one_net_at_one_x_passes_and_near_it_fails():
+    block.plan({"below": [("A", 3, 0, -5000), ("A", 3, 0, -9000)], "above": [("A", 3, 0, 5000)]})
+    with pytest.raises(ParameterError, match="apart"):
+        block.plan({"below": [("A", 3, 0, -5000), ("A", 3, 500, -9000)], "above": [("A", 3, 0, 5000)]})
+
+
+def test_tracks_share_a_row_only_a_gap_apart():
+    gap = block.RISER_W + block.TRACK_END_GAP     # from one net's last riser to the next net's first
+    def rows(dx):
+        below = [("A", 3, 0, -5000), ("A", 3, 2000, -5000), ("B", 3, 2000 + dx, -5000), ("B", 3, 4000 + dx, -5000)]
+        return block.plan({"below": below, "above": []})[1]
+    assert rows(gap) == 1
+    assert rows(gap - 10) == 2
+
+
+def test_ports_left_end_limit():
+    ts = {"below": [("P", 3, 10000, -5000)], "above": [("P", 3, 12000, 5000)]}
+    least = block.RISER_W // 2 + block.TRACK_END_GAP + block.PORT_PIN
+    block.plan(ts, ports=["P"], left=10000 - least)
+    with pytest.raises(ParameterError, match="left"):
+        block.plan(ts, ports=["P"], left=10000 - least + 10)
+
+
+@pytest.mark.parametrize("side_taps, ports", [
+    ({"below": [("A", 3, 0, -5000)], "above": []}, ()),                 # one tap, not a port
+    ({"below": [("A", 3, 0, -5000), ("A", 3, 900, -5000)], "above": []}, ["Q"]),   # a port with no tap
+    ({"below": [], "above": []}, ()),                                     # nothing to route
+    ({"below": [("A", 4, 0, -5000), ("A", 3, 900, -5000)], "above": []}, ()),      # a tap on Metal4
+    ({"below": [("A", 3, 0.5, -5000), ("A", 3, 900, -5000)], "above": []}, ()),    # off the nm grid
+    ({"below": [("A", 3, 0), ("A", 3, 900, -5000)], "above": []}, ()),             # garbled tuple
+    ({"below": [("", 3, 0, -5000), ("", 3, 900, -5000)], "above": []}, ()),       # no net name
+])
+def test_bad_taps(side_taps, ports):
+    with pytest.raises(ParameterError):
+        block.plan(side_taps, ports=ports)
+
+
+def test_bad_blocks():
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    with pytest.raises(ParameterError, match="internal"):
+        block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"], internal=["DA"])   # in both blocks
+    with pytest.raises(ParameterError, match="internal"):
+        block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"], internal=["NONE"])  # in none
+    with pytest.raises(ParameterError, match="a row"):
+        block.channel(top, lower, [], ports=["GA"])
+    with pytest.raises(ParameterError, match="side"):
+        block.taps(lower[0], "left")
+    with pytest.raises(ParameterError, match="no pin"):
+        block.place(top, layout.cell("hi"), 0, 0, {"MID": "X"})
+    with pytest.raises(ParameterError, match="nothing drawn"):
+        block.place(top, layout.create_cell("empty"), 0, 0)
+    with pytest.raises(ParameterError, match="itself"):
+        block.place(top, top, 0, 0)
+
+
+def test_upper_row_over_the_lower_risers_keeps_nets_apart():
+    """Risers of the two sides at one x do not meet: Metal3 below, Metal5 above."""
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top, upper_x=5680)   # the string's TOP over a trunk
+    below = {t[2] for t in block.taps(lower[0], "below")}
+    assert below & {t[2] for t in block.taps(upper[0], "above")}, "no riser above meets one below in x"
+    block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"])
+    block.flatten(top)
+    net = nets_of(layout, top)
+    lo, hi = lower[0].pins, upper[0].pins
+    found = [net(3, lo[n][0][1].center()) for n in ("GA", "DA", "GB", "DB", "S")] + [net(1, lo["VSS"][0][1].center())]
+    assert None not in found and len(set(found)) == 6
+    assert net(2, hi["DA"][0][1].center()) == found[1] and net(2, hi["DB"][0][1].center()) == found[3]
+
+
+def test_overlapping_blocks_and_channel_metals_fail():
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    other = block.place(top, layout.cell("lo"), lower[0].box.right - 10, lower[0].box.bottom)   # 10 nm over
+    with pytest.raises(ParameterError, match="overlap"):
+        block.channel(top, lower + [other], upper, ports=["GA", "GB", "S", "VSS"])
+    m5 = layout.create_cell("m5")
+    route.rect(m5, "Metal1", 0, 0, 5000, 5000)
+    route.rect(m5, "Metal5", 0, 0, 1000, 1000)
+    route.pin(m5, "Metal1", "VSS", db.Box(0, 0, 500, 500))
+    with pytest.raises(ParameterError, match="Metal5"):
+        block.place(top, m5, 0, 0)

@@ -1,0 +1,214 @@
+"""The reference's bench (benches/iref.sp): its trim search run against stand-ins of the cell whose
+current per code is known, and its I2-equivalent held against a hand calculation at one point.
+
+Each stand-in replaces the cell `iref` with a current IOUT = I0 + code x STEP (a behavioural source that
+decodes TRIM<4:0> at VDD / 2); the search must return the code nearest 192 uA / 7 = 27.4286 uA, with the
+nearer neighbour above in one case and below in the other, and must report a trim error past the
+bench's +/-1 % row when no code reaches the target. One ngspice run per case, tt models for the load,
+each in its own folder under build/test/iref/."""
+
+import math
+import re
+
+import pytest
+
+from kulref.sweep import ROOT, SpiceError, parse, run, sub_once
+
+RUNS = ROOT / "build" / "test" / "iref"
+BENCH = (ROOT / "benches" / "iref.sp").read_text()
+NAMES = ["trim_code", "i2eq27_ua", "trim_error_pct", "i2eq_ua", "drift_pct", "corner_temp_c", "corner_vdd_v",
+         "i2eq_cold_3v0_ua", "i2eq_cold_3v6_ua", "i2eq_hot_3v0_ua", "i2eq_hot_3v6_ua",
+         "step_max_pct", "step_min_pct", "span_lo_pct", "span_hi_pct"]
+TARGET_UA = 192 / 7
+
+STAND_IN = """.subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
+Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ((v(TRIM0) > v(VDD) / 2 ? 1 : 0) + 2 * (v(TRIM1) > v(VDD) / 2 ? 1 : 0)
++ + 4 * (v(TRIM2) > v(VDD) / 2 ? 1 : 0) + 8 * (v(TRIM3) > v(VDD) / 2 ? 1 : 0) + 16 * (v(TRIM4) > v(VDD) / 2 ? 1 : 0)))
+.ends iref
+"""
+
+
+def bench_with(cell_text, temp=27, vdd=3.3):
+    """The bench's text with the cell replaced by `cell_text`, at tt models, as signoff writes a corner:
+    a .temp line above and the corner's .param vdd after the deck's own."""
+    text = sub_once(r"^\.include \.\./cells/iref/iref\.spice$", lambda m: cell_text, BENCH, "the cell's include", "iref.sp")
+    text = sub_once(r"^\.end\s*\Z", lambda m: f".param vdd={vdd}\n.end\n", text, "the closing .end", "iref.sp")
+    return f".lib cornerMOShv.lib mos_tt\n.temp {temp}\n" + text
+
+
+def run_stand_in(name, i0, step, temp=27, vdd=3.3):
+    deck = "* iref bench on a stand-in\n" + bench_with(STAND_IN.format(i0=i0, step=step), temp, vdd)
+    return run(deck, RUNS / name, NAMES, kit=True)
+
+
+def current(i0, step, code):
+    return i0 + step * code
+
+
+@pytest.mark.parametrize("i0, step, expected", [
+    (20.0, 0.5, 15),    # codes 14 and 15 give 27.0 and 27.5 uA: 15 lies 0.07 uA off, 14 lies 0.43 uA off
+    (20.3, 0.5, 14),    # 27.3 and 27.8 uA: 14 lies 0.13 uA off, 15 lies 0.37 uA off
+])
+def test_trim_takes_the_nearer_code(i0, step, expected):
+    out = run_stand_in(f"near_{expected}", i0, step)
+    assert out["trim_code"] == expected
+    assert out["i2eq27_ua"] == pytest.approx(7 * current(i0, step, expected), rel=1e-3)
+    assert abs(out["trim_error_pct"]) < 1.0
+    # the steps of a linear stand-in: largest from code 0, least into code 31
+    assert out["step_max_pct"] == pytest.approx(step / i0 * 100, rel=1e-3)
+    assert out["step_min_pct"] == pytest.approx(step / current(i0, step, 30) * 100, rel=1e-3)
+    assert out["span_lo_pct"] == pytest.approx((i0 / current(i0, step, 16) - 1) * 100, rel=1e-3)
+
+
+def test_a_step_the_wrong_way_shows():
+    # bit 4 weaker than bits 0 to 3 together: code 16 lies below code 15
+    deck = "* iref bench on a stand-in\n" + bench_with(STAND_IN.replace("16 * (v(TRIM4)", "14 * (v(TRIM4)").format(i0=20.0, step=0.5))
+    out = run(deck, RUNS / "wrong_way", NAMES, kit=True)
+    assert out["step_min_pct"] == pytest.approx((current(20.0, 0.5, 14) / current(20.0, 0.5, 15) - 1) * 100, rel=1e-3)
+    assert out["step_min_pct"] < 0
+
+
+@pytest.mark.parametrize("i0, step, expected, sign", [
+    (30.0, 0.1, 0, +1),     # every code above the target: code 0, +9.4 %
+    (10.0, 0.1, 31, -1),    # every code below: code 31, -52 %
+])
+def test_no_code_in_reach_reports_a_failing_trim_error(i0, step, expected, sign):
+    out = run_stand_in(f"out_of_reach_{expected}", i0, step)
+    assert out["trim_code"] == expected
+    error = (7 * current(i0, step, expected) / 192 - 1) * 100
+    assert out["trim_error_pct"] == pytest.approx(error, abs=0.05)
+    assert sign * out["trim_error_pct"] > 1.0   # past the row iref_trim_error (+/-1 %)
+
+
+def test_the_corner_is_read_back_and_the_code_held():
+    out = run_stand_in("corner", 20.0, 0.5, temp=125, vdd=3.0)
+    assert (out["corner_temp_c"], out["corner_vdd_v"]) == (125, 3.0)
+    assert out["trim_code"] == 15
+    assert out["drift_pct"] == pytest.approx(0.0, abs=0.05)   # the stand-in has no drift
+    for name in ("i2eq_cold_3v0_ua", "i2eq_cold_3v6_ua", "i2eq_hot_3v0_ua", "i2eq_hot_3v6_ua"):
+        assert out[name] == pytest.approx(7 * current(20.0, 0.5, 15), rel=1e-3)
+
+
+# a stand-in whose current moves +1 %/V with VDD and with temperature through a divider of a resistor
+# with tc1 = 1 %/K and one without (v(tx) = 0.5 at 27 C)
+STAND_IN_TV = """.subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
+Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ((v(TRIM0) > v(VDD) / 2 ? 1 : 0) + 2 * (v(TRIM1) > v(VDD) / 2 ? 1 : 0)
++ + 4 * (v(TRIM2) > v(VDD) / 2 ? 1 : 0) + 8 * (v(TRIM3) > v(VDD) / 2 ? 1 : 0) + 16 * (v(TRIM4) > v(VDD) / 2 ? 1 : 0)))
++ * (1 + 0.01 * (v(VDD) - 3.3)) * 2 * v(tx)
+Vt tref VSS 1
+Rt1 tref tx 1k tc1=0.01
+Rt2 tx VSS 1k
+.ends iref
+"""
+
+
+def temp_factor(t):
+    return 2 / (2 + 0.01 * (t - 27))
+
+
+def test_extremes_are_read_at_their_supply_and_temperature():
+    # a stand-in whose current moves +1 %/V with VDD and falls with temperature: each printed extreme
+    # must carry its own supply and temperature, unequal in both directions
+    deck = "* iref bench on a stand-in\n" + bench_with(STAND_IN_TV.format(i0=20.0, step=0.5), 27, 3.3)
+    out = run(deck, RUNS / "extremes", NAMES, kit=True)
+    base = 7 * current(20.0, 0.5, out["trim_code"])
+    for name, t, v in (("i2eq_cold_3v0_ua", -40, 3.0), ("i2eq_cold_3v6_ua", -40, 3.6),
+                       ("i2eq_hot_3v0_ua", 125, 3.0), ("i2eq_hot_3v6_ua", 125, 3.6)):
+        assert out[name] == pytest.approx(base * (1 + 0.01 * (v - 3.3)) * temp_factor(t), rel=2e-4), name
+
+
+def test_dead_output_reports_failing_figures():
+    # a stand-in whose output carries nothing: the bench must print figures far outside their rows
+    # (iref_trim_error +/-1 %, iref_i2eq 184 to 200 uA), not pass
+    out = run_stand_in("dead", 0.0, 0.0)
+    assert out["trim_error_pct"] == pytest.approx(-100.0, abs=0.01)
+    assert out["i2eq_ua"] < 1.0 and out["i2eq_cold_3v0_ua"] < 1.0
+
+
+def test_missing_and_garbled_lines_fail():
+    good = "trim_code = 15\ni2eq27_ua = 192.5\n"
+    assert parse(good, ["trim_code", "i2eq27_ua"]) == {"trim_code": 15.0, "i2eq27_ua": 192.5}
+    with pytest.raises(SpiceError, match="printed no"):
+        parse(good, ["trim_code", "i2eq_ua"])
+    with pytest.raises(SpiceError, match="not a number"):
+        parse("trim_code = 1S\n", ["trim_code"])
+
+
+def test_the_bench_keeps_its_cell_include():
+    with pytest.raises(SpiceError):
+        sub_once(r"^\.include \.\./cells/iref/iref\.spice$", lambda m: "", BENCH.replace(".include", "*.include"),
+                 "the cell's include", "iref.sp")
+
+
+# The kit's resistor models (resistors_mod.lib): R = rsh x L / W_eff + 2 x rzspec / W per unit, at 27 C
+RHIGH_RSH, RHIGH_DW, RHIGH_RZ = 1360.0, -0.04, 80e-6    # ohm/sq, W_eff = W + DW (um), ohm m
+RPPD_RSH, RPPD_DW, RPPD_RZ = 260.0, 0.006, 35e-6
+
+
+def unit_ohm(rsh, dw, rz, w_um, l_um):
+    return rsh * l_um / (w_um + dw) + 2 * rz / (w_um * 1e-6)
+
+
+def test_i2eq_against_hand_calculation():
+    text = (ROOT / "benches" / "own" / "iref_hand.sp").read_text()
+    text = text.replace(".include ../../cells/iref/iref.spice", f".include {ROOT / 'cells' / 'iref' / 'iref.spice'}")
+    out = run(text, RUNS / "hand", ["vng_v", "vnx_v", "iout_ua"], kit=True)
+    spice = (ROOT / "cells" / "iref" / "iref.spice").read_text()
+    units = re.findall(r"^XR[HP]\d+ \S+ \S+ VSS (rhigh|rppd) w=([\d.]+)u l=([\d.]+)u", spice, re.M)
+    assert sorted(k for k, _, _ in units) == ["rhigh"] * 2 + ["rppd"] * 8
+    r = sum(unit_ohm(*((RHIGH_RSH, RHIGH_DW, RHIGH_RZ) if k == "rhigh" else (RPPD_RSH, RPPD_DW, RPPD_RZ)),
+                     float(w), float(l)) for k, w, l in units)
+    i_r = out["vng_v"] / r
+    hand_ua = i_r / 8 * (5 + 16 * 2 / 22) * 1e6
+    assert out["iout_ua"] == pytest.approx(hand_ua, rel=0.05)
+    # and the rppd part alone carries the same current: V(NX) over the eight rppd units
+    r_pd = sum(unit_ohm(RPPD_RSH, RPPD_DW, RPPD_RZ, float(w), float(l)) for k, w, l in units if k == "rppd")
+    assert out["vnx_v"] / r_pd == pytest.approx(i_r, rel=0.03)
+
+
+# scripts/iref_extremes.py: the least and greatest I2-equivalent at each extreme, from signoff's values.csv
+import importlib.util
+
+_spec = importlib.util.spec_from_file_location("iref_extremes", ROOT / "scripts" / "iref_extremes.py")
+iref_extremes = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(iref_extremes)
+
+HEAD = "row,where,value,unit,netlist\n"
+
+
+def write_csv(tmp_path, lines, name="values.csv"):
+    path = tmp_path / name
+    path.write_text(HEAD + "".join(line + "\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(185.0, 186.5), (186.5, 185.0)])
+def test_extremes_least_and_greatest_in_both_orders(tmp_path, first, second):
+    path = write_csv(tmp_path, [f"iref_i2eq_cold_3v0,tt sample 1,{first},uA,schematic",
+                                f"iref_i2eq_cold_3v0,tt sample 2,{second},uA,schematic",
+                                "iref_trim_error,tt sample 1,9.9,%,schematic"])
+    assert iref_extremes.extremes([path]) == {("tt", -40.0, 3.0): (185.0, 186.5, 2)}
+
+
+def test_extremes_keeps_corners_apart(tmp_path):
+    path = write_csv(tmp_path, ["iref_i2eq_hot_3v6,tt sample 1,190,uA,schematic",
+                                "iref_i2eq_hot_3v6,fs sample 1,189,uA,schematic",
+                                "iref_i2eq_hot_3v0,fs sample 1,188,uA,schematic"])
+    assert iref_extremes.extremes([path]) == {("tt", 125, 3.6): (190.0, 190.0, 1), ("fs", 125, 3.6): (189.0, 189.0, 1),
+                                              ("fs", 125, 3.0): (188.0, 188.0, 1)}
+
+
+@pytest.mark.parametrize("lines, says", [
+    (["iref_trim_error,tt sample 1,0.1,%,schematic", "iref_i2eq,tt sample 1,190,uA,schematic"], "no iref_i2eq_cold"),
+    (["iref_i2eq_cold_3v0,tt at -40 C sample 1,190,uA,schematic"], "cannot read"),
+    (["iref_i2eq_cold_3v0,tt sample 1,nan,uA,schematic"], "value"),
+])
+def test_extremes_refuses_what_it_cannot_read(tmp_path, lines, says):
+    with pytest.raises(ValueError, match=says):
+        iref_extremes.extremes([write_csv(tmp_path, lines)])
+
+
+def test_extremes_command_fails_on_garbled_or_missing_input(tmp_path):
+    assert iref_extremes.main([str(tmp_path / "absent.csv")]) == 1
+    path = write_csv(tmp_path, ["iref_i2eq_hot_3v0,tt sample 1,1S0,uA,schematic"])
+    assert iref_extremes.main([str(path)]) == 1

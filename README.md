@@ -26,6 +26,7 @@ row.
 | `make analysis` | kulref/analysis/bsel_table.txt and docs/analysis.md (both generated; runs ngspice) |
 | `make test` | pytest, `make rules`, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
 | `make klvs` | the kit's KLayout LVS deck on each cell (the customer's request; signoff's LVS is the sign-off) |
+| `make iref-extremes` | the reference's I2-equivalent, least and greatest at each corner and extreme, from the last read-path run |
 | `make pelgrom RUN="..."` | docs/pelgrom.png from the last primitives run (installs the plot extra, matplotlib) |
 | `make mc SAMPLES=N` | the mirror bench with N mismatch samples at each corner (not a sign-off) |
 | `make clean` | removes build/ |
@@ -50,7 +51,9 @@ row.
 | layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
 | resistor string (rhigh, rppd), end dummies, taps on Metal2, optional paired cap_cmim units | kulref/resstring.py, cells/rstring_rhigh16, rstring_rppd16, rstring_rhigh16c | SIGNOFF PASS (primitives); the paired string's 12 ns ratio is unmet (stretch row; signoff/pending) |
 | cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
-| read path blocks and macro | | not built: see signoff/pending |
+| block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5 | kulref/block.py, tests/test_block.py | used by iref |
+| the read current's reference `iref`: Vgs/R with an rhigh/rppd mix, cascoded mirror, 5-bit trim, start-up, power-down | cells/iref, benches/iref.sp, benches/irefstart.sp, docs/iref.md | its rows met on the extracted layout in `signoff run signoff/readpath.toml` (SIGNOFF OPEN for the blocks not built); the trim's range and largest step are unmet (signoff/pending) |
+| the other read path blocks and the macro | | not built: see signoff/pending |
 
 ## Results
 

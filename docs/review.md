@@ -15,11 +15,11 @@ not is said). Where a part is not built, its rule stands in the reason of its ro
 | R1 | R_T of the access NMOS moves 917 to 1546 ohm over the corners; one beta leaves SM1 < 0 at slow_hot. Beta selectable by temperature band (BSEL) from a table the analysis computes | the analysis's BSEL table (R_T(I) of the access device over five MOS corners, -40 to 125 C in 5 C steps and 27 C, 3.0 / 3.3 / 3.6 V: benches/own/rt_access.sp, kulref/analysis/access.py; `python3 -m kulref.analysis.bsel`, tests/test_bsel.py) and the column test at three corners x 40 samples | partly answered. The table exists (docs/analysis.md, sections 2 and 3): for the design's cell four codes, bands -40/40/85/110/125 C, worst 6.87 to 6.93 mV at the ideal betas and 6.60 to 6.88 mV at the betas of the mirror's units, against 5.39 mV for one beta (pessimistic cell: 4.69 to 4.76 mV, one beta 3.04 mV). R_T at slow_hot is 1494 ohm at I2 = 192 uA (the plan's 1546 ohm is 3 % above this deck's). Open: the column test, which needs the blocks |
 | R2 | RD1 and RD2 on one edge slew BL and C1 at 0.24 mV/ps while SLT1 conducts; AZ and SLT1 shared an edge | read bench `hold_error_mv` at three corners, sequencer ordering AZ off, SLT1 off, then I1 to I2 | open (sequencer and sample-hold not built) |
 | R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (error at LAT and at DC, the larger printed), fault `divider_unit_shorted` | open (divider not built). The resistor string and its paired form are built; the paired form misses its 12 ns ratio by far more than R3 feared (F6) |
-| R4 | a trim search at each corner hides supply and temperature drift of I2 | `ratio` and `column` benches: trim found at 27 C, 3.3 V in the run, then held at the corner | open (read-current source not built); see also C2 |
+| R4 | a trim search at each corner hides supply and temperature drift of I2 | the reference iref (cells/iref): benches/iref.sp finds TRIM<4:0> at 27 C, 3.3 V inside each run, then holds it at the four supply and temperature extremes and at the corner (rows iref_i2eq, iref_i2eq_cold_*, iref_i2eq_hot_*, iref_trim_error); the `ratio` and `column` benches to come | partly answered: the reference's I2-equivalent (7 x IOUT) holds 184 to 200 uA at every extreme of five MOS corners, 40 samples each, extracted (docs/iref.md, section Results). The trim's range is -23 % / +22 %, not the -30 % / +40 % asked (out of reach with 5 bits and 2 % steps, signoff/pending). Open: the real I2 through the read source's mirror (issue of the read-current source) |
 | R5 | nothing enforced the read-disturb limit | locked row `column_peak_current` | open (column test not built); the MTJ model prints the flip count (tests/test_mtj.py) |
 | R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the read and column benches | open (sample-hold not built) |
 | R7 | CI compute budget: 7,200 core-seconds | each closing note states the CI time on 8 cores and on 2 | answered for what exists: `.ci/run` times are in each issue's closing note |
-| R8 | every read is the first after start-up: I2 must settle to 0.05 % before RD1 | `startup` bench, I2/I1 of the first read beside a settled read | open (read-current source not built); see also C1 |
+| R8 | every read is the first after start-up: I2 must settle to 0.05 % before RD1 | `startup` bench, I2/I1 of the first read beside a settled read | partly answered: the reference settles to 0.05 % within 100 ns of PD falling at three corners, extracted (benches/irefstart.sp, row iref_startup; docs/iref.md), and from a 10 us VDD ramp. Open: the read source's mirror and the `startup` bench; see also C1 |
 | R9 | with the auto-zero capacitor open the latch may never answer; a crash is not a catch | `offset` bench prints the search limit when the latch never answers; fault `autozero_cap_open` | open (sense amplifier not built) |
 | R10 | SA inputs reach 0.38 V at slow_hot; bridges fixed at 3.3 V | `offset` bench at the read's common modes; bridges follow `{vdd}` | open (sense amplifier and sequencer not built) |
 
@@ -32,7 +32,7 @@ when the part is built.
 | id | case, in short | what was run here | rule for the part | state |
 |---|---|---|---|---|
 | C1 | Every read of the customer is the first after power-down: one 12 ns auto-zero from the capacitors' power-down state leaves about 2.7 mV of a 20 mV raw offset, while the offset bench (repeated compare cycles) and the column (one power-up, reads back to back) read warm | nothing: the sense amplifier is not built | offset and column benches power down before each decision or read, with stored nodes at their long power-down values; extreme cells of both states read that way | not built yet; in `brief:block:sense_amp` and `readpath:spec:column_read_errors*` |
-| C2 | I2's supply and temperature drifts can cancel at slow_hot (3.0 V, 125 C) and fast_cold (3.6 V, -40 C) and exceed 200 uA at 3.6 V, 125 C or fall below 184 uA at 3.0 V, -40 C | nothing: the reference is not built | a gating project bench: trim once at 27 C, 3.3 V, then I2 within 184 to 200 uA at all four supply and temperature extremes in all five MOS corners | not built yet; in `brief:block:read_current_source` |
+| C2 | I2's supply and temperature drifts can cancel at slow_hot (3.0 V, 125 C) and fast_cold (3.6 V, -40 C) and exceed 200 uA at 3.6 V, 125 C or fall below 184 uA at 3.0 V, -40 C | benches/iref.sp on the extracted reference: trimmed at 27 C, 3.3 V in each run, then read at 3.0 and 3.6 V with -40 and 125 C, five MOS corners (sf and fs added to signoff/readpath.toml), 40 samples each | a gating project bench: trim once at 27 C, 3.3 V, then I2 within 184 to 200 uA at all four supply and temperature extremes in all five MOS corners | answered for the reference (rows iref_i2eq_cold_3v0, _cold_3v6, _hot_3v0, _hot_3v6 met; docs/iref.md); the real I2 through the read source's mirror comes with that block, in `brief:block:read_current_source` |
 | C3 | No word-line signal or window: a word line dropped at DOUT leaves I2 charging BL (192 uA x 3 ns / 0.3 pF = 1.92 V); the next word line discharges it through its cell far above I_max | benches/own/bl_discharge.sp (`python3 -m kulref.sweep`, tests/test_sweep.py): a low cell and its access NMOS at tt, 27 C on 0.3 pF left at 1.92 V: peak 716 uA (hand, resistive: 895 uA); the same cell on a discharged bitline: 5 uA | sequencer word-line enable from RD1 rising to after RD2 falling; BL discharged to VSS before each word line rises; both used in the column bench | not built yet; in `brief:sequencer` and `readpath:spec:column_peak_current*` |
 | C4 | DOUT "holds until the next read" (architecture 6.4) against "X when read during power-down" (6.7): a latch reset by PD leaves DOUT valid under 4 ns and both timing rows still pass | nothing: the sense amplifier and views are not built | DOUT holds through PD until the next LAT; the Verilog view agrees; the startup bench checks both data values after PD rises | not built yet; in `brief:block:sense_amp`, `brief:view:verilog` and `readpath:spec:startup_time*` |
 | C5 | BSEL bands have no edges, and 85 C is never simulated: a code used 1 % off its best beta costs about 2.6 mV of SM1, and the fourth code ships unsimulated | the analysis: SM1 moves -2.68 mV per % of beta at beta_equal for the design's cell (-2.65 mV for the pessimistic one), tt, R_T 917 ohm; the BSEL table (`python3 -m kulref.analysis.bsel`, kulref/analysis/bsel_table.txt) | band edges defined and each beta optimised over its whole band, edges included; ratio and column benches run at 85 C and at each band edge with the specified code | partly answered: the table states the edges (-40, 40, 85, 110, 125 C; 85 C is the edge of codes 1 and 2), each beta is optimised over its band with both edges in it (tests/test_bsel.py, test_each_band_beta_is_its_best), and a code used 5 C past its edges keeps 6.62 mV or more. Open: the ratio and column benches at each band edge, in `brief:block:read_current_source` |
@@ -64,3 +64,8 @@ when the part is built.
 | F11 | The bottom-plate switch of SLT1 is in series with C1 as much as the top switch: the plan's "wide top switch sets the settling" leaves out that a 1 um bottom switch (2.32 kohm at slow_hot) costs 1.7 ns of read 1 against a 4 um one | the settling table against the bottom switch's width (docs/analysis.md section 4.4) | stated; the width is chosen with the sample switch (`brief:block:sample_hold`), where its injection is measured |
 | F12 | The bitline's wire term counts capacitance to ground only (the kit's technology LEF: 23.8 fF for 256 um of 0.2 um Metal2); coupling to neighbouring bitlines is not in it. A one-off Magic 8.3 extraction (ext2spice, the kit's magicrc and extraction rules; three parallel Metal2 wires 0.2 um x 256 um, not committed) gives the middle wire 58.3 fF to each neighbour and 1.8 fF to the substrate at the minimum spacing 0.21 um (118 fF in all, 94 fF more than the LEF figure), and 5.3 fF to each neighbour and 8.1 fF to the substrate at 2 um (18.7 fF, under the LEF figure) | nothing in the analysis yet | open: the array's bitline spacing is the customer's and is not stated; at minimum spacing C_BL grows by about 94 fF, which by reasoning (not simulated) fits inside the room the read-time budget shows (the largest C1 that fits is 420 fF against 200 fF), but read 1 at slow_hot (12.96 ns of a 13 ns phase) would need a longer phase. The bitline module's wire term takes a pitch, not a spacing |
 | F13 | Two rows of the primitives pass with almost no room at fast_cold: cap2_ca 566.4 fF against its minimum of 566 fF, cap300_c 280.6 fF against 280 fF (the CI run of c1ffbc6, 40 fixed-seed samples). The seeds are fixed, so the run repeats; a change of seed list or model could tip them | seen while timing the CI (docs/ci-time.md) | open: stated, not changed in this issue (the rows are the primitives' own, derived from the cap_cmim corner spread) |
+| F14 | The trim's two asks conflict: 5 bits give 31 steps, and 31 steps of 2 % of the target span 62 %, not the 70 % of -30 % to +40 % (with steps of 2 % of each code's own value, 1.02^31 = 1.85 : 1 against 2.0 : 1) | arithmetic (docs/iref.md, the trim); the reference keeps the step (1.41 % of code 16) and spans -22.5 % / +21.1 % (hand); its untrimmed output spreads -7.3 % / +8.2 % over the corners (schematic, iref bench) | unmet, on signoff/pending under brief:block:read_current_source |
+| F15 | The trim's largest step exceeds 2 % in many mismatch samples: bit 4's 16 units against bits 0 to 3's 15 (units of W 0.4 um, L 4 um); longer units match better but the bits' gate line must settle within the start-up's 100 ns, whose time constant grows as the square of the length | stretch row iref_trim_step_max (printed); the code never steps the wrong way (row iref_trim_monotonic, gated); the trimmed error, which the step is for, is gated by iref_trim_error | unmet, on signoff/pending under brief:block:read_current_source |
+| F16 | Signoff simulates the extracted block with every dummy unit of its arrays (about 280 of 400 devices in iref): a DC solution costs about 0.5 s against 0.1 s for the schematic, and a transient about 6 times as long. Magic's extraction also gives the ring dummies' source the ring's whole diffusion (as = 1056 um^2), harmless on VSS | the iref bench works from DC solutions with a .nodeset start (no gmin stepping) and reads the four extremes in the run that trims; docs/ci-time.md counts it | stated; the budget of the blocks to come must count extracted, not schematic, run times |
+| F17 | The start-up of the extracted reference is slower than the schematic's (81 to 90 ns against 44 to 73 ns at three corners): the routing channel adds 66 fF to ST, 98 fF to ND and 210 fF to NGD. Three start-up designs were tried on the extracted netlist before one met 100 ns (docs/iref.md, design record) | row iref_startup, extracted | met, with 10 ns of room at slow_hot |
+| F18 | PD and TRIM<4:0> reach only gates inside iref, through long Metal3 to Metal5 routes; signoff does not run antenna rules | nothing yet | open: a driver at the level above (the macro) ties them; the macro's layout check must look at antennas |

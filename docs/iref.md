@@ -1,0 +1,89 @@
+# iref: the read current's reference
+
+Cell `iref` (cells/iref/iref.spice, cells/iref/layout.py): a trimmed current sink of 27.43 uA into the read
+source's input group; the read source mirrors it 4 : 28 into I2, so I2 = 7 x IOUT = 192 uA at the trim
+target (architecture section 6.1). Devices: sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh only.
+
+| pin | direction | what |
+|---|---|---|
+| IOUT | sink | the reference current, into the read source's diode-connected input group (cascoded; holds from VDD - 1.45 V up) |
+| PD | in, 3.3 V logic | high: power-down, no path from VDD to VSS, IOUT open |
+| TRIM4..TRIM0 | in, 3.3 V logic | the die's trim code, found once at 27 C, 3.3 V |
+| VDD, VSS | supply | 3.0 to 3.6 V; VSS is the substrate |
+
+## Topology
+
+A Vgs/R reference: MN1's gate-source voltage across R = 2 rhigh units (2 um x 3.5 um) + 8 rppd units
+(1 um x 9.4 um), the follower MN2 holding it there and a cascoded PMOS mirror (8 : 2) closing the loop.
+MN1 runs near its zero-temperature-coefficient point, and the rhigh share of R (20 %, tc1 -2300 ppm/K
+against rppd's +170 ppm/K) takes out what is left of the first-order drift. The cascode gate PC lies one
+resistor drop (3 rppd units) below PB, so no bias branch is needed. The output is a base of 10 units on
+MN1's gate (10/16 I_R) plus the trim bits, units of a second NMOS line NGD fed I_R / 2 by MP3 into a
+44-unit diode: IOUT = I_R x (10/16 + code / 88), through the cascode MNC. The start-up holds ST at VDD
+through power-down; when PD falls MST and MSTD lift ND and NGD at once, and MNS ends the kick once NG
+passes its threshold. The schematic's header says the rest.
+
+BSEL does not step the reference: the nominal drift (table below) is small against the window, so no
+band step is used.
+
+## The trim: range and step
+
+IOUT = I_R x (10/16 + code / 88): the base gives 10/16 I_R, and each bit unit carries I_R / 88 (MP3
+feeds I_R / 2 into the 44-unit diode MDD).
+
+| code | IOUT / I_R | against code 16, hand | against code 16, tt (the iref bench's 32 codes, schematic, no mismatch) | step to the next code, of its own value, hand |
+|---|---|---|---|---|
+| 0 | 0.625 | -22.5 % | -23.2 % | 1.82 % |
+| 16 | 0.807 | 0 | 0 | 1.41 % |
+| 31 | 0.977 | +21.1 % | +21.7 % | (last) |
+
+The largest nominal step is the first one, 1.82 % by hand and 1.89 % in ngspice (tt); with the kit's
+mismatch (40 samples at each of the three corners, schematic) the step from code 15 to 16 reaches 2.77 %
+at fast_cold (the 16 units of bit 4 against the 15 of bits 0 to 3; sample 38: 1.46 % to 2.02 % at
+every other code): the largest step is **unmet**, and printed by the stretch row iref_trim_step_max.
+Units that match better are longer and slower: the bits' line NGD must settle within the start-up's
+100 ns, and its time constant grows as the unit's length squared, while the mismatch falls only as the
+length. The code never steps the wrong way (least step 0.43 % in those 120 samples; row
+iref_trim_monotonic). What the step is for, the error left after the trim, is gated by iref_trim_error
+(+/-1 %).
+
+The specification asks for at least -30 % to +40 % in steps of 2 % or less with 5 bits; that is out of
+reach by arithmetic, whatever the circuit: 5 bits give 31 steps, and 31 steps of 2 % of the target span
+62 % of it, not the 70 % asked; with steps of 2 % of each code's own value the span is 1.02^31 = 1.85 : 1
+against the 2.0 : 1 (0.7 to 1.4) asked. This design keeps the step near 1.4 % (the trimmed error is half
+a step) and spans -22.5 % to +21.1 %. The plan's -30 %/+40 % was set for the plain (VDD - V_SG)/R
+source's -26 %/+33 % spread over the corners (design review R4); this reference's untrimmed code-16
+output spreads -7.3 % (slow_hot, 25.47 uA) to +8.2 % (fast_cold, 29.71 uA) about tt's 27.47 uA (iref_trim,
+schematic, no mismatch), and the trim codes found by 40 samples at each of the five corners and four
+extremes lie between CODES (schematic runs, `signoff sim signoff/readpath.toml iref --schematic --samples 40
+--at temp=-40,125 --at vdd=3.0,3.6`). The shortfall stays on signoff/pending under brief:block:read_current_source.
+
+## Design record: what was tried and why it changed
+
+Each line is an ngspice run of the schematic at the five MOS corners (tt, ss with res wcs, ff with res
+bcs, sf, fs), kit models, no mismatch, start-up from PD falling; "settle" is to 0.05 % of the final value.
+
+| attempt | what | result | next |
+|---|---|---|---|
+| 1 | Vgs/R core, uncascoded PMOS mirror 1 : 1, 38 uA in R | the current moves -15 %/+9 % with VDD 3.0/3.6 V at tt: the PMOS mirror leaves saturation | cascoded mirror, less current in MN1 |
+| 2 | the trim DAC's units (L 8 um) on MN1's gate NG | the loop's second pole (NG, about 1 pF of gates) sits near 8 MHz: phase margin 17 to 54 degrees with 0.1 to 0.2 pF on ND; settle 107 to 208 ns | the DAC on its own line NGD, fed by a copy of the current |
+| 3 | DAC on NGD, units of L 6 um, a separate cascode bias branch | settle 98 to 150 ns: the cascode bias (a 2 uA branch) and NGD (2.5 pF against 0.3 mS) are slow | self-biased cascode (resistor RB), the base on NG with short units, only the bits on NGD with units of L 4 um |
+| 4 | as 3, plus a start-up device pulling PC down | at ss, 27 C, 3.0 V the start-up holds PC low, MN2 loses its drain voltage and the core rests at 17 uA with the start-up on | start-up acts on ND only |
+| 5 | a 20-unit diode MDD (step I1 / 10) | the step from code 0 to 1 is 2.08 % at tt, no mismatch | a 22-unit diode: 1.89 % |
+| 6 | 22-unit diode, drawn (first layout) | schematic: settle 45 to 76 ns; supply 3.0 to 3.6 V moves the current 0.1 to 0.2 %; drift over -40 to 125 C -2.1 % to +0.4 %. Extracted (signoff's netlist, slow_hot): 137 ns: the weak MPS charges ST and its 66 fF of routing for 40 ns before the kick | ST held at VDD through power-down, MST's drain opened by MPX, a kick for NGD (MSTD), MNS 6 units, MP3 and MDD doubled |
+| 7 | as 6 with those changes | extracted: 105 / 160 / 73 ns (tt / slow_hot / fast_cold): the kick now comes at once, but ND and NG then climb for 40 ns: MN1 (4 uA) charges ND's 98 fF of routing slowly | MN1 and MP1 doubled (gm of MN1 x 2, the base's current unchanged), MST 3 units; four variants tried on the extracted netlist by editing it (MN1 x 2, x 3, x 4; MST x 3; MNS 2 or 6 units): 83 to 107 ns at slow_hot |
+| 8 | the design drawn here | extracted: 81 to 90 ns at three corners (CI's run below) | |
+
+Nominal drift of attempt 5 from 27 C at 3.3 V (code 16, no mismatch, schematic):
+
+| corner | -40 C | 125 C |
+|---|---|---|
+| tt | -1.8 % | -0.1 % |
+| ss, res wcs | -2.1 % | +0.4 % |
+| ff, res bcs | -1.5 % | -0.7 % |
+| sf | -1.9 % | +0.3 % |
+| fs | -1.6 % | -0.5 % |
+
+The drift is concave: the current peaks near 27 C and falls at both ends (the MOS curvature and rhigh's
+tc2 of +2.1e-6/K^2). Moving the rhigh share trades the two ends: with rhigh units 2 um x 3 um the tt
+drift was -0.5 % / -2.1 % at -40 / 125 C, with 2 um x 1 um +1.0 % / -4.1 %.
