@@ -219,5 +219,28 @@ signoff runs), wall time of `make test` as `.ci/run` prints it:
 | 7ed87f1 | 8 | 95 | 261 passed in 20.2 s |
 | 049bbf9 | 2 (`taskset -c 0,1`) | 207 | 263 passed in 27.3 s |
 | 049bbf9 | 8 | 106 | 263 passed in 22.7 s |
+| c21181e | 2 (`taskset -c 0,1`) | 955 | 296 passed |
+| c21181e | 8 | 332 | 296 passed |
 
-All six green: primitives SIGNOFF PASS, readpath SIGNOFF OPEN with every failure on signoff/pending.
+All eight green: primitives SIGNOFF PASS, readpath SIGNOFF OPEN with every failure on signoff/pending.
+
+## 9. The reference iref (issue 10)
+
+The read path's signoff run now simulates one drawn block, iref, on its extracted netlist: 200 runs of
+the iref bench (40 samples at each of five corners; each run trims, solves all 32 codes, then the four
+supply and temperature extremes and the corner, 38 DC solutions) and 3 runs of irefstart (three
+transients). Extraction keeps every dummy unit of the arrays (review F16): about 400 devices against the
+schematic's 60, and a run costs about 7 core-s against about 1.5 on the schematic.
+
+| step | runs | wall | cores | core-s | run that made it |
+|---|---|---|---|---|---|
+| readpath spec check (iref 200, irefstart 3) | 203 | 185 s | 8 | at most 1,480 | `signoff run signoff/readpath.toml` of c21181e, 2026-12-22, working tree, `--out` |
+| readpath spec check, the same | 203 | 707 s | 2 (`taskset -c 0,1`) | 1,414 | `.ci/run` on a clean clone of c21181e |
+| `.ci/run` `make test` | | 955 s | 2 (`taskset -c 0,1`) | | the same |
+| `.ci/run` `make test` | | 332 s | 8 | | `.ci/run` on a clean clone of c21181e |
+
+The projection of section 2 (6,830 core-s with the stand-in column) did not count the project's own
+rows of the blocks; iref's add about 1,400 core-s: **8,230 core-s, 114 % of the 7,200 budget**. The next
+block (the read-current source) is to hold the real I2 at the same twenty extremes (review C2); its bench
+should read the extremes in the run that trims, as iref's does, and share its runs with the iref bench
+where signoff allows (one deck for both), so that the twenty extremes are simulated once.

@@ -37,13 +37,13 @@ feeds I_R / 2 into the 44-unit diode MDD).
 | 16 | 0.807 | 0 | 0 | 1.41 % |
 | 31 | 0.977 | +21.1 % | +21.7 % | (last) |
 
-The largest nominal step is the first one, 1.82 % by hand and 1.89 % in ngspice (tt); with the kit's
-mismatch (40 samples at each of the three corners, schematic) the step from code 15 to 16 reaches 2.77 %
-at fast_cold (the 16 units of bit 4 against the 15 of bits 0 to 3; sample 38: 1.46 % to 2.02 % at
-every other code): the largest step is **unmet**, and printed by the stretch row iref_trim_step_max.
-Units that match better are longer and slower: the bits' line NGD must settle within the start-up's
-100 ns, and its time constant grows as the unit's length squared, while the mismatch falls only as the
-length. The code never steps the wrong way (least step 0.43 % in those 120 samples; row
+The largest nominal step is the first one, 1.82 % by hand and 1.89 % in ngspice (tt). With the kit's
+mismatch the step from code 15 to 16 (the 16 units of bit 4 against the 15 of bits 0 to 3) grows: in
+the extracted run below the largest step is 1.81 % to 2.36 % over 40 samples at each of five corners,
+and over 2 % in 84 of the 200 samples: the largest step is **unmet**, and printed by the stretch row
+iref_trim_step_max. Units that match better are longer and slower: the bits' line NGD must settle within
+the start-up's 100 ns, and its time constant grows as the unit's length squared, while the mismatch falls
+only as the length. The code never steps the wrong way (least step 0.83 % in those 200 samples; row
 iref_trim_monotonic). What the step is for, the error left after the trim, is gated by iref_trim_error
 (+/-1 %).
 
@@ -53,10 +53,10 @@ reach by arithmetic, whatever the circuit: 5 bits give 31 steps, and 31 steps of
 against the 2.0 : 1 (0.7 to 1.4) asked. This design keeps the step near 1.4 % (the trimmed error is half
 a step) and spans -22.5 % to +21.1 %. The plan's -30 %/+40 % was set for the plain (VDD - V_SG)/R
 source's -26 %/+33 % spread over the corners (design review R4); this reference's untrimmed code-16
-output spreads -7.3 % (slow_hot, 25.47 uA) to +8.2 % (fast_cold, 29.71 uA) about tt's 27.47 uA (iref_trim,
-schematic, no mismatch), and the trim codes found by 40 samples at each of the five corners and four
-extremes lie between CODES (schematic runs, `signoff sim signoff/readpath.toml iref --schematic --samples 40
---at temp=-40,125 --at vdd=3.0,3.6`). The shortfall stays on signoff/pending under brief:block:read_current_source.
+output spreads -7.3 % (slow_hot, 25.47 uA) to +8.2 % (fast_cold, 29.71 uA) about tt's 27.47 uA (the 32 codes
+solved at each corner's own supply and temperature, schematic, no mismatch), and the codes that the 200
+trims of the run below found (40 samples at each of five corners, extracted) lie between 8 and 26: 8
+codes of room at the bottom and 5 at the top. The shortfall stays on signoff/pending under brief:block:read_current_source.
 
 ## Design record: what was tried and why it changed
 
@@ -87,3 +87,48 @@ Nominal drift of attempt 5 from 27 C at 3.3 V (code 16, no mismatch, schematic):
 The drift is concave: the current peaks near 27 C and falls at both ends (the MOS curvature and rhigh's
 tc2 of +2.1e-6/K^2). Moving the rhigh share trades the two ends: with rhigh units 2 um x 3 um the tt
 drift was -0.5 % / -2.1 % at -40 / 125 C, with 2 um x 1 um +1.0 % / -4.1 %.
+
+## Results
+
+`signoff run signoff/readpath.toml` of commit c21181e, 2026-12-22 (the working tree of that commit, run
+with `--out` beside it; SIGNOFF OPEN for the blocks not built, every iref row met): the extracted layout
+(signoff's Magic extraction, wiring capacitance), kit mismatch models, 40 fixed-seed samples a corner
+where a row says samples. Corners: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, res and cap wcs),
+fast_cold (ff, 3.6 V, -40 C, res and cap bcs), sf and fs (3.3 V, 27 C, res and cap typical). The four
+extremes are set inside each run after the trim. Table of the extremes: `make iref-extremes` (scripts/
+iref_extremes.py, generated from that run's values.csv).
+
+| row | limit | tt | slow_hot | fast_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| iref_i2eq (the corner's own supply and temperature), least / greatest | 184 to 200 uA | 190.3 / 193.4 | 190.6 / 194.4 | 187.5 / 191.0 | | |
+| iref_i2eq_cold_3v0 (-40 C, 3.0 V) | 184 to 200 uA | 186.84 / 190.06 | 186.25 / 189.89 | 187.33 / 190.78 | 186.07 / 190.04 | 187.01 / 190.97 |
+| iref_i2eq_cold_3v6 (-40 C, 3.6 V) | 184 to 200 uA | 187.04 / 190.27 | 186.46 / 190.10 | 187.54 / 191.00 | 186.27 / 190.25 | 187.21 / 191.17 |
+| iref_i2eq_hot_3v0 (125 C, 3.0 V) | 184 to 200 uA | 189.78 / 194.21 | 190.60 / 194.38 | 189.03 / 192.81 | 191.12 / 193.95 | 188.83 / 192.90 |
+| iref_i2eq_hot_3v6 (125 C, 3.6 V) | 184 to 200 uA | 190.06 / 194.48 | 190.89 / 194.67 | 189.31 / 193.08 | 191.42 / 194.24 | 189.10 / 193.16 |
+| iref_trim_error, least / greatest | +/-1 % | -0.90 / +0.71 % | -0.68 / +0.70 % | -0.61 / +0.76 % | | |
+| iref_trim_monotonic, least step | at least 0 | 0.85 % | 0.84 % | 0.86 % | 0.87 % | 0.83 % |
+| iref_trim_step_max (stretch, unmet), greatest; samples over 2 % | 2 % | 2.34 %; 17 | 2.35 %; 18 | 2.33 %; 15 | 2.32 %; 15 | 2.36 %; 19 |
+| iref_startup, PD falling to 0.05 %, code 16 | 100 ns | 90.5 ns | 88.8 ns | 80.8 ns | | |
+| iref_ramp_startup, after a 10 us VDD ramp | 100 ns | 15.5 ns | 22.2 ns | 11.9 ns | | |
+| iref_ramp_state, ramp against PD start | +/-0.05 % | -0.00004 % | -0.00016 % | 0 | | |
+| iref_dc_state, DC solution against the settled current | +/-0.05 % | -0.00005 % | -0.00014 % | -0.00001 % | | |
+| iref_pd_current, PD high | 5 nA | 0.0020 nA | | | | |
+
+Worst I2-equivalent of the twenty extremes: 186.07 uA (sf, -40 C, 3.0 V) and 194.67 uA (slow_hot, 125 C,
+3.6 V); the window's room is 2.07 uA below and 5.33 uA above. The cold extremes sit lowest: the drift
+is concave, the current peaking near 27 C (table above, attempt 6).
+
+Area 26,193 um^2 (signoff's figure iref.area_um2). Supply current at code 16, tt, 27 C, 3.3 V (one DC
+solution of the schematic): 96.8 uA in all, of which 27.5 uA is IOUT, I_R (R and MN2) about 35 uA, MN1
+about 9 uA (I_R / 4), the bit diode about 17.5 uA (I_R / 2), and the 8 uA left mostly the start-up's pull-up
+MPS against MNS. MPS could be weaker now that ST is held high through power-down; it still lifts ST when
+VDD ramps with PD low, so it was left as drawn (not tried).
+
+One figure held against a hand calculation (tests/test_iref.py, test_i2eq_against_hand_calculation,
+benches/own/iref_hand.sp, schematic, tt): IOUT from V(NG) alone, I_R = V(NG) / R with R from the kit's
+sheet and end resistances (25.0 kohm), times 10/16 + 16/88: 28.4 uA by hand against 27.48 uA in ngspice
+(-3.2 %, the mirrors' drain voltages); the test's bound is 5 %, which a factor of 2 in any ratio or a
+missing resistor unit breaks.
+
+Not run: the read source's mirror on this reference (the next block), antenna rules (signoff runs none;
+review F18), noise.
