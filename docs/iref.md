@@ -71,22 +71,23 @@ bcs, sf, fs), kit models, no mismatch, start-up from PD falling; "settle" is to 
 | 4 | as 3, plus a start-up device pulling PC down | at ss, 27 C, 3.0 V the start-up holds PC low, MN2 loses its drain voltage and the core rests at 17 uA with the start-up on | start-up acts on ND only |
 | 5 | a 20-unit diode MDD (step I1 / 10) | the step from code 0 to 1 is 2.08 % at tt, no mismatch | a 22-unit diode: 1.89 % |
 | 6 | 22-unit diode, drawn (first layout) | schematic: settle 45 to 76 ns; supply 3.0 to 3.6 V moves the current 0.1 to 0.2 %; drift over -40 to 125 C -2.1 % to +0.4 %. Extracted (signoff's netlist, slow_hot): 137 ns: the weak MPS charges ST and its 66 fF of routing for 40 ns before the kick | ST held at VDD through power-down, MST's drain opened by MPX, a kick for NGD (MSTD), MNS 6 units, MP3 and MDD doubled |
-| 7 | as 6 with those changes | extracted: 105 / 160 / 73 ns (tt / slow_hot / fast_cold): the kick now comes at once, but ND and NG then climb for 40 ns: MN1 (4 uA) charges ND's 98 fF of routing slowly | MN1 and MP1 doubled (gm of MN1 x 2, the base's current unchanged), MST 3 units; four variants tried on the extracted netlist by editing it (MN1 x 2, x 3, x 4; MST x 3; MNS 2 or 6 units): 83 to 107 ns at slow_hot |
+| 7 | as 6 with those changes | extracted: 105 / 160 / 73 ns (tt / slow_hot / fast_cold): the kick now comes at once, but ND and NG then climb for 40 ns: MN1 (4 uA) charges ND's 98 fF of routing slowly | MN1 and MP1 doubled (gm of MN1 x 2, the base's current unchanged), MST 3 units; eight variants tried on the extracted netlist by editing it (MN1 and MP1 x 2, x 3 or x 4; MST x 3 or x 4; MNS 2 or 6 units): 83 to 128 ns at slow_hot, 83 ns with MN1 and MP1 x 2 and MST x 3 |
 | 8 | the design drawn here | extracted: 81 to 90 ns at three corners (CI's run below) | |
 
-Nominal drift of attempt 5 from 27 C at 3.3 V (code 16, no mismatch, schematic):
+Nominal drift of the design drawn here (attempt 8) from 27 C at 3.3 V: code 16, no mismatch, DC solutions
+of the schematic at each MOS corner (res wcs with ss, bcs with ff, typical with the others):
 
 | corner | -40 C | 125 C |
 |---|---|---|
 | tt | -1.8 % | -0.1 % |
 | ss, res wcs | -2.1 % | +0.4 % |
-| ff, res bcs | -1.5 % | -0.7 % |
+| ff, res bcs | -1.4 % | -0.6 % |
 | sf | -1.9 % | +0.3 % |
 | fs | -1.6 % | -0.5 % |
 
 The drift is concave: the current peaks near 27 C and falls at both ends (the MOS curvature and rhigh's
-tc2 of +2.1e-6/K^2). Moving the rhigh share trades the two ends: with rhigh units 2 um x 3 um the tt
-drift was -0.5 % / -2.1 % at -40 / 125 C, with 2 um x 1 um +1.0 % / -4.1 %.
+tc2 of +2.1e-6/K^2). Moving the rhigh share trades the two ends: while the share was chosen (attempt 5), with rhigh units 2 um x 3 um
+the tt drift was -0.5 % / -2.1 % at -40 / 125 C, with 2 um x 1 um +1.0 % / -4.1 %.
 
 ## Results
 
@@ -116,7 +117,7 @@ iref_extremes.py, generated from that run's values.csv).
 
 Worst I2-equivalent of the twenty extremes: 186.07 uA (sf, -40 C, 3.0 V) and 194.67 uA (slow_hot, 125 C,
 3.6 V); the window's room is 2.07 uA below and 5.33 uA above. The cold extremes sit lowest: the drift
-is concave, the current peaking near 27 C (table above, attempt 6).
+is concave, the current peaking near 27 C (the drift table above).
 
 Area 26,193 um^2 (signoff's figure iref.area_um2). Supply current at code 16, tt, 27 C, 3.3 V (one DC
 solution of the schematic): 96.8 uA in all, of which 27.5 uA is IOUT, I_R (R and MN2) about 35 uA, MN1
