@@ -15,8 +15,8 @@
 * group: 4 units of sg13_hv_pmos W 4 um, L 4 um, diode-connected to VDD.
 * Every evaluation is a DC solution with PD low. That it is the state the start-up reaches, and not
 * another, is checked where the start-up is simulated: the irefstart bench's dc_vs_settled_pct compares
-* the DC solution with the current 600 ns after PD falls (row iref_dc_state), and a DC solution in another
-* state would put this bench's figures far outside their rows.
+* the DC solution, from the same .nodeset, with the current settled 370 to 390 ns after PD falls (row
+* iref_dc_state), and a DC solution in another state would put this bench's figures far outside their rows.
 *
 * Prints: corner_temp_c, corner_vdd_v, trim_code, i2eq27_ua (at the trim, 27 C, 3.3 V), trim_error_pct
 * (i2eq27 against 192 uA), i2eq_ua (at the corner, code held), drift_pct (i2eq against i2eq27), and
@@ -45,7 +45,7 @@ Btemp tsense 0 V=temper
 
 .options method=gear
 * a starting point for the DC solver near the operating point (tt, 27 C), so that each solution needs no
-* gmin stepping; the solutions themselves do not depend on it (iref_dc_state)
+* gmin stepping; irefstart starts its DC solution from the same point (row iref_dc_state)
 .nodeset v(x1.ng)=0.88 v(x1.nd)=1.9 v(x1.pb)=1.85 v(x1.pc)=1.5 v(x1.ngd)=0.86 v(x1.nc)=0.8 v(x1.st)=0.05 v(x1.nx)=0.7 v(io)=1.7
 .control
 set num_threads=1

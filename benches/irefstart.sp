@@ -14,8 +14,8 @@
 *    against the final value of part 1, so that a start-up into another state shows.
 *
 * 3. The DC solution with PD low against part 1's final value: dc_vs_settled_pct. The iref bench finds the
-*    trim and reads the corners from DC solutions; this shows that the DC solver lands in the state that
-*    the start-up reaches.
+*    trim and reads the corners from DC solutions started at the .nodeset below (the same line as there);
+*    this shows that the DC solver lands in the state that the start-up reaches.
 *
 * Prints: pd_na, settle_ns, iout_ua, ramp_settle_ns, ramp_vs_pd_pct, dc_vs_settled_pct.
 
@@ -29,6 +29,7 @@ Vm vdd vin 0
 XL io io vin vdd sg13_hv_pmos w=16u l=4u ng=4
 
 .options method=gear
+.nodeset v(x1.ng)=0.88 v(x1.nd)=1.9 v(x1.pb)=1.85 v(x1.pc)=1.5 v(x1.ngd)=0.86 v(x1.nc)=0.8 v(x1.st)=0.05 v(x1.nx)=0.7 v(io)=1.7
 .control
 set num_threads=1
 * 1. from PD falling

@@ -130,15 +130,6 @@ def taps(block, side):
     return out
 
 
-def _stack(cell, x, y, lo, hi):
-    """Vias from Metal`lo` up to Metal`hi` at (x, y); metals between get a pad of the least area."""
-    side = (int((route.MN_AREA ** 0.5) * 1000) // 10 + 1) * 10
-    for level in range(lo, hi):
-        route.via(cell, level, x, y)
-        if level + 1 < hi:
-            route.rect(cell, METALS[level + 1], x - side // 2, y - side // 2, x + side // 2, y + side // 2)
-
-
 def _check_taps(side_taps):
     for side, ts in side_taps.items():
         for t in ts:
@@ -226,12 +217,13 @@ def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None):
             route.pin(cell, "Metal4", net, db.Box(lo, y - half, lo + PORT_PIN, y + half))
     for net, level, x, y in side_taps["below"]:   # up to Metal3, a Metal3 riser, a Via3 onto the track
         ty = track_y[net]
-        _stack(cell, x, y, level, 3)
+        if level < 3:
+            route.stack(cell, x, y, 3, bottom=level)
         route.rect(cell, "Metal3", x - half, y - half, x + half, ty + half)
         route.via(cell, 3, x, ty)
     for net, level, x, y in side_taps["above"]:   # up to Metal5, a Metal5 riser, a Via4 onto the track
         ty = track_y[net]
-        _stack(cell, x, y, level, 5)
+        route.stack(cell, x, y, 5, bottom=level)
         route.rect(cell, "Metal5", x - half, ty - half, x + half, y + half)
         route.via(cell, 4, x, ty)
     return db.Box(min(lo for lo, _ in spans.values()), y0, max(hi for _, hi in spans.values()), y1)

@@ -74,11 +74,13 @@ def via(cell, level, x, y):
     rect(cell, above, x - pad, y - pad, x + pad, y + pad)
 
 
-def stack(cell, x, y, top):
-    """Vias from Metal1 up to Metal`top` (2 .. 5) at (x, y); each metal above Metal1 gets a pad of at
-    least the least area (Mn.d), since a stack's middle pads join nothing else."""
+def stack(cell, x, y, top, bottom=1):
+    """Vias from Metal`bottom` (1 .. 4) up to Metal`top` (2 .. 5) at (x, y); each metal above the bottom
+    gets a pad of at least the least area (Mn.d), since a stack's middle pads join nothing else."""
+    if not 1 <= bottom < top <= 5:
+        raise ValueError(f"a stack from Metal{bottom} to Metal{top}: 1 <= bottom < top <= 5")
     side = (int((MN_AREA ** 0.5) * 1000) // 10 + 1) * 10
-    for level in range(1, top):
+    for level in range(bottom, top):
         via(cell, level, x, y)
         rect(cell, VIAS[level][2], x - side // 2, y - side // 2, x + side // 2, y + side // 2)
 

@@ -7,7 +7,6 @@ nearer neighbour above in one case and below in the other, and must report a tri
 bench's +/-1 % row when no code reaches the target. One ngspice run per case, tt models for the load,
 each in its own folder under build/test/iref/."""
 
-import math
 import re
 
 import pytest
@@ -19,13 +18,16 @@ BENCH = (ROOT / "benches" / "iref.sp").read_text()
 NAMES = ["trim_code", "i2eq27_ua", "trim_error_pct", "i2eq_ua", "drift_pct", "corner_temp_c", "corner_vdd_v",
          "i2eq_cold_3v0_ua", "i2eq_cold_3v6_ua", "i2eq_hot_3v0_ua", "i2eq_hot_3v6_ua",
          "step_max_pct", "step_min_pct", "span_lo_pct", "span_hi_pct"]
-TARGET_UA = 192 / 7
 
-STAND_IN = """.subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
-Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ((v(TRIM0) > v(VDD) / 2 ? 1 : 0) + 2 * (v(TRIM1) > v(VDD) / 2 ? 1 : 0)
-+ + 4 * (v(TRIM2) > v(VDD) / 2 ? 1 : 0) + 8 * (v(TRIM3) > v(VDD) / 2 ? 1 : 0) + 16 * (v(TRIM4) > v(VDD) / 2 ? 1 : 0)))
-.ends iref
-"""
+BIT = "(v(TRIM{k}) > v(VDD) / 2 ? 1 : 0)"
+
+
+def stand_in(i0, step, msb_units=16, factor="1", extra=""):
+    """The cell as a stand-in: IOUT = (I0 + STEP x code) x factor uA, the code read from TRIM<4:0> at
+    VDD / 2; bit 4 weighs msb_units codes. `extra` adds lines to the subcircuit."""
+    code = " + ".join(f"{w} * {BIT.format(k=k)}" for k, w in enumerate((1, 2, 4, 8, msb_units)))
+    return (".subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS\n"
+            f"Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ({code})) * {factor}\n{extra}.ends iref\n")
 
 
 def bench_with(cell_text, temp=27, vdd=3.3):
@@ -36,8 +38,8 @@ def bench_with(cell_text, temp=27, vdd=3.3):
     return f".lib cornerMOShv.lib mos_tt\n.temp {temp}\n" + text
 
 
-def run_stand_in(name, i0, step, temp=27, vdd=3.3):
-    deck = "* iref bench on a stand-in\n" + bench_with(STAND_IN.format(i0=i0, step=step), temp, vdd)
+def run_stand_in(name, i0, step, temp=27, vdd=3.3, **kw):
+    deck = "* iref bench on a stand-in\n" + bench_with(stand_in(i0, step, **kw), temp, vdd)
     return run(deck, RUNS / name, NAMES, kit=True)
 
 
@@ -62,8 +64,7 @@ def test_trim_takes_the_nearer_code(i0, step, expected):
 
 def test_a_step_the_wrong_way_shows():
     # bit 4 weaker than bits 0 to 3 together: code 16 lies below code 15
-    deck = "* iref bench on a stand-in\n" + bench_with(STAND_IN.replace("16 * (v(TRIM4)", "14 * (v(TRIM4)").format(i0=20.0, step=0.5))
-    out = run(deck, RUNS / "wrong_way", NAMES, kit=True)
+    out = run_stand_in("wrong_way", 20.0, 0.5, msb_units=14)
     assert out["step_min_pct"] == pytest.approx((current(20.0, 0.5, 14) / current(20.0, 0.5, 15) - 1) * 100, rel=1e-3)
     assert out["step_min_pct"] < 0
 
@@ -89,17 +90,10 @@ def test_the_corner_is_read_back_and_the_code_held():
         assert out[name] == pytest.approx(7 * current(20.0, 0.5, 15), rel=1e-3)
 
 
-# a stand-in whose current moves +1 %/V with VDD and with temperature through a divider of a resistor
-# with tc1 = 1 %/K and one without (v(tx) = 0.5 at 27 C)
-STAND_IN_TV = """.subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
-Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ((v(TRIM0) > v(VDD) / 2 ? 1 : 0) + 2 * (v(TRIM1) > v(VDD) / 2 ? 1 : 0)
-+ + 4 * (v(TRIM2) > v(VDD) / 2 ? 1 : 0) + 8 * (v(TRIM3) > v(VDD) / 2 ? 1 : 0) + 16 * (v(TRIM4) > v(VDD) / 2 ? 1 : 0)))
-+ * (1 + 0.01 * (v(VDD) - 3.3)) * 2 * v(tx)
-Vt tref VSS 1
-Rt1 tref tx 1k tc1=0.01
-Rt2 tx VSS 1k
-.ends iref
-"""
+# the stand-in's supply and temperature terms: +1 %/V, and a divider of a resistor with tc1 = 1 %/K and one
+# without (v(tx) = 0.5 at 27 C)
+TV_FACTOR = "(1 + 0.01 * (v(VDD) - 3.3)) * 2 * v(tx)"
+TV_LINES = "Vt tref VSS 1\nRt1 tref tx 1k tc1=0.01\nRt2 tx VSS 1k\n"
 
 
 def temp_factor(t):
@@ -109,8 +103,7 @@ def temp_factor(t):
 def test_extremes_are_read_at_their_supply_and_temperature():
     # a stand-in whose current moves +1 %/V with VDD and falls with temperature: each printed extreme
     # must carry its own supply and temperature, unequal in both directions
-    deck = "* iref bench on a stand-in\n" + bench_with(STAND_IN_TV.format(i0=20.0, step=0.5), 27, 3.3)
-    out = run(deck, RUNS / "extremes", NAMES, kit=True)
+    out = run_stand_in("extremes", 20.0, 0.5, factor=TV_FACTOR, extra=TV_LINES)
     base = 7 * current(20.0, 0.5, out["trim_code"])
     for name, t, v in (("i2eq_cold_3v0_ua", -40, 3.0), ("i2eq_cold_3v6_ua", -40, 3.6),
                        ("i2eq_hot_3v0_ua", 125, 3.0), ("i2eq_hot_3v6_ua", 125, 3.6)):
@@ -159,7 +152,7 @@ def test_i2eq_against_hand_calculation():
     r = sum(unit_ohm(*((RHIGH_RSH, RHIGH_DW, RHIGH_RZ) if k == "rhigh" else (RPPD_RSH, RPPD_DW, RPPD_RZ)),
                      float(w), float(l)) for k, w, l in units)
     i_r = out["vng_v"] / r
-    hand_ua = i_r / 8 * (5 + 16 * 2 / 22) * 1e6
+    hand_ua = i_r * (10 / 16 + 16 / 88) * 1e6   # the base's 10/16 I_R and 16 of the 88ths at code 16
     assert out["iout_ua"] == pytest.approx(hand_ua, rel=0.05)
     # and the rppd part alone carries the same current: V(NX) over the eight rppd units
     r_pd = sum(unit_ohm(RPPD_RSH, RPPD_DW, RPPD_RZ, float(w), float(l)) for k, w, l in units if k == "rppd")

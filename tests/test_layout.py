@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kulref import devices, guardring, mirror, tech
+from kulref import devices, guardring, mirror, route, tech
 from kulref.devices import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -190,3 +190,18 @@ def test_resstring_just_inside_draws(layout):
 def test_mim_bad_sizes(layout, w, l):
     with pytest.raises(ParameterError):
         devices.mim(layout, w, l)
+
+
+@pytest.mark.parametrize("top, bottom", [(5, 0), (3, 3), (6, 1), (2, 4)])
+def test_via_stack_refuses_levels_out_of_range(top, bottom):
+    cell = tech.new_layout().create_cell("S")
+    with pytest.raises(ValueError, match="a stack from"):
+        route.stack(cell, 0, 0, top, bottom=bottom)
+
+
+def test_via_stack_from_metal3_draws_two_vias():
+    layout = tech.new_layout()
+    cell = layout.create_cell("S")
+    route.stack(cell, 0, 0, 5, bottom=3)
+    count = {name: cell.shapes(layout.layer(*tech.layer(name))).size() for name in ("Via1", "Via2", "Via3", "Via4")}
+    assert count == {"Via1": 0, "Via2": 0, "Via3": 1, "Via4": 1}

@@ -2,9 +2,10 @@
 *
 * tests/test_iref.py predicts IOUT by hand from V(NG) alone: I_R = V(NG) / R, with R the sum of the two
 * rhigh and eight rppd units from the kit's sheet resistances and end resistances (resistors_mod.lib);
-* I1 = I_R / 8 (MP1 : MP2 = 1 : 8); IOUT = I1 x (5 + 16 x 2 / 22) (base 10 units against MN1's 2; at code 16
-* the bits give 16 of the 22 units of MDD, which MP3 feeds with 2 x I1). The simulation's IOUT must lie
-* within 5 % of that: a factor of 2 in any ratio, or a resistor unit left out, shows.
+* IOUT = I_R x (10/16 + 16/88): MP1 : MP2 = 2 : 8 gives MN1's 4 units I_R / 4, so the base's 10 units carry
+* 10/16 I_R; MP3 (4 units against MP2's 8) feeds I_R / 2 into the 44 units of MDD, and at code 16 the bits
+* hold 16 of them. The simulation's IOUT must lie within 5 % of that: a factor of 2 in any ratio, or a
+* resistor unit left out, shows.
 * Prints: vng_v, vnx_v, iout_ua.
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
