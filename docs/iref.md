@@ -112,7 +112,7 @@ iref_extremes.py, generated from that run's values.csv).
 | iref_startup, PD falling to 0.05 %, code 16 | 100 ns | 90.5 ns | 88.8 ns | 80.8 ns | | |
 | iref_ramp_startup, after a 10 us VDD ramp | 100 ns | 15.5 ns | 22.2 ns | 11.9 ns | | |
 | iref_ramp_state, ramp against PD start | +/-0.05 % | -0.00004 % | -0.00016 % | 0 | | |
-| iref_dc_state, DC solution against the settled current | +/-0.05 % | -0.00005 % | -0.00014 % | -0.00001 % | | |
+| iref_dc_state, DC solution (from the iref bench's .nodeset) against the settled current; run of 5d78160 | +/-0.05 % | -0.00006 % | -0.00014 % | -0.00001 % | | |
 | iref_pd_current, PD high | 5 nA | 0.0020 nA | | | | |
 
 Worst I2-equivalent of the twenty extremes: 186.07 uA (sf, -40 C, 3.0 V) and 194.67 uA (slow_hot, 125 C,
