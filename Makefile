@@ -15,7 +15,7 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 OSDI   := build/osdi/mtj.osdi
 SAMPLES ?= 200
 
-.PHONY: all venv osdi gds rules demo analysis test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom iref-extremes clean
+.PHONY: all venv osdi gds rules demo analysis test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom iref-extremes rcs-op clean
 
 all: venv osdi gds demo
 
@@ -36,6 +36,8 @@ gds: $(GDS)
 build/gds/%.gds: cells/%/layout.py $(wildcard kulref/*.py) | $(VENV)/.installed
 	mkdir -p build/gds
 	PYTHONPATH=$(CURDIR) $(PY) $< build/gds/$*.gds
+# rcs draws iref inside it
+build/gds/rcs.gds: cells/iref/layout.py
 
 # The demo at tt: the hand analysis of the design's cell (and the pessimistic one beside it), the
 # BSEL table, the independent ngspice sweep, and the mirror bench of the primitives at tt (one plain
@@ -74,13 +76,17 @@ pending:
 # The kit's KLayout LVS deck on every cell (the customer asked for it; signoff's LVS is the sign-off).
 # The deck reads CDL, where a kit MOS is an M line, a resistor an R line and a MIM a C line; the
 # schematics call the kit's subcircuits (X lines) so that ngspice can simulate them, so each is turned
-# into CDL under build/klvs first (XM.. -> MM.., XR.. -> RX.., XC.. -> CX..). Each cell's run folder is
-# emptied first: the deck reads its own log, to which KLayout appends, so an old match would hide a
-# new mismatch.
+# into CDL under build/klvs first, by the line's model (sg13_hv_pmos ..: XM.. -> MM.., XR1P -> MR1P;
+# rhigh, rppd: XR.. -> RX..; cap_cmim: XC.. -> CX..). A cell that calls another cell of cells/ (rcs
+# calls iref) gets that cell's schematic after its own in the CDL (one level), and the deck flattens
+# it into the layout's flat cell. Each cell's run folder is emptied first: the deck reads its own log,
+# to which KLayout appends, so an old match would hide a new mismatch.
+KLVS_CDL  = sed -E '/ sg13_(hv|lv)_[np]mos( |$$)/ s/^X/M/; / (rhigh|rppd|rsil)( |$$)/ { s/^XR/RX/; s/^X/R/; }; / cap_cmim( |$$)/ { s/^XC/CX/; s/^X/C/; }'
 klvs: gds
 	@fail=0; for c in $(CELLS); do \
 	  rm -rf build/klvs/$$c; mkdir -p build/klvs/$$c; \
-	  sed -E 's/^X(M[^ ]*) /M\1 /; s/^X([RC])([^ ]*) /\1X\2 /' cells/$$c/$$c.spice > build/klvs/$$c/$$c.cdl; \
+	  subs=$$(for d in $(CELLS); do if [ $$d != $$c ] && grep -qE "^X[^ ]* .* $$d *$$" cells/$$c/$$c.spice; then echo cells/$$d/$$d.spice; fi; done); \
+	  $(KLVS_CDL) cells/$$c/$$c.spice $$subs > build/klvs/$$c/$$c.cdl; \
 	  if $(KPY) $(KLVS) --layout=build/gds/$$c.gds --netlist=build/klvs/$$c/$$c.cdl --topcell=$$c \
 	       --run_dir=build/klvs/$$c > build/klvs/$$c/run.log 2>&1 && grep -q "netlists match" build/klvs/$$c/run.log; then \
 	    echo "klvs $$c: netlists match"; else echo "klvs $$c: MISMATCH or failed run (build/klvs/$$c/run.log)"; fail=1; fi; \
@@ -96,6 +102,11 @@ pelgrom: venv
 # `signoff run signoff/readpath.toml` (its values.csv): the table of docs/iref.md
 iref-extremes:
 	python3 scripts/iref_extremes.py build/signoff/readpath/spec/values.csv
+
+# The read source's operating points at 3.0 / 3.3 / 3.6 V, five MOS corners, -40 / 27 / 125 C, no
+# mismatch (benches/own/rcs_op.sp): the table of docs/rcs.md
+rcs-op: venv
+	$(PY) scripts/rcs_op.py
 
 # More mismatch samples than CI draws: make mc SAMPLES=300
 mc: venv osdi gds

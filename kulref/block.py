@@ -11,6 +11,19 @@ channel. A primitive may draw on Metal3 only under its own pins' risers (an arra
 on Metal4 or Metal5 (checked; a paired string does). Ports run on their track out to the channel's
 left end and are pinned there on Metal4.
 
+A finished block (drawn so: its ports pinned on Metal4 at its channel's left end, its primitives
+flattened into it) may stand in a row too: place_block() runs a Metal4 stub from each of its port
+pins out to the left of it, each to its own x, and ends the stub in a Via3 on a Metal3 pad, which is
+the pin that the channel's riser meets.
+
+channel() may keep groups of nets apart (groups=, shield=, guard=): each group's tracks in rows of
+their own, bottom group first, a shield row of a static net (VSS) the channel's length between two
+groups and on both sides of each guarded net's track, joined by a via wherever that net's risers
+cross it. The caller chooses the placement so that a riser crosses few rows of another group. A net
+kept apart (apart=) has an empty row on both sides of its track, for less capacitance to its
+neighbours. place(flip=True) mirrors a block above the channel top to bottom, so that an array's
+pins (at its trunks' top ends) face the channel.
+
 flatten() then makes the block one cell: the primitives' own labels and pin shapes go, so that after
 Magic flattens the layout no net is named or joined by a label other than the block's ports.
 Coordinates in nm.
@@ -41,10 +54,13 @@ class Block:
     box: db.Box
     ring: db.Box
     pins: dict       # net -> [(metal level, box)]
+    parts: list = dataclasses.field(default_factory=list)   # more instances that move with it (stubs)
 
     def move(self, dx, dy):
         t = db.Trans(dx, dy)
         self.inst.transform(t)
+        for part in self.parts:
+            part.transform(t)
         self.box, self.ring = self.box.transformed(t), self.ring.transformed(t)
         self.pins = {n: [(lv, b.transformed(t)) for lv, b in ps] for n, ps in self.pins.items()}
 
@@ -68,9 +84,12 @@ def pins(cell):
     return found
 
 
-def place(top, cell, x, y, nets=None):
+def place(top, cell, x, y, nets=None, flip=False):
     """Insert `cell` into `top` with the lower-left corner of its box at (x, y) (nm); returns a Block.
-    nets: the block's pins renamed to the nets they join ({"TOP": "NX"}); other pins keep their names."""
+    nets: the block's pins renamed to the nets they join ({"TOP": "NX"}); other pins keep their names.
+    flip: mirror the cell top to bottom first. An array pins each trunk at its top end, so an array
+    above the channel, flipped, has its pins at the trunks' ends nearest the channel, and its Metal5
+    risers do not run back along its trunks."""
     if cell.cell_index() == top.cell_index():
         raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
     box = cell.bbox()
@@ -84,7 +103,7 @@ def place(top, cell, x, y, nets=None):
     ring = db.Region(cell.begin_shapes_rec(m1)).bbox() if m1 is not None else db.Box()
     if ring.empty():
         raise ParameterError(f"cell {cell.name}: no Metal1 ring")
-    t = db.Trans(x - box.left, y - box.bottom)
+    t = db.Trans(db.Trans.M0, x - box.left, y + box.top) if flip else db.Trans(x - box.left, y - box.bottom)
     inst = top.insert(db.CellInstArray(cell.cell_index(), t))
     found, nets = pins(cell), dict(nets or {})
     for pin in nets:
@@ -96,6 +115,67 @@ def place(top, cell, x, y, nets=None):
     if not placed:
         raise ParameterError(f"cell {cell.name}: no pin to join")
     return Block(inst, box.transformed(t), ring.transformed(t), placed)
+
+
+STUB_GAP = 1000     # nm from a placed block's left edge to the riser of its nearest stub
+
+
+def place_block(top, cell, x, y, side, nets=None, order=None):
+    """Insert a finished block `cell` into `top` to stand `side` ('below' or 'above') the channel, with
+    the lower-left corner of its box and its stubs at (x, y) (nm); returns a Block.
+
+    cell: its ports pinned on Metal4 at its box's left edge and no other pin (as channel() pins them).
+    Each pin gets a Metal4 stub of the pin's height out to the left, to its own x: the first STUB_GAP
+    from the cell, each next one RISER_PITCH further; the pin nearest the channel takes the nearest x,
+    so that no riser crosses another pin's stub. The stub ends in a Via3 on a Metal3 pad of the least
+    area, the Block's pin there (level 3). The Block's box spans the cell and its stubs, so that no
+    block of the row stands over them. nets: the pins renamed to the nets they join ({"IOUT": "D"}).
+    order (optional): the nets (as renamed) from the stub nearest the cell outward, each port once, so
+    that a quiet net's riser can stand between two static ones; a riser then crosses the Metal4 stubs
+    of the pins nearer the channel than its own that stand further out."""
+    if side not in ("below", "above"):
+        raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
+    if cell.cell_index() == top.cell_index():
+        raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
+    box = cell.bbox()
+    if box.empty():
+        raise ParameterError(f"cell {cell.name}: nothing drawn to place")
+    found, nets = pins(cell), dict(nets or {})
+    for pin in nets:
+        if pin not in found:
+            raise ParameterError(f"cell {cell.name}: no pin {pin!r} to rename (pins: {', '.join(found)})")
+    ports = []
+    for net, ps in found.items():
+        for level, b in ps:
+            if level != 4:
+                raise ParameterError(f"cell {cell.name}: pin {net} on {METALS[level]}; a placed block's ports are on Metal4")
+            if b.left != box.left:
+                raise ParameterError(f"cell {cell.name}: pin {net} is not at the cell's left edge ({b.left} nm, edge {box.left})")
+            ports.append((nets.get(net, net), b))
+    if not ports:
+        raise ParameterError(f"cell {cell.name}: no Metal4 port pin to join")
+    ports.sort(key=lambda p: p[1].center().y, reverse=(side == "below"))
+    if order is not None:
+        if sorted(order) != sorted(net for net, _ in ports):
+            raise ParameterError(f"order {list(order)!r}: each port of {cell.name} once "
+                                 f"({', '.join(net for net, _ in ports)})")
+        ports.sort(key=lambda p: list(order).index(p[0]))
+    width = STUB_GAP + (len(ports) - 1) * RISER_PITCH + RISER_W // 2     # the stubs' column, left of the cell
+    t = db.Trans(x + width - box.left, y - box.bottom)
+    inst = top.insert(db.CellInstArray(cell.cell_index(), t))
+    stubs = top.layout().create_cell(f"{cell.name}_stubs")   # its own cell, so that the stubs move with it
+    placed, half = {}, RISER_W // 2
+    pad = (int((route.MN_AREA ** 0.5) * 1000) // 10 + 1) * 10      # a lone Metal3 pad of the least area
+    for k, (net, b) in enumerate(ports):
+        b = b.transformed(t)
+        sx, sy = b.left - STUB_GAP - k * RISER_PITCH, b.center().y
+        route.rect(stubs, "Metal4", sx - half, b.bottom, b.center().x, b.top)
+        route.via(stubs, 3, sx, sy)
+        route.rect(stubs, "Metal3", sx - pad // 2, sy - pad // 2, sx + pad // 2, sy + pad // 2)
+        placed.setdefault(net, []).append((3, db.Box(sx - half, sy - half, sx + half, sy + half)))
+    part = top.insert(db.CellInstArray(stubs.cell_index(), db.Trans()))
+    cell_box = box.transformed(t)
+    return Block(inst, db.Box(x, cell_box.bottom, cell_box.right, cell_box.top), cell_box, placed, [part])
 
 
 def flatten(top):
@@ -170,23 +250,85 @@ def plan(side_taps, ports=(), left=None):
     for net, ts in nets.items():
         lo = left if net in ports else min(t[2] for t in ts) - half
         spans[net] = (lo, max(t[2] for t in ts) + half)
-    # left edge first: each net in the lowest row whose last track ends a gap before it
+    rows, n = _pack(spans, spans)
+    return rows, n, spans
+
+
+def _pack(nets, spans):
+    """Left edge first: each net in the lowest row whose last track ends a gap before it; returns
+    ({net: row}, number of rows)."""
     rows, ends = {}, []
-    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+    for net in sorted(nets, key=lambda n: (spans[n][0], n)):
         lo, hi = spans[net]
         r = next((k for k, end in enumerate(ends) if end + TRACK_END_GAP <= lo), len(ends))
         if r == len(ends):
             ends.append(hi)
         ends[r] = hi
         rows[net] = r
-    return rows, len(ends), spans
+    return rows, len(ends)
 
 
-def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None):
+def grouped_plan(side_taps, groups, guard=(), ports=(), left=None, apart=()):
+    """The channel's plan with its nets in groups: ({net: row}, number of rows, {net: (x0, x1)},
+    [shield rows]). groups: lists of nets, the bottom one first; every routed net in exactly one.
+    Each group's tracks fill rows of their own, and a shield row lies between two groups. A net in
+    `guard` has a row to itself with a shield row directly below and above it. A net in `apart` has a
+    row to itself with an empty row (no track) directly below and above it, so that its track's
+    neighbours lie two pitches off, not one; apart nets follow their group's other rows."""
+    _, _, spans = plan(side_taps, ports, left)
+    named = [n for g in groups for n in g]
+    if not groups or any(not g for g in groups):
+        raise ParameterError("groups: one or more lists of nets, none empty")
+    for net in named:
+        if named.count(net) > 1:
+            raise ParameterError(f"net {net!r}: in more than one group")
+        if net not in spans:
+            raise ParameterError(f"net {net!r}: in a group but not routed in the channel")
+    missing = sorted(set(spans) - set(named))
+    if missing:
+        raise ParameterError(f"nets {', '.join(missing)}: routed but in no group")
+    for net in guard:
+        if net not in named:
+            raise ParameterError(f"guarded net {net!r}: in no group")
+    for net in apart:
+        if net not in named:
+            raise ParameterError(f"net {net!r} kept apart: in no group")
+        if net in guard:
+            raise ParameterError(f"net {net!r}: both guarded and kept apart")
+    kinds = []      # bottom up: a row's nets, or None for a shield row
+    for k, group in enumerate(groups):
+        if k and kinds[-1] is not None:
+            kinds.append(None)
+        rows, n = _pack([net for net in group if net not in guard and net not in apart], spans)
+        kinds += [[net for net in rows if rows[net] == r] for r in range(n)]
+        for net in sorted((net for net in group if net in guard), key=lambda n: (spans[n][0], n)):
+            if not kinds or kinds[-1] is not None:
+                kinds.append(None)
+            kinds += [[net], None]
+        for net in [net for net in group if net in apart]:   # in the group's order, an empty row between
+            if not kinds or kinds[-1] != []:
+                kinds.append([])
+            kinds += [[net], []]
+    rows = {net: r for r, nets in enumerate(kinds) if nets is not None for net in nets}
+    shields = [r for r, nets in enumerate(kinds) if nets is None]
+    return rows, len(kinds), spans, shields
+
+
+def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None, groups=None, shield=None, guard=(),
+            apart=()):
     """Join the nets of the blocks `lower` (below the channel) and `upper` (above it) on a channel
     `gap` nm above the lower row's top; the upper row moves, as one, to `gap` nm above the channel.
     internal: nets that a block joins inside itself (an array's trunk), left alone; each must be
-    in one block only. Every other net with one tap must be a port. Returns the channel's box (nm)."""
+    in one block only. Every other net with one tap must be a port. Returns the channel's box (nm).
+
+    groups (optional): lists of nets, the bottom rows' group first, each routed net in one; a group's
+    tracks share no row with another's, and a shield row of the net `shield` (a routed net, such as
+    VSS) runs the channel's length between two groups. guard: nets whose track gets a row of its own
+    with a shield row directly below and above it (see grouped_plan()). A shield row joins its net
+    with a Via3 (Via4) wherever a riser of that net from below (above) crosses it; each shield row
+    must be crossed by one at least. apart: nets whose track gets a row of its own with an empty row
+    directly below and above it (see grouped_plan()). Without groups, guard and apart the plan is
+    plan()'s."""
     if not lower or not upper:
         raise ParameterError("channel: a row of blocks below and a row above")
     for name, row in (("lower", lower), ("upper", upper)):
@@ -201,7 +343,19 @@ def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None):
             raise ParameterError(f"internal net {net!r}: in {len(owners)} blocks (one is needed)")
     side_taps = {"below": [t for b in lower for t in taps(b, "below") if t[0] not in internal],
                  "above": [t for b in upper for t in taps(b, "above") if t[0] not in internal]}
-    rows, n, spans = plan(side_taps, ports, left)
+    shields = []
+    if groups is None and (guard or apart or shield is not None):
+        raise ParameterError("guard, apart and shield: only with groups")
+    if groups is None:
+        rows, n, spans = plan(side_taps, ports, left)
+    else:
+        rows, n, spans, shields = grouped_plan(side_taps, groups, guard, ports, left, apart)
+        if shield in apart:
+            raise ParameterError(f"shield = {shield!r}: the shield's own net cannot be kept apart")
+        if shields and shield not in spans:
+            raise ParameterError(f"shield = {shield!r}: a net routed in the channel (its shield rows join it)")
+        if shield in guard:
+            raise ParameterError(f"shield = {shield!r}: the shield's own net cannot be guarded")
     y0 = max(b.box.top for b in lower) + gap
     y1 = y0 + 2 * EDGE + (n - 1) * TRACK_PITCH
     dy = y1 + gap - min(b.box.bottom for b in upper)
@@ -226,4 +380,16 @@ def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None):
         route.stack(cell, x, y, 5, bottom=level)
         route.rect(cell, "Metal5", x - half, ty - half, x + half, y + half)
         route.via(cell, 4, x, ty)
-    return db.Box(min(lo for lo, _ in spans.values()), y0, max(hi for _, hi in spans.values()), y1)
+    x0, x1 = min(lo for lo, _ in spans.values()), max(hi for _, hi in spans.values())
+    for r in shields:   # a shield row the channel's length, joined where its net's risers cross it
+        sy = y0 + EDGE + r * TRACK_PITCH
+        route.rect(cell, "Metal4", x0, sy - half, x1, sy + half)
+        crossed = 0
+        for level, side in ((3, "below"), (4, "above")):
+            for net, _, x, y in side_taps[side]:
+                if net == shield and (y < sy < track_y[net] or track_y[net] < sy < y):
+                    route.via(cell, level, x, sy)
+                    crossed += 1
+        if not crossed:
+            raise ParameterError(f"shield row {r}: no riser of {shield} crosses it to join it")
+    return db.Box(x0, y0, x1, y1)

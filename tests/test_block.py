@@ -155,3 +155,201 @@ def test_overlapping_blocks_and_channel_metals_fail():
     route.pin(m5, "Metal1", "VSS", db.Box(0, 0, 500, 500))
     with pytest.raises(ParameterError, match="Metal5"):
         block.place(top, m5, 0, 0)
+
+
+# ---- place_block: a finished block (ports on Metal4 at its left edge) in a row of another ----
+
+def finished_block(layout, name="sub"):
+    """two_blocks joined and flattened into a cell of their own, ports GA, GB, S, VSS on Metal4."""
+    sub = layout.create_cell(name)
+    lower, upper = two_blocks(layout, sub)
+    block.channel(sub, lower, upper, ports=["GA", "GB", "S", "VSS"])
+    block.flatten(sub)
+    return sub
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_placed_block_joins_through_its_stubs(tmp_path, side):
+    layout = tech.new_layout()
+    sub = finished_block(layout)
+    pins = {net: box for net, ps in block.pins(sub).items() for _, box in ps}
+    string = resstring.resstring(layout, "r", "rppd", 2, 1.0, 2.0)
+    top = layout.create_cell("top")
+    if side == "below":
+        placed = block.place_block(top, sub, 0, -sub.bbox().height(), side, {"GA": "X"})
+        other = block.place(top, string, placed.box.right + 3000, 0, {"TOP": "X", "BOT": "S"})
+        lower, upper = [placed], [other]
+    else:
+        other = block.place(top, string, 0, -string.bbox().height(), {"TOP": "X", "BOT": "S"})
+        placed = block.place_block(top, sub, other.box.right + 3000, 0, side, {"GA": "X"})
+        lower, upper = [other], [placed]
+    assert placed.box.right - placed.box.left > sub.bbox().width()       # the stubs' column is in its box
+    assert sorted(placed.pins) == ["GB", "S", "VSS", "X"] and all(lv == 3 for ps in placed.pins.values() for lv, _ in ps)
+    block.channel(top, lower, upper, ports=["GB", "VSS"])
+    t = placed.inst.trans     # where the finished block's own pins now lie
+    block.flatten(top)
+    assert [c.name for c in layout.top_cells()] == ["top"]
+    labels = sorted(s.text.string for li in layout.layer_indexes() for s in top.shapes(li).each() if s.is_text())
+    assert labels == ["GB", "VSS"]
+    net = nets_of(layout, top)
+    at = {n: net(4, box.transformed(t).center()) for n, box in pins.items()}
+    assert None not in at.values() and len(set(at.values())) == 4
+    assert at["GA"] == net(2, other.pins["X"][0][1].center())
+    assert at["S"] == net(2, other.pins["S"][0][1].center())
+    assert at["VSS"] == net(1, other.pins["VSS"][0][1].center())
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []
+
+
+def test_place_block_refuses():
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    with pytest.raises(ParameterError, match="Metal4"):
+        block.place_block(top, layout.cell("lo"), 0, 0, "below")     # a primitive: pins on Metal1 and Metal3
+    sub = finished_block(layout)
+    with pytest.raises(ParameterError, match="side"):
+        block.place_block(top, sub, 0, 0, "left")
+    with pytest.raises(ParameterError, match="no pin"):
+        block.place_block(top, sub, 0, 0, "below", {"MID": "X"})
+    inner = layout.create_cell("inner")     # a Metal4 pin away from the cell's left edge
+    route.rect(inner, "Metal4", 0, 0, 5000, 400)
+    route.pin(inner, "Metal4", "P", db.Box(1000, 0, 1800, 400))
+    with pytest.raises(ParameterError, match="left edge"):
+        block.place_block(top, inner, 0, 0, "below")
+    with pytest.raises(ParameterError, match="nothing drawn"):
+        block.place_block(top, layout.create_cell("empty"), 0, 0, "below")
+    with pytest.raises(ParameterError, match="itself"):
+        block.place_block(top, top, 0, 0, "below")
+
+
+# ---- channel groups: each group's tracks in rows of their own, a shield row of VSS between groups
+# and on both sides of a guarded net ----
+
+GROUPS = [["DA"], ["DB", "GA", "GB", "S", "VSS"]]
+
+
+def test_grouped_channel_puts_shields_where_it_says(tmp_path):
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    side_taps = {"below": block.taps(lower[0], "below"), "above": block.taps(upper[0], "above")}
+    rows, n, _, shields = block.grouped_plan(side_taps, GROUPS, guard=["DA"], ports=["GA", "GB", "S", "VSS"])
+    assert shields == [rows["DA"] - 1, rows["DA"] + 1] == [0, 2]        # below and above the guarded net
+    assert all(rows[net] > shields[-1] for net in GROUPS[1]) and n == 1 + max(rows.values())
+    box = block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"], groups=GROUPS, shield="VSS", guard=["DA"])
+    block.flatten(top)
+    net = nets_of(layout, top)
+    vss = net(1, lower[0].pins["VSS"][0][1].center())
+    m4 = db.Region(top.begin_shapes_rec(layout.layer(*tech.layer("Metal4"))))
+    for r in shields:       # a Metal4 row the channel's length on VSS
+        y = box.bottom + block.EDGE + r * block.TRACK_PITCH
+        row = m4 & db.Region(db.Box(box.left, y - 10, box.right, y + 10))
+        assert row.bbox().left == box.left and row.bbox().right == box.right
+        assert net(4, db.Point((box.left + box.right) // 2, y)) == vss
+    da = net(3, lower[0].pins["DA"][0][1].center())
+    assert net(2, upper[0].pins["DA"][0][1].center()) == da != vss
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []
+
+
+def test_groups_without_guard_share_one_shield_row():
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    side_taps = {"below": block.taps(lower[0], "below"), "above": block.taps(upper[0], "above")}
+    rows, n, _, shields = block.grouped_plan(side_taps, GROUPS, ports=["GA", "GB", "S", "VSS"])
+    assert rows["DA"] == 0 and shields == [1] and min(rows[net] for net in GROUPS[1]) == 2
+    assert block.grouped_plan(side_taps, [sum(GROUPS, [])], ports=["GA", "GB", "S", "VSS"])[3] == []
+
+
+@pytest.mark.parametrize("kw, match", [
+    ({"groups": [["DA", "DB"], ["DB", "GA", "GB", "S", "VSS"]], "shield": "VSS"}, "more than one group"),
+    ({"groups": [["DA"], ["GA", "GB", "S", "VSS"]], "shield": "VSS"}, "in no group"),          # DB left out
+    ({"groups": [["DA", "NONE"], ["DB", "GA", "GB", "S", "VSS"]], "shield": "VSS"}, "not routed"),
+    ({"groups": [["DA"], []], "shield": "VSS"}, "none empty"),
+    ({"groups": GROUPS, "shield": "VSS", "guard": ["NONE"]}, "guarded net"),
+    ({"groups": GROUPS, "shield": "VSS", "guard": ["VSS"]}, "cannot be guarded"),
+    ({"groups": GROUPS, "shield": "NONE"}, "shield"),
+    ({"groups": [["GA"], ["DA", "DB", "GB", "S", "VSS"]], "shield": "GA"}, "crosses it"),  # GA stops below its shield
+    ({"guard": ["DA"], "shield": "VSS"}, "only with groups"),
+])
+def test_bad_groups(kw, match):
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    with pytest.raises(ParameterError, match=match):
+        block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"], **kw)
+
+
+def test_place_block_stub_order():
+    layout = tech.new_layout()
+    sub = finished_block(layout)
+    top = layout.create_cell("top")
+    order = ["S", "VSS", "GA", "GB"]           # nearest the cell first
+    placed = block.place_block(top, sub, 0, 0, "below", order=order)
+    xs = {net: ps[0][1].center().x for net, ps in placed.pins.items()}
+    assert sorted(xs, key=lambda n: -xs[n]) == order
+    assert xs["S"] == placed.ring.left - block.STUB_GAP
+    with pytest.raises(ParameterError, match="order"):
+        block.place_block(layout.create_cell("top2"), sub, 0, 0, "below", order=["S", "VSS", "GA"])
+
+
+def test_apart_nets_get_empty_rows_and_join(tmp_path):
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    side_taps = {"below": block.taps(lower[0], "below"), "above": block.taps(upper[0], "above")}
+    groups = [["DA", "DB"], ["GA", "GB", "S", "VSS"]]
+    rows, n, _, shields = block.grouped_plan(side_taps, groups, ports=["GA", "GB", "S", "VSS"], apart=["DA", "DB"])
+    assert (rows["DA"], rows["DB"]) == (1, 3) and shields == [5]       # empty rows 0, 2, 4; the shield above
+    assert not {0, 2, 4} & set(rows.values()) and n == 1 + max(rows.values())
+    block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"], groups=groups, shield="VSS", apart=["DA", "DB"])
+    block.flatten(top)
+    net = nets_of(layout, top)
+    lo, hi = lower[0].pins, upper[0].pins
+    for name in ("DA", "DB"):
+        assert net(3, lo[name][0][1].center()) == net(2, hi[name][0][1].center()) is not None, name
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []
+
+
+@pytest.mark.parametrize("kw, match", [
+    ({"groups": GROUPS, "shield": "VSS", "apart": ["NONE"]}, "kept apart: in no group"),
+    ({"groups": GROUPS, "shield": "VSS", "guard": ["DA"], "apart": ["DA"]}, "both guarded and kept apart"),
+    ({"groups": GROUPS, "shield": "VSS", "apart": ["VSS"]}, "cannot be kept apart"),
+    ({"apart": ["DA"]}, "only with groups"),
+])
+def test_bad_apart(kw, match):
+    layout = tech.new_layout()
+    top = layout.create_cell("top")
+    lower, upper = two_blocks(layout, top)
+    with pytest.raises(ParameterError, match=match):
+        block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"], **kw)
+
+
+def test_flipped_block_pins_face_the_channel(tmp_path):
+    layout = tech.new_layout()
+    pair = array.array(layout, "lo", "nmosHV", [[("GA", "DA", "S"), ("GB", "DB", "S")]], 1.0, 0.5, ring_net="VSS")
+    box = pair.bbox()
+    plain = block.place(layout.create_cell("plain"), pair, 0, 0)
+    flipped = block.place(layout.create_cell("flipped"), pair, 0, 0, flip=True)
+    assert flipped.box == plain.box == db.Box(0, 0, box.width(), box.height())
+    for name, ps in plain.pins.items():      # mirrored about the box's middle line
+        for (lv, b), (lv2, b2) in zip(ps, flipped.pins[name]):
+            assert lv == lv2 and b2.left == b.left and b2.bottom == box.height() - b.top
+    top = layout.create_cell("top")         # a flipped copy above the channel joins the one below
+    lower = [block.place(top, pair, 0, -box.height())]
+    upper = [block.place(top, pair, 0, 0, flip=True)]
+    block.channel(top, lower, upper, ports=["GA", "GB", "S", "VSS"])
+    block.flatten(top)
+    net = nets_of(layout, top)
+    for name in ("DA", "DB"):
+        assert net(3, lower[0].pins[name][0][1].center()) == net(3, upper[0].pins[name][0][1].center()) is not None
+    assert net(3, lower[0].pins["DA"][0][1].center()) != net(3, lower[0].pins["DB"][0][1].center())
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []

@@ -1,0 +1,104 @@
+* betaedge: each BSEL code's beta at the edges of its temperature band, no mismatch (second review, case C5)
+*
+* Architecture section 3, point 3: each code has a band with stated edges and its beta is optimised over
+* the whole band, edges included; the benches run each code at its edges, 85 C included. The BSEL table
+* (kulref/analysis/bsel_table.txt): code 0 from -40 to 40 C, 1 from 40 to 85 C, 2 from 85 to 110 C, 3 from
+* 110 to 125 C. At the corner's supply, at each edge temperature: I2 (Q = 0, BL at 0.55 V), then I1 (Q =
+* K + 1, BL at 0.30 V) for each code K whose band the temperature bounds; beta_cK_T_pct = (I2 / I1) /
+* beta_K - 1, in %, beta_K = 28 / (13 + m / 16), m = 6, 8, 9, 10. The mismatch spread of beta is the ratio
+* bench's (beta_error, 40 samples); this bench gives the code's and the temperature's own part. The
+* network and the trim (at 27 C, 3.3 V, then held) are benches/rcs_dc.inc's, shared with the ratio
+* bench. Every step is a DC solution with PD low.
+*
+* Prints: corner_vdd_v, beta_c0_m40_pct, beta_c0_40_pct, beta_c1_40_pct, beta_c1_85_pct, beta_c2_85_pct,
+* beta_c2_110_pct, beta_c3_110_pct, beta_c3_125_pct.
+
+.include ../cells/iref/iref.spice
+.include ../cells/rcs/rcs.spice
+.include $ROOT/benches/rcs_dc.inc
+
+.control
+alter vdd dc = $vc
+* -40 C: I2, I1 of code 0
+option temp=-40
+op
+let i2 = i(vm)
+set i2v = $&i2
+alter vq dc = 1
+op
+let b = ($i2v / i(vm) / (28 / (13 + 6 / 16)) - 1) * 100
+set bc0m40 = $&b
+* 40 C: I1 of codes 0 and 1, then I2
+option temp=40
+op
+let i1 = i(vm)
+set i10v = $&i1
+alter vq dc = 2
+op
+let i1 = i(vm)
+set i11v = $&i1
+alter vq dc = 0
+op
+let i2 = i(vm)
+let b = (i2 / $i10v / (28 / (13 + 6 / 16)) - 1) * 100
+set bc040 = $&b
+let b = (i2 / $i11v / (28 / (13 + 8 / 16)) - 1) * 100
+set bc140 = $&b
+* 85 C: I2, I1 of codes 1 and 2
+option temp=85
+op
+let i2 = i(vm)
+set i2v = $&i2
+alter vq dc = 2
+op
+let b = ($i2v / i(vm) / (28 / (13 + 8 / 16)) - 1) * 100
+set bc185 = $&b
+alter vq dc = 3
+op
+let b = ($i2v / i(vm) / (28 / (13 + 9 / 16)) - 1) * 100
+set bc285 = $&b
+* 110 C: I1 of codes 2 and 3, then I2
+option temp=110
+op
+let i1 = i(vm)
+set i12v = $&i1
+alter vq dc = 4
+op
+let i1 = i(vm)
+set i13v = $&i1
+alter vq dc = 0
+op
+let i2 = i(vm)
+let b = (i2 / $i12v / (28 / (13 + 9 / 16)) - 1) * 100
+set bc2110 = $&b
+let b = (i2 / $i13v / (28 / (13 + 10 / 16)) - 1) * 100
+set bc3110 = $&b
+* 125 C: I2, I1 of code 3
+option temp=125
+op
+let i2 = i(vm)
+set i2v = $&i2
+alter vq dc = 4
+op
+let b = ($i2v / i(vm) / (28 / (13 + 10 / 16)) - 1) * 100
+set bc3125 = $&b
+let corner_vdd_v = $vc
+let beta_c0_m40_pct = $bc0m40
+let beta_c0_40_pct = $bc040
+let beta_c1_40_pct = $bc140
+let beta_c1_85_pct = $bc185
+let beta_c2_85_pct = $bc285
+let beta_c2_110_pct = $bc2110
+let beta_c3_110_pct = $bc3110
+let beta_c3_125_pct = $bc3125
+echo "corner_vdd_v = $&corner_vdd_v"
+echo "beta_c0_m40_pct = $&beta_c0_m40_pct"
+echo "beta_c0_40_pct = $&beta_c0_40_pct"
+echo "beta_c1_40_pct = $&beta_c1_40_pct"
+echo "beta_c1_85_pct = $&beta_c1_85_pct"
+echo "beta_c2_85_pct = $&beta_c2_85_pct"
+echo "beta_c2_110_pct = $&beta_c2_110_pct"
+echo "beta_c3_110_pct = $&beta_c3_110_pct"
+echo "beta_c3_125_pct = $&beta_c3_125_pct"
+.endc
+.end

@@ -1,0 +1,55 @@
+* i2window: the read source's I2 at the four supply and temperature extremes, trimmed once at 27 C, 3.3 V
+*
+* Architecture section 3, point 4, and section 6.1; second review, case C2: production trims each die once,
+* at 27 C and 3.3 V; I2 must then stay within 184 to 200 uA (0.92 to 1.00 I_max) at 3.0 and 3.6 V with
+* -40 and 125 C, in every MOS corner, where drifts that cancel at slow_hot and fast_cold need not cancel.
+* The network and the trim are benches/rcs_dc.inc's, shared with the ratio bench (BL held at 0.55 V while
+* I2 flows); this bench then holds the code and solves I2 at each extreme. Every step is a DC solution
+* with PD low (row rcs_dc_state); the mismatch sample is the same in every step.
+*
+* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, i2_cold_3v0_ua, i2_cold_3v6_ua,
+* i2_hot_3v0_ua, i2_hot_3v6_ua.
+
+.include ../cells/iref/iref.spice
+.include ../cells/rcs/rcs.spice
+.include $ROOT/benches/rcs_dc.inc
+
+.control
+* the four extremes, I2, one DC solution each
+alter vdd dc = 3.0
+option temp=-40
+op
+let iext = i(vm) * 1e6
+set i_cold_3v0 = $&iext
+alter vdd dc = 3.6
+op
+let iext = i(vm) * 1e6
+set i_cold_3v6 = $&iext
+option temp=125
+op
+let iext = i(vm) * 1e6
+set i_hot_3v6 = $&iext
+alter vdd dc = 3.0
+op
+let iext = i(vm) * 1e6
+set i_hot_3v0 = $&iext
+let corner_temp_c = $tc
+let corner_vdd_v = $vc
+let trim_code = $best
+let i2_27_ua = $itrimv * 1e6
+let trim_error_pct = (i2_27_ua / 192 - 1) * 100
+let i2_cold_3v0_ua = $i_cold_3v0
+let i2_cold_3v6_ua = $i_cold_3v6
+let i2_hot_3v0_ua = $i_hot_3v0
+let i2_hot_3v6_ua = $i_hot_3v6
+echo "corner_temp_c = $&corner_temp_c"
+echo "corner_vdd_v = $&corner_vdd_v"
+echo "trim_code = $&trim_code"
+echo "i2_27_ua = $&i2_27_ua"
+echo "trim_error_pct = $&trim_error_pct"
+echo "i2_cold_3v0_ua = $&i2_cold_3v0_ua"
+echo "i2_cold_3v6_ua = $&i2_cold_3v6_ua"
+echo "i2_hot_3v0_ua = $&i2_hot_3v0_ua"
+echo "i2_hot_3v6_ua = $&i2_hot_3v6_ua"
+.endc
+.end

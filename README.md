@@ -27,6 +27,7 @@ row.
 | `make test` | pytest, `make rules`, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
 | `make klvs` | the kit's KLayout LVS deck on each cell (the customer's request; signoff's LVS is the sign-off) |
 | `make iref-extremes` | the reference's I2-equivalent, least and greatest at each corner and extreme, from the last read-path run |
+| `make rcs-op` | the read source's operating points at 3.0 / 3.3 / 3.6 V, five MOS corners, -40 / 27 / 125 C (the table of docs/rcs.md) |
 | `make pelgrom RUN="..."` | docs/pelgrom.png from the last primitives run (installs the plot extra, matplotlib) |
 | `make mc SAMPLES=N` | the mirror bench with N mismatch samples at each corner (not a sign-off) |
 | `make clean` | removes build/ |
@@ -51,8 +52,9 @@ row.
 | layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
 | resistor string (rhigh, rppd), end dummies, taps on Metal2, optional paired cap_cmim units | kulref/resstring.py, cells/rstring_rhigh16, rstring_rppd16, rstring_rhigh16c | SIGNOFF PASS (primitives); the paired string's 12 ns ratio is unmet (stretch row; signoff/pending) |
 | cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
-| block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5 | kulref/block.py, tests/test_block.py | used by iref |
+| block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref and rcs |
 | the read current's reference `iref`: Vgs/R with an rhigh/rppd mix, cascoded mirror, 5-bit trim, start-up, power-down | cells/iref, benches/iref.sp, benches/irefstart.sp, docs/iref.md | its rows met on the extracted layout in `signoff run signoff/readpath.toml` (SIGNOFF OPEN for the blocks not built); the trim's range and largest step are unmet (signoff/pending) |
+| the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | see docs/rcs.md for its rows in `signoff run signoff/readpath.toml`; the trim's range and largest step stay unmet (signoff/pending) |
 | the other read path blocks and the macro | | not built: see signoff/pending |
 
 ## Results

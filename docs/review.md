@@ -69,3 +69,8 @@ when the part is built.
 | F16 | Signoff simulates the extracted block with every dummy unit of its arrays (about 280 of 400 devices in iref): a DC solution costs about 0.5 s against 0.1 s for the schematic, and a transient about 6 times as long. Magic's extraction also gives the ring dummies' source the ring's whole diffusion (as = 1056 um^2), harmless on VSS | the iref bench works from DC solutions with a .nodeset start (no gmin stepping) and reads the four extremes in the run that trims; docs/ci-time.md counts it | stated; the budget of the blocks to come must count extracted, not schematic, run times |
 | F17 | The start-up of the extracted reference is slower than the schematic's (81 to 90 ns against 44 to 73 ns at three corners): the routing channel adds 66 fF to ST, 98 fF to ND and 210 fF to NGD. Three start-up designs were tried on the extracted netlist before one met 100 ns (docs/iref.md, design record) | row iref_startup, extracted | met, with 10 ns of room at slow_hot |
 | F18 | PD and TRIM<4:0> reach only gates inside iref, through long Metal3 to Metal5 routes; signoff does not run antenna rules | nothing yet | open: a driver at the level above (the macro) ties them; the macro's layout check must look at antennas |
+| F19 | A DC sweep in ngspice at its default reltol (1e-3) carries up to 0.055 % of error at points after the first: a stand-in's beta at 40 C read -5.770 % against -5.822 % by hand (tests/test_rcs.py, while the band-edge bench was a temperature sweep) | the read source's DC benches run at reltol 1e-4 and solve each step afresh (no continued sweep); the stand-in tests hold the band-edge figures to 0.005 % | answered |
+| F20 | The extracted rcs has 984 MOS devices, 597 of them dummies (every array's end dummies and dummy rows, the one-row logic arrays included). A DC solution from a .nodeset of the analog nodes took 87 to 129 Newton iterations (about 1.3 s), at 27 C often with gmin stepping (4 to 5 s); a trim sweep with the code changed continuously took 20,464 iterations (136 s). Signoff runs a planted fault's row with one job (`--only =spec -j 1`), so the mirror fault runs the ratio bench 120 times in a row | a .nodeset that also covers the logic in the state most steps leave it (about 35 iterations a solution); the trim from code 16 and an estimate (two or three solutions); the ratio bench kept to the trim and the corner, the extremes in their own bench (i2window); docs/ci-time.md section 10 | answered for the benches; open: the logic arrays' dummy rows cost a third of the devices and guard nothing that matches (kulref's rule check asks every array for them); not changed |
+| F21 | The first rcs layout ran logic and analog tracks side by side in one routing channel: DK2B, which swings at every RD2 edge, coupled 40.6 fF into the gate line PG, and I2 took 33 ns to settle to 0.1 % after RD2 (extracted, three corners) | kulref/block.py channel(): groups of nets with rows of their own and VSS shield rows between groups and beside each quiet track (tests/test_block.py); the output logic rebuilt with RD straight into its first gate, placed beside the steering array and BL's port (docs/rcs.md, design record 11 to 13) | see docs/rcs.md, Results, rows rcs_rd2_settle and rcs_c_out |
+| F22 | iref's output (a cascoded sink) needs about 1.1 V: its current falls 0.05 % below about 1.2 V and 0.27 % at 0.9 V (125 C). A first cut of the read source held that node (D) at 0.88 V at ss, 3.0 V | the gate-line loop's level shifts (MA wide, MF in its own n-well) hold D at 1.49 to 2.58 V over five MOS corners, 3.0 to 3.6 V, -40 to 125 C (`make rcs-op`; tests/test_rcs.py holds D above 1.2 V at tt) | answered |
+| F23 | Inside iref, the channel tracks of IOUT and PD lie side by side: 7.15 fF between rcs's D and PD in the extraction | nothing: iref is signed off and PD moves only at power-up, before the start-up rows' window closes | stated |
