@@ -54,7 +54,7 @@ row.
 | cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
 | block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref and rcs |
 | the read current's reference `iref`: Vgs/R with an rhigh/rppd mix, cascoded mirror, 5-bit trim, start-up, power-down | cells/iref, benches/iref.sp, benches/irefstart.sp, docs/iref.md | its rows met on the extracted layout in `signoff run signoff/readpath.toml` (SIGNOFF OPEN for the blocks not built); the trim's range and largest step are unmet (signoff/pending) |
-| the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | see docs/rcs.md for its rows in `signoff run signoff/readpath.toml`; the trim's range and largest step stay unmet (signoff/pending) |
+| the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | its rows and the planted fault mirror_unit_missized met on the extracted layout in `signoff run signoff/readpath.toml` (the `.ci/run` of 6c15b19; SIGNOFF OPEN for the blocks not built; docs/rcs.md); the trim's range and largest step stay unmet (signoff/pending) |
 | the other read path blocks and the macro | | not built: see signoff/pending |
 
 ## Results

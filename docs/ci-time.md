@@ -244,3 +244,25 @@ rows of the blocks; iref's add about 1,400 core-s: **8,230 core-s, 114 % of the 
 block (the read-current source) is to hold the real I2 at the same twenty extremes (review C2); its bench
 should read the extremes in the run that trims, as iref's does, and share its runs with the iref bench
 where signoff allows (one deck for both), so that the twenty extremes are simulated once.
+
+## 10. The read source rcs (issue 11)
+
+The read path's sign-off now also simulates rcs on its extracted netlist: 984 MOS devices, 597 of them
+dummies (review F20). Its DC benches share benches/rcs_dc.inc; a DC solution takes about 35 Newton
+iterations (about 0.8 s) from the .nodeset; the transient bench takes about 4 minutes a corner.
+
+| step | runs | wall | cores | run that made it |
+|---|---|---|---|---|
+| readpath spec check (iref 200, irefstart 3, ratio 120, i2window 200, betaedge 5, rcsstart 3) | 531 | 784 s | 8 | `.ci/run` on a clean clone of 6c15b19, 2026-12-23 |
+| readpath faults check (mirror_unit_missized: the ratio bench 120 times, one job) | 120 | 942 s | 1 (signoff's `-j 1` for a fault) | the same |
+| `.ci/run` `make test` | | 1,973 s | 8 | the same |
+| `.ci/run` `make test` | | TWOCORE | 2 (`taskset -c 0,1`) | `.ci/run` on a clean clone of 6c15b19 |
+
+The planted fault's row runs alone and one run at a time, so it costs the same wall time on 2 cores as
+on 8: the ratio bench was cut to the trim and the corner for it (942 s / 120 = 7.9 s a run), and the
+extremes moved to i2window. The spec check of section 9 (iref alone) took 185 s on 8 cores; with rcs it
+takes 784 s (at most 6,272 core-s), and the fault 942 core-s more: the read path's sign-off alone is now
+about 7,200 core-s, the whole budget of section 2, with two of its four blocks built. **The 7,200
+core-second budget is exceeded.** The levers not yet taken: the logic arrays' dummy rows (a third of
+rcs's extracted devices, review F20), fewer corners or samples for the project's own rows (not done: no
+row is eased), and the next blocks' faults kept to a few solutions a run.

@@ -8,7 +8,7 @@ section 6.1). Devices: sg13_hv_nmos, sg13_hv_pmos, rhigh, rppd only.
 | pin | direction | what |
 |---|---|---|
 | BL | out | I1 while RD1 is high, I2 while RD2 is high, nothing otherwise (both groups then flow to VSS inside); open in power-down |
-| RD1, RD2 | in, 3.3 V logic | the read's current; never both high (the sequencer orders them) |
+| RD1, RD2 | in, 3.3 V logic | the read's current; never both high (the sequencer orders them); about 65 fF of gate each (hand) |
 | BSEL1, BSEL0 | in, 3.3 V logic | the temperature band's code, 0 to 3 (kulref/analysis/bsel_table.txt) |
 | TRIM4..TRIM0 | in, 3.3 V logic | the die's trim code, found once at 27 C, 3.3 V |
 | PD | in, 3.3 V logic | high: power-down, no path from VDD to VSS, BL open |
@@ -49,7 +49,7 @@ Rows 1 to 10 were single ngspice runs of the schematic at five MOS corners (tt, 
 | 10 | a divider of a quarter of the resistance with MU 2.5 times as wide | 70 ns at four corners, 262 ns at slow_hot (rings) | no |
 | 11 | the first layout (helper, one routing channel, logic and analog tracks side by side), extracted | I2 within 0.1 % only 33 ns after RD2 at all three corners: DK2B, which swings at every RD2 edge, coupled 40.6 fF into PG; start-up 124 ns at slow_hot | no |
 | 12 | the channel in groups (quiet analog, static, switching, PD) with VSS shield rows between groups and beside each quiet track, extracted | coupling from switching into PG down from 47.9 to 1.6 fF; I2 within 0.1 % 9.4 ns after RD2 at slow_hot: the logic path RD2 to BK2 (three gates on long tracks) took 3.5 ns and BK2 to DK2 2.5 ns; BL carried 54 fF of routing, so the source's capacitance on BL was 67.6 fF | changed to 13 |
-| 13 | RD straight into an AOI21 (BK) and a 3-input NAND (DK), devices of W 8 um; the steering array and its logic next to BL's port (schematic with 60 fF on every logic net: 1.1 to 2.4 ns); extracted at slow_hot: 3.5 ns, because the NAND's W 1 um pull-ups turned output 1 off 3 ns after RD1 fell, into read 2 | changed to 14 |
+| 13 | RD straight into an AOI21 (BK) and a 3-input NAND (DK), devices of W 8 um; the steering array and its logic next to BL's port | schematic with 60 fF on every logic net: 1.1 to 2.4 ns; extracted at slow_hot: 3.5 ns, because the NAND's W 1 um pull-ups turned output 1 off 3 ns after RD1 fell, into read 2 | changed to 14 |
 | 14 | the NAND's pull-ups and the PD inverter's W 4 um | extracted, slow_hot: I2 within 0.1 % 2.53 ns after RD2, start-up 120 ns, 25.9 fF on BL (`signoff sim ... rcsstart --corner slow_hot`, working tree); the other corners in Results | yes |
 
 ## Benches (signoff/readpath.toml)
@@ -81,4 +81,123 @@ missing and garbled lines.
 
 ## Results
 
-RESULTS
+All figures below are from the readpath sign-off in `.ci/run` on a clean clone of commit 6c15b19 (8 cores,
+2026-12-23), extracted layout, unless a line says otherwise. Samples are signoff's fixed-seed mismatch
+samples.
+
+### The specification's row: beta error (ratio bench, 40 samples a corner)
+
+| corner | BSEL code | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit |
+|---|---|---|---|---|---|---|
+| tt | 0 | -0.003 % | 0.105 % | -0.317 % | +0.311 % | +/-2 % |
+| slow_hot | 3 | +0.003 % | 0.086 % | -0.255 % | +0.261 % | +/-2 % |
+| fast_cold | 0 | -0.005 % | 0.120 % | -0.364 % | +0.353 % | +/-2 % |
+
+The design target of architecture section 7 (0.7 % 3 sigma) is met with room; the hand estimate was
+0.42 % (signoff/readpath.toml). Trim codes used: 13 to 20 (tt), 19 to 26 (slow_hot), 7 to 14 (fast_cold).
+Planted fault mirror_unit_missized (one I2 unit drawn 1 um wide): caught by beta_error: beta error -2.85 % to -2.37 % in all 120 runs (three corners, 40 samples; signoff runs a fault's row with one job: 942 s).
+
+### Each BSEL code at its band's edges (betaedge, no mismatch), beta error
+
+| row | tt | slow_hot | fast_cold | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| code 0 at -40 C | 0.0072 % | 0.0082 % | 0.0067 % | 0.0072 % | 0.0074 % | +/-0.1 % |
+| code 0 at 40 C | 0.0075 % | 0.0088 % | 0.0065 % | 0.0072 % | 0.0092 % | +/-0.1 % |
+| code 1 at 40 C | 0.0080 % | 0.0097 % | 0.0070 % | 0.0078 % | 0.0098 % | +/-0.1 % |
+| code 1 at 85 C | 0.0081 % | 0.0101 % | 0.0069 % | 0.0081 % | 0.0126 % | +/-0.1 % |
+| code 2 at 85 C | 0.0081 % | 0.0101 % | 0.0068 % | 0.0081 % | 0.0126 % | +/-0.1 % |
+| code 2 at 110 C | 0.0085 % | 0.0106 % | 0.0070 % | 0.0080 % | 0.0085 % | +/-0.1 % |
+| code 3 at 110 C | 0.0083 % | 0.0106 % | 0.0067 % | 0.0077 % | 0.0082 % | +/-0.1 % |
+| code 3 at 125 C | 0.0082 % | 0.0107 % | 0.0065 % | 0.0076 % | 0.0081 % | +/-0.1 % |
+
+### I2 after one trim at 27 C, 3.3 V (ratio and i2window, 40 samples a corner), least / greatest in uA
+
+| corner | at the corner | -40 C, 3.0 V | -40 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
+|---|---|---|---|---|---|
+| tt | 190.46 / 193.39 | 186.49 / 190.23 | 186.72 / 190.46 | 189.55 / 193.34 | 189.87 / 193.67 |
+| slow_hot | 190.94 / 194.64 | 186.16 / 189.81 | 186.39 / 190.05 | 190.94 / 194.64 | 191.25 / 194.96 |
+| fast_cold | 187.21 / 191.51 | 186.97 / 191.27 | 187.21 / 191.51 | 188.58 / 193.00 | 189.01 / 193.41 |
+| sf | | 185.55 / 189.83 | 185.78 / 190.06 | 190.61 / 194.81 | 191.00 / 195.19 |
+| fs | | 187.16 / 190.41 | 187.38 / 190.65 | 189.24 / 193.08 | 189.52 / 193.38 |
+
+Window 184 to 200 uA (rows rcs_i2, rcs_i2_cold_*, rcs_i2_hot_*): worst of the twenty extremes 185.55 uA
+(sf, -40 C, 3.0 V) and 195.19 uA (sf, 125 C, 3.6 V). Trim error at 27 C, 3.3 V: -0.80 % to +0.79 % over
+200 samples (row rcs_trim_error).
+
+### Start-up, switching, power-down (rcsstart, no mismatch)
+
+| row | tt | slow_hot | fast_cold | limit |
+|---|---|---|---|---|
+| I2 within 0.05 % after PD falls | 86.8 ns | 119.9 ns | 83.9 ns | 150 ns |
+| I1 within 0.05 % after PD falls | 87.2 ns | 120.5 ns | 84.6 ns | 150 ns |
+| first read's I2 / I1 against a settled read's | +0.0001 % | +0.0014 % | 0.0000 % | +/-0.05 % |
+| first read's I1 | -0.0001 % | -0.0023 % | 0.0000 % | +/-0.05 % |
+| first read's I2 | 0.0000 % | -0.0009 % | 0.0000 % | +/-0.05 % |
+| I2 within 0.1 % after RD2 rises, BL held | 2.00 ns | 2.53 ns | 1.66 ns | 3 ns |
+| the source's capacitance on BL, RD2 high | 24.7 fF | 25.9 fF | 24.1 fF | 47.6 fF |
+| after a 10 us VDD ramp, I2 within 0.05 % | 31.0 ns | 46.7 ns | 24.3 ns | 150 ns |
+| I2 after the ramp against after PD | 0.0000 % | +0.0003 % | +0.0001 % | +/-0.05 % |
+| DC solution against the settled state | -0.0001 % | +0.0003 % | +0.0001 % | +/-0.05 % |
+| supply current with PD high | 0.0097 nA | | | 10 nA (tt) |
+
+The start-up is set by the reference: the extracted iref alone takes 81 to 91 ns at these corners
+(docs/iref.md); RD1 of the first read comes 150 ns after PD falls.
+
+### Layout
+
+Area 145,798 um^2 (iref 26,193 um^2 of it; the first layout, before the shielded channel, was 72,502 um^2). DRC and LVS clean in signoff; `make rules` no finding; `make klvs` "netlists match" for rcs (iref
+inside). The routing channel keeps the quiet analog nets (PG, PC, D, A, the units' and cascodes' drains)
+in rows of their own between VSS shield rows, away from the nets that switch in a read (review F21).
+
+### Operating points, no mismatch (`make rcs-op`: the schematic with an ideal 27.4286 uA reference, BL at 0.55 V, RD2 high)
+
+| corner | T (C) | VDD (V) | D (V) | PG (V) | PC (V) | A (V) | M2S (V) | X2 (V) | I2 / I(iref) | I(VDD) w/o iref (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.0 | 1.611 | 1.656 | 1.041 | 0.719 | 2.325 | 1.578 | 7.00001 | 451.0 |
+| tt | -40 | 3.3 | 1.999 | 1.956 | 1.230 | 1.024 | 2.543 | 1.647 | 7.00005 | 455.3 |
+| tt | -40 | 3.6 | 2.378 | 2.257 | 1.418 | 1.328 | 2.762 | 1.714 | 7.00009 | 459.6 |
+| tt | 27 | 3.0 | 1.613 | 1.636 | 1.031 | 0.738 | 2.302 | 1.569 | 7.00001 | 453.4 |
+| tt | 27 | 3.3 | 2.008 | 1.936 | 1.220 | 1.043 | 2.521 | 1.639 | 7.00007 | 458.4 |
+| tt | 27 | 3.6 | 2.393 | 2.236 | 1.409 | 1.348 | 2.740 | 1.707 | 7.00016 | 463.5 |
+| tt | 125 | 3.0 | 1.660 | 1.620 | 1.028 | 0.801 | 2.267 | 1.549 | 7.00010 | 457.7 |
+| tt | 125 | 3.3 | 2.067 | 1.921 | 1.218 | 1.108 | 2.487 | 1.620 | 7.00028 | 464.1 |
+| tt | 125 | 3.6 | 2.463 | 2.221 | 1.407 | 1.415 | 2.707 | 1.689 | 7.00098 | 470.5 |
+| ss | -40 | 3.0 | 1.489 | 1.590 | 1.000 | 0.586 | 2.345 | 1.643 | 6.99997 | 447.7 |
+| ss | -40 | 3.3 | 1.884 | 1.890 | 1.188 | 0.891 | 2.564 | 1.715 | 7.00002 | 452.0 |
+| ss | -40 | 3.6 | 2.269 | 2.191 | 1.377 | 1.195 | 2.783 | 1.784 | 7.00006 | 456.3 |
+| ss | 27 | 3.0 | 1.486 | 1.569 | 0.989 | 0.604 | 2.322 | 1.634 | 6.99996 | 449.9 |
+| ss | 27 | 3.3 | 1.889 | 1.869 | 1.178 | 0.910 | 2.542 | 1.707 | 7.00003 | 454.9 |
+| ss | 27 | 3.6 | 2.281 | 2.169 | 1.367 | 1.215 | 2.762 | 1.777 | 7.00009 | 459.9 |
+| ss | 125 | 3.0 | 1.528 | 1.552 | 0.986 | 0.666 | 2.286 | 1.614 | 6.99995 | 453.8 |
+| ss | 125 | 3.3 | 1.944 | 1.852 | 1.175 | 0.974 | 2.507 | 1.687 | 7.00014 | 460.1 |
+| ss | 125 | 3.6 | 2.347 | 2.153 | 1.365 | 1.281 | 2.728 | 1.759 | 7.00032 | 466.5 |
+| ff | -40 | 3.0 | 1.725 | 1.721 | 1.081 | 0.851 | 2.304 | 1.511 | 7.00003 | 454.5 |
+| ff | -40 | 3.3 | 2.107 | 2.021 | 1.270 | 1.155 | 2.522 | 1.578 | 7.00008 | 458.8 |
+| ff | -40 | 3.6 | 2.481 | 2.321 | 1.458 | 1.459 | 2.739 | 1.644 | 7.00020 | 463.1 |
+| ff | 27 | 3.0 | 1.730 | 1.701 | 1.072 | 0.870 | 2.282 | 1.503 | 7.00006 | 457.1 |
+| ff | 27 | 3.3 | 2.118 | 2.001 | 1.261 | 1.175 | 2.500 | 1.571 | 7.00014 | 462.1 |
+| ff | 27 | 3.6 | 2.498 | 2.302 | 1.449 | 1.480 | 2.718 | 1.637 | 7.00051 | 467.1 |
+| ff | 125 | 3.0 | 1.783 | 1.687 | 1.069 | 0.934 | 2.247 | 1.484 | 7.00025 | 461.7 |
+| ff | 125 | 3.3 | 2.181 | 1.988 | 1.259 | 1.241 | 2.466 | 1.552 | 7.00074 | 468.1 |
+| ff | 125 | 3.6 | 2.570 | 2.288 | 1.448 | 1.548 | 2.685 | 1.619 | 7.00331 | 474.6 |
+| sf | -40 | 3.0 | 1.723 | 1.689 | 1.062 | 0.785 | 2.315 | 1.545 | 7.00003 | 452.8 |
+| sf | -40 | 3.3 | 2.110 | 1.989 | 1.250 | 1.089 | 2.533 | 1.613 | 7.00008 | 457.1 |
+| sf | -40 | 3.6 | 2.489 | 2.289 | 1.439 | 1.394 | 2.751 | 1.679 | 7.00020 | 461.4 |
+| sf | 27 | 3.0 | 1.726 | 1.668 | 1.052 | 0.804 | 2.292 | 1.536 | 7.00005 | 455.3 |
+| sf | 27 | 3.3 | 2.120 | 1.969 | 1.241 | 1.109 | 2.511 | 1.605 | 7.00013 | 460.3 |
+| sf | 27 | 3.6 | 2.505 | 2.269 | 1.430 | 1.414 | 2.729 | 1.672 | 7.00051 | 465.3 |
+| sf | 125 | 3.0 | 1.777 | 1.654 | 1.050 | 0.867 | 2.258 | 1.517 | 7.00024 | 459.7 |
+| sf | 125 | 3.3 | 2.182 | 1.954 | 1.239 | 1.175 | 2.478 | 1.586 | 7.00072 | 466.1 |
+| sf | 125 | 3.6 | 2.577 | 2.254 | 1.429 | 1.482 | 2.697 | 1.654 | 7.00339 | 472.6 |
+| fs | -40 | 3.0 | 1.498 | 1.623 | 1.020 | 0.653 | 2.335 | 1.610 | 6.99998 | 449.4 |
+| fs | -40 | 3.3 | 1.886 | 1.923 | 1.209 | 0.957 | 2.554 | 1.681 | 7.00003 | 453.6 |
+| fs | -40 | 3.6 | 2.266 | 2.224 | 1.397 | 1.262 | 2.772 | 1.749 | 7.00006 | 457.9 |
+| fs | 27 | 3.0 | 1.498 | 1.602 | 1.010 | 0.671 | 2.312 | 1.602 | 6.99997 | 451.7 |
+| fs | 27 | 3.3 | 1.893 | 1.902 | 1.199 | 0.977 | 2.531 | 1.673 | 7.00004 | 456.7 |
+| fs | 27 | 3.6 | 2.279 | 2.203 | 1.387 | 1.282 | 2.750 | 1.742 | 7.00009 | 461.7 |
+| fs | 125 | 3.0 | 1.542 | 1.586 | 1.006 | 0.734 | 2.276 | 1.582 | 6.99999 | 455.8 |
+| fs | 125 | 3.3 | 1.950 | 1.887 | 1.195 | 1.041 | 2.496 | 1.654 | 7.00015 | 462.1 |
+| fs | 125 | 3.6 | 2.347 | 2.187 | 1.385 | 1.349 | 2.716 | 1.724 | 7.00033 | 468.5 |
+
+I2 / I(iref) lies between 6.99995 and 7.00339 (-0.001 % to +0.048 %); D stays between 1.49 and 2.58 V (iref's
+output needs about 1.1 V, review F22), A above 0.58 V (the loop keeps control).

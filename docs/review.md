@@ -15,11 +15,11 @@ not is said). Where a part is not built, its rule stands in the reason of its ro
 | R1 | R_T of the access NMOS moves 917 to 1546 ohm over the corners; one beta leaves SM1 < 0 at slow_hot. Beta selectable by temperature band (BSEL) from a table the analysis computes | the analysis's BSEL table (R_T(I) of the access device over five MOS corners, -40 to 125 C in 5 C steps and 27 C, 3.0 / 3.3 / 3.6 V: benches/own/rt_access.sp, kulref/analysis/access.py; `python3 -m kulref.analysis.bsel`, tests/test_bsel.py) and the column test at three corners x 40 samples | partly answered. The table exists (docs/analysis.md, sections 2 and 3): for the design's cell four codes, bands -40/40/85/110/125 C, worst 6.87 to 6.93 mV at the ideal betas and 6.60 to 6.88 mV at the betas of the mirror's units, against 5.39 mV for one beta (pessimistic cell: 4.69 to 4.76 mV, one beta 3.04 mV). R_T at slow_hot is 1494 ohm at I2 = 192 uA (the plan's 1546 ohm is 3 % above this deck's). Open: the column test, which needs the blocks |
 | R2 | RD1 and RD2 on one edge slew BL and C1 at 0.24 mV/ps while SLT1 conducts; AZ and SLT1 shared an edge | read bench `hold_error_mv` at three corners, sequencer ordering AZ off, SLT1 off, then I1 to I2 | open (sequencer and sample-hold not built) |
 | R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (error at LAT and at DC, the larger printed), fault `divider_unit_shorted` | open (divider not built). The resistor string and its paired form are built; the paired form misses its 12 ns ratio by far more than R3 feared (F6) |
-| R4 | a trim search at each corner hides supply and temperature drift of I2 | the reference iref (cells/iref): benches/iref.sp finds TRIM<4:0> at 27 C, 3.3 V inside each run, then holds it at the four supply and temperature extremes and at the corner (rows iref_i2eq, iref_i2eq_cold_*, iref_i2eq_hot_*, iref_trim_error); the `ratio` and `column` benches to come | partly answered: the reference's I2-equivalent (7 x IOUT) holds 184 to 200 uA at every extreme of five MOS corners, 40 samples each, extracted (docs/iref.md, section Results). The trim's range is -23 % / +22 %, not the -30 % / +40 % asked (out of reach with 5 bits and 2 % steps, signoff/pending). Open: the real I2 through the read source's mirror (issue of the read-current source) |
+| R4 | a trim search at each corner hides supply and temperature drift of I2 | the read source rcs (cells/rcs): benches/rcs_dc.inc trims TRIM<4:0> at 27 C, 3.3 V inside each run of the ratio, i2window and betaedge benches, then holds it; ratio prints the trim code, I2 at 27 C and at the corner (rows rcs_i2, rcs_trim_error); i2window I2 at the four supply and temperature extremes (rows rcs_i2_cold_*, rcs_i2_hot_*); the reference's own rows iref_* as before | answered for the read source: after one trim the real I2 holds 185.55 to 195.19 uA at every extreme of five MOS corners, 40 samples each, extracted (the `.ci/run` of 6c15b19; docs/rcs.md, Results). The trim's range stays -23 % / +22 %, not the -30 % / +40 % asked (out of reach with 5 bits and 2 % steps, signoff/pending). Open: the `column` bench |
 | R5 | nothing enforced the read-disturb limit | locked row `column_peak_current` | open (column test not built); the MTJ model prints the flip count (tests/test_mtj.py) |
 | R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the read and column benches | open (sample-hold not built) |
 | R7 | CI compute budget: 7,200 core-seconds | each closing note states the CI time on 8 cores and on 2 | answered for what exists: `.ci/run` times are in each issue's closing note |
-| R8 | every read is the first after start-up: I2 must settle to 0.05 % before RD1 | `startup` bench, I2/I1 of the first read beside a settled read | partly answered: the reference settles to 0.05 % within 100 ns of PD falling at three corners, extracted (benches/irefstart.sp, row iref_startup; docs/iref.md), and from a 10 us VDD ramp. Open: the read source's mirror and the `startup` bench; see also C1 |
+| R8 | every read is the first after start-up: I2 must settle to 0.05 % before RD1 | benches/rcsstart.sp: I2 and I1 from PD falling, the first read (RD1 at PD + 150 ns) beside a settled read, from a 10 us VDD ramp (rows rcs_startup_i2, rcs_startup_i1, rcs_first_read_*, rcs_ramp_*); the macro's `startup` bench | answered for the read source: I1 and I2 within 0.05 % 84 to 121 ns after PD falls at three corners, extracted; the first read's I2 / I1 within 0.0014 % of a settled read's (the `.ci/run` of 6c15b19; docs/rcs.md). The architecture's first cut of power-up (100 ns or less) is not kept: the extracted reference alone takes up to 91 ns. Open: the macro's `startup` bench (`readpath:spec:startup_time*`); see also C1 |
 | R9 | with the auto-zero capacitor open the latch may never answer; a crash is not a catch | `offset` bench prints the search limit when the latch never answers; fault `autozero_cap_open` | open (sense amplifier not built) |
 | R10 | SA inputs reach 0.38 V at slow_hot; bridges fixed at 3.3 V | `offset` bench at the read's common modes; bridges follow `{vdd}` | open (sense amplifier and sequencer not built) |
 
@@ -32,10 +32,10 @@ when the part is built.
 | id | case, in short | what was run here | rule for the part | state |
 |---|---|---|---|---|
 | C1 | Every read of the customer is the first after power-down: one 12 ns auto-zero from the capacitors' power-down state leaves about 2.7 mV of a 20 mV raw offset, while the offset bench (repeated compare cycles) and the column (one power-up, reads back to back) read warm | nothing: the sense amplifier is not built | offset and column benches power down before each decision or read, with stored nodes at their long power-down values; extreme cells of both states read that way | not built yet; in `brief:block:sense_amp` and `readpath:spec:column_read_errors*` |
-| C2 | I2's supply and temperature drifts can cancel at slow_hot (3.0 V, 125 C) and fast_cold (3.6 V, -40 C) and exceed 200 uA at 3.6 V, 125 C or fall below 184 uA at 3.0 V, -40 C | benches/iref.sp on the extracted reference: trimmed at 27 C, 3.3 V in each run, then read at 3.0 and 3.6 V with -40 and 125 C, five MOS corners (sf and fs added to signoff/readpath.toml), 40 samples each | a gating project bench: trim once at 27 C, 3.3 V, then I2 within 184 to 200 uA at all four supply and temperature extremes in all five MOS corners | answered for the reference (rows iref_i2eq_cold_3v0, _cold_3v6, _hot_3v0, _hot_3v6 met; docs/iref.md); the real I2 through the read source's mirror comes with that block, in `brief:block:read_current_source` |
+| C2 | I2's supply and temperature drifts can cancel at slow_hot (3.0 V, 125 C) and fast_cold (3.6 V, -40 C) and exceed 200 uA at 3.6 V, 125 C or fall below 184 uA at 3.0 V, -40 C | benches/i2window.sp on the extracted read source: trimmed at 27 C, 3.3 V in each run, then I2 read at 3.0 and 3.6 V with -40 and 125 C, five MOS corners, 40 samples each (rows rcs_i2_cold_3v0, _cold_3v6, _hot_3v0, _hot_3v6); the reference's own rows iref_i2eq_* as before | a gating project bench: trim once at 27 C, 3.3 V, then I2 within 184 to 200 uA at all four supply and temperature extremes in all five MOS corners | answered: 185.55 uA (sf, -40 C, 3.0 V) to 195.19 uA (sf, 125 C, 3.6 V) over 800 values, the `.ci/run` of 6c15b19 (docs/rcs.md) |
 | C3 | No word-line signal or window: a word line dropped at DOUT leaves I2 charging BL (192 uA x 3 ns / 0.3 pF = 1.92 V); the next word line discharges it through its cell far above I_max | benches/own/bl_discharge.sp (`python3 -m kulref.sweep`, tests/test_sweep.py): a low cell and its access NMOS at tt, 27 C on 0.3 pF left at 1.92 V: peak 716 uA (hand, resistive: 895 uA); the same cell on a discharged bitline: 5 uA | sequencer word-line enable from RD1 rising to after RD2 falling; BL discharged to VSS before each word line rises; both used in the column bench | not built yet; in `brief:sequencer` and `readpath:spec:column_peak_current*` |
 | C4 | DOUT "holds until the next read" (architecture 6.4) against "X when read during power-down" (6.7): a latch reset by PD leaves DOUT valid under 4 ns and both timing rows still pass | nothing: the sense amplifier and views are not built | DOUT holds through PD until the next LAT; the Verilog view agrees; the startup bench checks both data values after PD rises | not built yet; in `brief:block:sense_amp`, `brief:view:verilog` and `readpath:spec:startup_time*` |
-| C5 | BSEL bands have no edges, and 85 C is never simulated: a code used 1 % off its best beta costs about 2.6 mV of SM1, and the fourth code ships unsimulated | the analysis: SM1 moves -2.68 mV per % of beta at beta_equal for the design's cell (-2.65 mV for the pessimistic one), tt, R_T 917 ohm; the BSEL table (`python3 -m kulref.analysis.bsel`, kulref/analysis/bsel_table.txt) | band edges defined and each beta optimised over its whole band, edges included; ratio and column benches run at 85 C and at each band edge with the specified code | partly answered: the table states the edges (-40, 40, 85, 110, 125 C; 85 C is the edge of codes 1 and 2), each beta is optimised over its band with both edges in it (tests/test_bsel.py, test_each_band_beta_is_its_best), and a code used 5 C past its edges keeps 6.62 mV or more. Open: the ratio and column benches at each band edge, in `brief:block:read_current_source` |
+| C5 | BSEL bands have no edges, and 85 C is never simulated: a code used 1 % off its best beta costs about 2.6 mV of SM1, and the fourth code ships unsimulated | the analysis: SM1 moves -2.68 mV per % of beta at beta_equal for the design's cell (-2.65 mV for the pessimistic one), tt, R_T 917 ohm; the BSEL table (`python3 -m kulref.analysis.bsel`, kulref/analysis/bsel_table.txt); benches/betaedge.sp: each code at both edges of its band, 85 C included, five MOS corners (rows rcs_beta_c0_m40 to rcs_beta_c3_125, +/-0.1 %, no mismatch); the mismatch of beta in beta_error | band edges defined and each beta optimised over its whole band, edges included; ratio and column benches run at 85 C and at each band edge with the specified code | answered for the read source: every code within +0.0065 % to +0.0126 % of its design value at both edges, five corners, extracted (the `.ci/run` of 6c15b19); the table states the edges and each beta is optimised over its band (tests/test_bsel.py). Open: the column bench at the band edges |
 
 ## Later review: the divider rewritten (D1 to D5)
 
@@ -43,7 +43,7 @@ when the part is built.
 |---|---|---|---|
 | D1 | An auto-zero released at the end of read 1, with C1 at V_BL1 and the divider tap at 0 V, stores 0.2 to 0.4 V as offset and every cell reads 0 | the read and column benches, each read from power-down, both states, with the auto-zero taken with BL, C1 and the tap at VSS and released before the word line rises | open: the sense amplifier, divider and sequencer are not built (`brief:block:sense_amp`, `brief:block:divider`, `brief:sequencer`) |
 | D2 | A shared tail lets the C1-side input device's gate charge follow the tap in read 2: +13 to +16 mV on C1 for an 8 um^2 pair at slow_hot, straight off SM0 | the read bench's `hold_error_mv` taken with the real sense amplifier; the column test | open: the sense amplifier is not built (`brief:block:sense_amp`) |
-| D3 | Read 1's time constant left out SLT1's on-resistance and the read source's drain capacitance on BL | the analysis's settling table (docs/analysis.md section 4; `python3 -m kulref.analysis.bitline`, tests/test_bitline.py): SLT1 R_on against width at three corners (slow_hot: 4531 ohm at 0.6 um, 636 ohm at 4 um), the I1 and I2 groups' drain capacitance (21.5 and 47.6 fF at slow_hot), both in series or in parallel in the ODE, held against an ngspice transient of the same network (read 1 -2.4 %, read 2 -1.6 %). With a 4 um top switch and a 1 um bottom-plate switch, read 1 settles to 0.1 % in 12.96 ns at slow_hot for the slowest cell; the review's 0.6 um case leaves 2.79 mV at 10.5 ns (review: 3.22 mV) | answered for the analysis; `hold_error_mv` comes with the sample switch (`brief:block:sample_hold`). Not counted: coupling of the bitline wire to its neighbours (the kit's LEF gives capacitance to ground only) |
+| D3 | Read 1's time constant left out SLT1's on-resistance and the read source's drain capacitance on BL | the analysis's settling table (docs/analysis.md section 4; `python3 -m kulref.analysis.bitline`, tests/test_bitline.py): SLT1 R_on against width at three corners (slow_hot: 4531 ohm at 0.6 um, 636 ohm at 4 um), the I1 and I2 groups' drain capacitance (21.5 and 47.6 fF at slow_hot), both in series or in parallel in the ODE, held against an ngspice transient of the same network (read 1 -2.4 %, read 2 -1.6 %). With a 4 um top switch and a 1 um bottom-plate switch, read 1 settles to 0.1 % in 12.96 ns at slow_hot for the slowest cell; the review's 0.6 um case leaves 2.79 mV at 10.5 ns (review: 3.22 mV) | answered for the analysis; the read source as drawn puts 24 to 26 fF on BL with RD2 high (row rcs_c_out, three corners, extracted), under the 47.6 fF the analysis counted; `hold_error_mv` comes with the sample switch (`brief:block:sample_hold`). Not counted: coupling of the bitline wire to its neighbours (the kit's LEF gives capacitance to ground only) |
 | D4 | Reading every column cell from power-down makes the column about 2.3 us of simulated time; the specification projects past 7,200 core-seconds | a column stand-in of the full length timed on 2 cores (benches/own/column_standin.sp, scripts/time_standin.sh); docs/ci-time.md, one line a bench | partly answered: at c1ffbc6 on cores 0,1 the stand-in (16 reads from power-down, 2.3 us, the 128-cell bitline, ideal blocks) takes 4.47 s a run at a 100 ps step; with the rest of the specification at the plan's targets the projection is 6,830 core-s of 7,200. With the macro's devices in the column (about 110, 0.22 s a device a run, measured with explicit devices) it is about 28.5 s a run and 9,790 core-s (136 %): D4 holds. A 1 ns maximum step (breakpoints at the phase edges, the clock in the event domain, the unselected cells lumped) measured at 0.20 of the 100 ps run with no figure moved brings it to about 6,970 core-s (97 %). Open: the real column bench must show once that the 1 ns step moves no figure against 100 ps, and each estimated line is replaced as its bench lands |
 | D5 | The 250 MHz count had no word-line lead and no discharge or reset phase: 43 ns against 40 ns | the analysis's read-time budget (docs/analysis.md section 4.5): at 500 MHz, both edges, EN sampled 2 ns, word-line lead 2 ns (assumed), read 1 13 ns, SLT1 off 2 ns, read 2 9 ns, latch 2 ns (assumed): 30 ns (15 clocks) at every corner with one set of phase counts, discharge, reset and auto-zero outside the enable-to-data path; largest C1 that fits 420 fF (divider load 170 fF), largest divider load 540 fF (C1 200 fF) | answered for the analysis; the read bench's `read_ns` row stays open until the macro is built (`readpath:spec:read_time*`) |
 
@@ -60,7 +60,7 @@ when the part is built.
 | F7 | The kit's KLayout LVS script reads the log in its run folder, to which KLayout appends, and looks for a match first: an old match in the folder hides a new mismatch (seen while the cap array was drawn). Also, a bare instance name `XC` turned into CDL gave an unnamed C line that the deck misreads | the Makefile's klvs target empties each cell's run folder before its run, and turns XR../XC.. into RX../CX.. lines | answered |
 | F8 | In the cap array, the outer active columns alone faced the ring, so their group took more wiring capacitance: +0.97 % ratio error at tt with columns A B B A | kulref/caparray.py puts a dummy column between two neighbouring columns of one group (cap_2x8: D A B D B A D): +0.011 % | answered (primitives: cap2_ratio) |
 | F9 | A first cut of kulref's rule check asked a capacitor array for dummy rows only when it had two rows or more (so that the paired string's one row of capacitors would need only its end dummies): an array drawn as one active row with both dummy rows left out passed | kulref/rules.py now exempts only capacitors that lie over resistor bodies; tests/test_rules.py, test_one_row_cap_array_without_both_dummy_rows | answered |
-| F10 | Whole mirror units cannot give the BSEL betas: with the I2 group of 28 units the I1 group is 13 or 14 units (beta 2.154 or 2.000), 2.8 to 3.6 % off the four codes, which costs 5.5 to 7.1 mV, the whole margin; whole units alone reach 0.12 % only at 473 units for I2 | the BSEL table's unit plan (docs/analysis.md section 3; kulref/analysis/bsel.py, unit_plan, more_units): I2 28 units, I1 13 units and m = 6, 8, 9, 10 sub-units of 1/16 unit; quantisation -0.14 to +0.13 %, cost at most 0.32 mV (code 0); tests/test_bsel.py, test_fractional_units | answered for the analysis; the sub-units are drawn with the read-current source (`brief:block:read_current_source`) |
+| F10 | Whole mirror units cannot give the BSEL betas: with the I2 group of 28 units the I1 group is 13 or 14 units (beta 2.154 or 2.000), 2.8 to 3.6 % off the four codes, which costs 5.5 to 7.1 mV, the whole margin; whole units alone reach 0.12 % only at 473 units for I2 | the BSEL table's unit plan (docs/analysis.md section 3; kulref/analysis/bsel.py, unit_plan, more_units): I2 28 units, I1 13 units and m = 6, 8, 9, 10 sub-units of 1/16 unit; quantisation -0.14 to +0.13 %, cost at most 0.32 mV (code 0); tests/test_bsel.py, test_fractional_units; in rcs the sub-units are one more unit's current split in sixteen by equal cascode devices (cells/rcs/rcs.spice) | answered: betaedge holds each code within 0.013 % of 28 / (13 + m / 16) (docs/rcs.md) |
 | F11 | The bottom-plate switch of SLT1 is in series with C1 as much as the top switch: the plan's "wide top switch sets the settling" leaves out that a 1 um bottom switch (2.32 kohm at slow_hot) costs 1.7 ns of read 1 against a 4 um one | the settling table against the bottom switch's width (docs/analysis.md section 4.4) | stated; the width is chosen with the sample switch (`brief:block:sample_hold`), where its injection is measured |
 | F12 | The bitline's wire term counts capacitance to ground only (the kit's technology LEF: 23.8 fF for 256 um of 0.2 um Metal2); coupling to neighbouring bitlines is not in it. A one-off Magic 8.3 extraction (ext2spice, the kit's magicrc and extraction rules; three parallel Metal2 wires 0.2 um x 256 um, not committed) gives the middle wire 58.3 fF to each neighbour and 1.8 fF to the substrate at the minimum spacing 0.21 um (118 fF in all, 94 fF more than the LEF figure), and 5.3 fF to each neighbour and 8.1 fF to the substrate at 2 um (18.7 fF, under the LEF figure) | nothing in the analysis yet | open: the array's bitline spacing is the customer's and is not stated; at minimum spacing C_BL grows by about 94 fF, which by reasoning (not simulated) fits inside the room the read-time budget shows (the largest C1 that fits is 420 fF against 200 fF), but read 1 at slow_hot (12.96 ns of a 13 ns phase) would need a longer phase. The bitline module's wire term takes a pitch, not a spacing |
 | F13 | Two rows of the primitives pass with almost no room at fast_cold: cap2_ca 566.4 fF against its minimum of 566 fF, cap300_c 280.6 fF against 280 fF (the CI run of c1ffbc6, 40 fixed-seed samples). The seeds are fixed, so the run repeats; a change of seed list or model could tip them | seen while timing the CI (docs/ci-time.md) | open: stated, not changed in this issue (the rows are the primitives' own, derived from the cap_cmim corner spread) |
