@@ -256,7 +256,8 @@ iterations (about 0.8 s) from the .nodeset; the transient bench takes about 4 mi
 | readpath spec check (iref 200, irefstart 3, ratio 120, i2window 200, betaedge 5, rcsstart 3) | 531 | 784 s | 8 | `.ci/run` on a clean clone of 6c15b19, 2026-12-23 |
 | readpath faults check (mirror_unit_missized: the ratio bench 120 times, one job) | 120 | 942 s | 1 (signoff's `-j 1` for a fault) | the same |
 | `.ci/run` `make test` | | 1,973 s | 8 | the same |
-| `.ci/run` `make test` | | TWOCORE | 2 (`taskset -c 0,1`) | `.ci/run` on a clean clone of 6c15b19 |
+| `.ci/run` `make test` | | 3,501 s | 2 (`taskset -c 0,1`) | `.ci/run` on a clean clone of 6c15b19, beside the run of 1e063f1 on cores 2 to 7 |
+| `.ci/run` `make test` | | 1,973 s | 6 (`taskset -c 2-7`) | `.ci/run` on a clean clone of 1e063f1 |
 
 The planted fault's row runs alone and one run at a time, so it costs the same wall time on 2 cores as
 on 8: the ratio bench was cut to the trim and the corner for it (942 s / 120 = 7.9 s a run), and the
