@@ -1,4 +1,4 @@
-* rcs_dc.inc: the read source's DC network and its trim, shared by benches/ratio.sp and benches/i2window.sp
+* rcs_dc.inc: the read source's DC network and its trim, shared by benches/ratio.sp, benches/i2window.sp and benches/betaedge.sp
 * (each includes it after the cells; signoff writes it into the run's deck).
 *
 * The bench's state Q selects the read: Q = 0 reads I2 (RD2 high, BL at 0.55 V), Q = 1 to 4 reads I1 (RD1

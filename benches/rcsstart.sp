@@ -9,7 +9,8 @@
 * 2. PD falls at 10 ns (to 0 V by 11 ns) with RD2 high and BL held at 0.55 V: settle_i2_ns from PD falling to
 *    the last time I2 leaves 0.05 % of its final value (its mean over 560 to 600 ns). Then the same with RD1
 *    high and BL at 0.30 V: settle_i1_ns. dc_vs_settled_pct: the DC solution with PD low and RD2 high, from
-*    the ratio bench's .nodeset, against part 2's final I2 (the ratio bench's solutions are that state).
+*    the DC benches' .nodeset (benches/rcs_dc.inc, the same line), against part 2's final I2 (the DC benches'
+*    solutions are that state).
 * 3. A read as the sequencer gives it, BL held at 0.55 V: PD falls at 10 ns; the first read has RD1 high
 *    from 160 to 173 ns and RD2 from 175 to 185 ns; a settled read repeats it at 560 ns, with RD2 held to
 *    632 ns. I1 and I2 are the means of the output current over the last 2 ns of each phase.

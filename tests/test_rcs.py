@@ -220,13 +220,9 @@ def test_a_slow_switch_fails_its_row():
     assert out["rd2_settle_ns"] > 3.0
 
 
-def test_missing_and_garbled_lines_fail():
-    good = "trim_code = 15\nbeta_error_pct = 0.12\n"
-    assert parse(good, ["trim_code", "beta_error_pct"]) == {"trim_code": 15.0, "beta_error_pct": 0.12}
-    with pytest.raises(SpiceError, match="printed no"):
-        parse(good, ["trim_code", "beta_c3_125_pct"])
-    with pytest.raises(SpiceError, match="not a number"):
-        parse("beta_error_pct = 0.1O\n", ["beta_error_pct"])
+# Missing and garbled lines: the benches' lines are read by kulref.sweep.parse, whose refusals
+# tests/test_iref.py (test_missing_and_garbled_lines_fail) holds; scripts/rcs_op.py's own reader is
+# held below (test_rcs_op_refuses_a_garbled_row).
 
 
 @pytest.mark.parametrize("bench, deck", [(RATIO, "ratio.sp"), (WINDOW, "i2window.sp"), (EDGE, "betaedge.sp"),
