@@ -14,6 +14,7 @@ CELLS  := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/layout.py))))
 GDS    := $(CELLS:%=build/gds/%.gds)
 OSDI   := build/osdi/mtj.osdi
 SAMPLES ?= 200
+JOBS   ?= $(shell nproc)   # cores for signoff: nproc honours taskset
 
 .PHONY: all venv osdi gds rules demo analysis test pytest signoff-primitives signoff-readpath pending klvs mc pelgrom iref-extremes rcs-op clean
 
@@ -48,7 +49,18 @@ demo: venv osdi gds
 	$(PY) -m kulref.sweep
 	signoff sim signoff/primitives.toml mirror --corner tt --samples 0
 
-test: pytest rules signoff-primitives signoff-readpath pending
+# The read path's sign-off runs beside pytest and the primitives' sign-off, which are niced so that they
+# take what it leaves: its planted fault re-runs a row with one job, which would leave the other cores
+# idle. Either side failing fails the target; both logs are printed whole once both have ended.
+test: venv osdi gds rules
+	@mkdir -p build
+	@$(MAKE) --no-print-directory signoff-readpath > build/test-readpath.log 2>&1 & readpath=$$!; \
+	nice -n 10 $(MAKE) --no-print-directory pytest signoff-primitives > build/test-side.log 2>&1; side=$$?; \
+	wait $$readpath; ours=$$?; \
+	cat build/test-side.log build/test-readpath.log; \
+	$(MAKE) --no-print-directory pending; \
+	echo "make test: pytest and primitives exit $$side, read path exit $$ours"; \
+	test $$side -eq 0 && test $$ours -eq 0
 
 # The analysis report and the committed BSEL table, both generated (tests/test_bsel.py regenerates
 # the table and compares); the report runs ngspice for R_T, the bitline and the budget.
@@ -64,10 +76,10 @@ pytest: venv osdi gds
 	$(PY) -m pytest -q
 
 signoff-primitives: venv osdi gds
-	signoff run signoff/primitives.toml
+	signoff run signoff/primitives.toml -j $(JOBS)
 
 signoff-readpath: venv osdi gds
-	signoff run signoff/readpath.toml
+	signoff run signoff/readpath.toml -j $(JOBS)
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

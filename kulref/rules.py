@@ -14,6 +14,11 @@ top cell, not from any marker that a generator writes:
   two heads are one net, a capacitor whose top plate (MIM, through Vmim) and bottom plate (the Metal5
   under it) are one net.
 
+- Logic rows: a matched array of MOS units that is one row, holds no dummy and has no closed tap ring
+  around any of its units is a logic row (kulref/logic.py draws them so): logic needs no matching, so
+  neither rule below applies to it. A mirror, pair, string or cap array keeps its dummies and ring,
+  so its own dummy rows or ring still mark it as matched when one of the two is removed.
+
 Findings, one line each:
 - MISSING GUARD RING: a unit of a matched array does not lie inside a closed tap ring of its kind (ntap
   in NWell for pmos, ptap in pSD for nmos), or that ring is not closed on Metal1 over it, or its outer
@@ -235,22 +240,39 @@ def check_cell(layout, cell):
     findings = []
     runs = _rows(units + parts)
 
-    # guard rings: every unit of a matched array, inside a closed ring of its kind
-    ring_of = {}
-    problems = collections.OrderedDict()
+    # each MOS unit's closed ring of its own kind (if any), and whether any closed ring holds it
+    ring_of, ringed = {}, set()
     for u in (u for r in runs for u in r if r[0].family == "mos"):
+        here = db.Region(u.polygon)
+        for kind, found in rings.items():
+            for p, inner in found:
+                if not here.inside(inner).is_empty():
+                    ringed.add(id(u))
+                    if kind == want[u.kind] and id(u) not in ring_of:
+                        ring_of[id(u)] = p
+    arrays = _arrays(runs, ring_of)
+
+    # a logic row: one row of MOS units with no dummy among them and no closed ring around any of them
+    logic = set()
+    for rows in arrays:
+        members = [u for row in rows for u in row]
+        if (rows[0][0].family == "mos" and len(rows) == 1 and not any(u.dummy for u in members)
+                and not any(id(u) in ringed for u in members)):
+            logic.update(id(u) for u in members)
+
+    # guard rings: every unit of a matched array, inside a closed ring of its kind
+    problems = collections.OrderedDict()
+    for u in (u for r in runs for u in r if r[0].family == "mos" and id(u) not in logic):
         ring_kind = want[u.kind]
         here = db.Region(u.polygon)
-        found = [(p, inner) for p, inner in rings[ring_kind] if not here.inside(inner).is_empty()]
-        if not found:
+        if id(u) not in ring_of:
             other = "ptap" if ring_kind == "ntap" else "ntap"
             wrong = any(not here.inside(inner).is_empty() for _, inner in rings[other])
             why = (f"lies in a {other} ring, the wrong kind for {u.kind}" if wrong
                    else f"is not inside a closed {ring_kind} ring")
             problems.setdefault(("ring", why), []).append(u)
             continue
-        ring, _ = found[0]
-        ring_of[id(u)] = ring
+        ring = ring_of[id(u)]
         band = db.Region(ring)
         metal = _interiors(shapes["Metal1"] & band)
         if not any(not here.inside(inner).is_empty() for _, inner in metal):
@@ -271,14 +293,16 @@ def check_cell(layout, cell):
 
     # end dummies: each row's ends, and each array's bottom and top rows
     for run in runs:
-        if all(u.dummy for u in run):
+        if all(u.dummy for u in run) or id(run[0]) in logic:
             continue
         y = run[0].box.center().y * dbu
         for side, u in (("left", run[0]), ("right", run[-1])):
             if not u.dummy:
                 findings.append(f"MISSING END DUMMY {cell.name}: the row of {u.kind} units at y = {y:.3f} um "
                                 f"({len(run)} units) ends on the {side} in an active unit at {u.where(dbu)}")
-    for rows in _arrays(runs, ring_of):
+    for rows in arrays:
+        if id(rows[0][0]) in logic:
+            continue
         family = rows[0][0].family
         paired = family == "mim" and all(not (db.Region(u.polygon) & shapes["PolyRes"]).is_empty()
                                          for row in rows for u in row)

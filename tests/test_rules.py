@@ -319,3 +319,66 @@ def test_one_row_cap_array_without_both_dummy_rows(tmp_path):
         return cell
     found = findings(draw(tmp_path / "c_onerow.gds", build))
     assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "row" in f for f in found), found
+
+
+# ---- logic rows ----
+
+def equal_logic(layout, name="lg", kind="nmosHV", tap="VSS", n=4):
+    """n equal devices that share no strip: a run of n equal units at one pitch, no dummy, no ring."""
+    from kulref import logic
+    return logic.row(layout, name, kind, [(f"A{k}", f"Y{k}", f"S{k}", 1.0, 0.5) for k in range(n)], tap_net=tap)
+
+
+def test_logic_row_without_dummies_passes(tmp_path):
+    path = draw(tmp_path / "lg.gds", equal_logic)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    shapes = {name: rules._region(layout, cell, name) for name in rules.LAYERS}
+    runs = rules._rows(rules._units(layout, cell, shapes))
+    assert max(len(r) for r in runs) == 4      # it looks like an array's row: the logic rule is what passes it
+    assert findings(path) == []
+    assert findings(draw(tmp_path / "lgp.gds", lambda ly: equal_logic(ly, kind="pmosHV", tap="VDD"))) == []
+
+
+def test_mirror_without_its_dummy_row_fails(tmp_path):
+    def build(layout):
+        cell = mirror.mirror(layout, "m", [("IN", 1), ("OUT", 2)], w=2.0, l=1.0)
+        top_y = max(y for (_, y) in unit_instances(cell))
+        for i in row_units(cell, top_y):
+            i.delete()
+        return cell
+    found = findings(draw(tmp_path / "m_norow.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "top row" in f for f in found), found
+
+
+def test_logic_row_with_a_tied_off_device_is_a_matched_array(tmp_path):
+    # a device with gate, drain and source on one net is a dummy: the row is judged as a matched array
+    from kulref import logic
+    found = findings(draw(tmp_path / "lg_tied.gds", lambda ly: logic.row(
+        ly, "lg", "nmosHV", [("A0", "Y0", "S0", 1.0, 0.5), ("VSS", "VSS", "VSS", 1.0, 0.5),
+                             ("A2", "Y2", "S2", 1.0, 0.5)], tap_net="VSS")))
+    assert any(f.startswith("MISSING GUARD RING") for f in found), found
+
+
+def test_logic_row_inside_a_ring_is_a_matched_array(tmp_path):
+    from kulref import guardring
+
+    def build(layout):
+        cell = equal_logic(layout)
+        activ = cell.layout().layer(*tech.layer("Activ"))
+        box = db.Region(cell.begin_shapes_rec(activ)).bbox().enlarged(1000, 1000)
+        guardring.ring(cell, box, "ptap", 0.5)
+        return cell
+    found = findings(draw(tmp_path / "lg_ring.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") for f in found), found
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the rule check tells a matched array from a logic row by its "
+                                       "dummies and its ring alone, so a one-row mirror drawn with neither reads as logic")
+def test_one_row_mirror_without_dummies_or_ring_fails(tmp_path):
+    from kulref import logic
+    found = findings(draw(tmp_path / "m_bare.gds", lambda ly: logic.row(
+        ly, "m", "pmosHV", [("IN", "IN", f"S{k}", 2.0, 1.0) for k in range(2)]
+        + [("IN", "OUT", f"T{k}", 2.0, 1.0) for k in range(2)], tap_net="VDD")))
+    assert any(f.startswith("MISSING END DUMMY") for f in found), found

@@ -1,31 +1,4 @@
-* iref: the read current's reference, a trimmed sink of 27.43 uA into the read source's input (I2 = 7 x IOUT = 192 uA).
-* Written apart from the layout (not extracted from it).
-*
-* Topology and why (architecture section 6.1; the read path needs I2 within 184 to 200 uA after one trim at
-* 27 C, 3.3 V):
-* - A Vgs/R reference. MN1's gate-source voltage stands across R = RH (rhigh) + RP (rppd), held there by the
-*   follower MN2; the PMOS mirror MP2 : MP1 = 8 : 2 returns I_R / 4 to MN1, which closes the loop. MN1 runs near
-*   its zero-temperature-coefficient point, where Vgs1 falls slowly with temperature; R falls with it by the
-*   mix of rhigh (tc1 -2300 ppm/K) and rppd (tc1 +170 ppm/K). The rhigh share (2 units of 2 um x 3.5 um,
-*   about 20 % of R) was set by simulation for the least drift over -40 to 125 C at five MOS corners.
-* - Supply rejection: both PMOS groups are cascoded (MP2C, MP1C, MP3C); the cascode gate PC lies one
-*   resistor drop (RB, about 0.35 V) below PB, so the cascode bias needs no branch of its own and follows
-*   PB at once. MN1's drain is held at Vgs1 + Vgs2 by the loop.
-* - Output and trim: a base of 10 units beside MN1 (4 units of W 1 um, L 2 um) on NG carries 10/16 I_R; MP3
-*   (4 units) gives I_R / 2 into the diode MDD (44 units of W 0.4 um, L 4 um) on NGD, whose units the trim
-*   bits switch: bit k is 2^k units, so one code step is I_R / 88. IOUT = I_R x (10/16 + code / 88)
-*   through the cascode MNC (gate on ND): 0.807 I_R at code 16; the codes span -22.5 % to +21.1 % of code
-*   16 in steps of 1.41 % of it, at most 1.82 % of the value stepped from (docs/iref.md: 5 bits cannot
-*   give both -30 % to +40 % and steps of 2 % or less). A bit's units have their gates on NGD (bit on) or
-*   on VSS (bit off): no switch carries the current.
-* - Start-up: ST is held at VDD through power-down (MPST), so that when PD falls MST (its drain on VDD
-*   through MPX, which PD opens) lifts ND at once; ND turns on MN2 and the mirror follows. Once NG passes
-*   the threshold of MNS, MNS pulls ST low against the weak MPS and the start-up is off.
-* - Power-down (PD high): PB to VDD, NG, ND and NGD to VSS, ST to VDD with MST's drain open (MPX off), MPS
-*   off: no path from VDD to VSS; every output unit's gate is at VSS and IOUT is open.
-* BSEL does not step the reference: its drift from 27 C at 3.3 V, code 16, no mismatch, is -2.1 % to
-* +0.4 % over -40 to 125 C at the five MOS corners (docs/iref.md), inside the window with the trim's half
-* step, so no band step is used.
+* iref: the read current's reference, a trimmed sink; written apart from the layout (docs/iref.md)
 .subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 * inverters: PD and the trim bits
 XMIP PDB PD VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1

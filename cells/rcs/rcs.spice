@@ -1,42 +1,11 @@
-* rcs: the switched read-current source. I1 (RD1) or I2 (RD2) into BL from a ratioed, cascoded PMOS mirror
-* fed by the reference iref; BSEL<1:0> sets beta = I2 / I1. Written apart from the layout (not extracted from it).
-*
-* Topology and why (architecture section 6.1; figures from benches/own/rcs_op.sp, `make rcs-op`, no mismatch):
-* - Mirror: units of sg13_hv_pmos W 4 um, L 4 um on the gate line PG: the input group MI (4 units), the I2 group
-*   M2 (28 units), the I1 group M1 (13 units) and one unit MF1 whose current the splitter divides in 16. Every
-*   unit is cascoded on PC by devices of the same current density (W 4 um, L 1 um a unit; the splitter's
-*   sixteen are W 1 um, L 4 um), so the units' drains sit at one voltage whatever BL does: I2 / I(MI) lies
-*   within 7 x (1 +/- 0.0005) from 3.0 to 3.6 V, -40 to 125 C, at five MOS corners.
-* - BSEL: I1 = 13 units + m / 16 unit, m = 6, 8, 9, 10 for BSEL = 0 to 3 (the analysis's unit plan, BSEL table):
-*   of the sixteen splitter devices, 6 feed I1 always, 6 feed VSS always, and groups A (2), B (1) and
-*   C (1) are steered to I1 or VSS: A for BSEL >= 1, B for BSEL >= 2, C for BSEL = 3. beta = 28 / (13 + m / 16).
-* - Gate line: PG carries 46 units' gates (several pF). Fed by the 27 uA reference as a plain diode it
-*   settles to 0.05 % some 400 ns after PD falls (tt). So MI is not a diode: iref sinks its current at D,
-*   the drain of MI's cascode, and a two-follower loop drives PG from D: the NMOS follower MA (D to A) and
-*   the PMOS follower MF (A to PG, its n-well on PG, pulled up by the diode MU). D is a high-impedance
-*   node, so the loop holds I(MI) at IOUT exactly, while MU and MF make PG a low-impedance node that
-*   slews at once when PD falls. CD sets the loop's crossover below the pole at PG. The followers' level
-*   shifts hold D at 1.49 to 2.58 V over the corners, supplies and temperatures, where iref's output
-*   cascode (about 1.1 V needed) and MI's cascode are both saturated.
-* - PC: the divider RB from PG (5 / 8 of V(PG)), cut in power-down.
-* - Outputs: each group's cascode drain (X2, X1) feeds a PMOS pair in saturation, steered to BL or to VSS,
-*   so X does not move when the output switches and the mirror stays biased through a read. A
-*   make-before-break stage for each pair turns the BL switch on before the VSS switch turns off, and the
-*   VSS switch on before the BL switch turns off, so X never floats; RD1 and RD2 drive its first gates
-*   directly (about 65 fF of gate each), so that the BL switch turns on one gate delay after RD rises.
-* - Power-down (PD high): PG to VDD (the mirror off), D to VSS, the followers' and the divider's paths cut,
-*   iref off, both outputs steered to VSS with no current: no path from VDD to VSS; BL open.
+* rcs: the switched read-current source with iref; written apart from the layout (docs/rcs.md)
 .subckt rcs BL PD RD1 RD2 BSEL0 BSEL1 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 * the reference: sinks IOUT at D
 X1 D PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS iref
 * control: PDB; BSEL decoded to AS, BS, CS
 XIPP PDB PD VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XIPN PDB PD VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
-* make-before-break for each output's PMOS pair (gates low = on), RD1 / RD2 straight into the first gate:
-* the BL switch's gate BK = not((RD and PDB) or DK) falls as soon as RD rises; the VSS switch's gate
-* DK = RD and PDB and not BK rises only once BK is low; when RD falls, DK falls first and BK rises only
-* once DK is low. X never floats, so the cascode never leaves saturation. PD high holds DK low (the VSS
-* switch on) and BK high (the BL switch off).
+* make-before-break for each output's PMOS pair (gates low = on), RD straight into the first gate
 XB1P1 b1p RD1 VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2
 XB1P2 b1p PDB VDD VDD sg13_hv_pmos w=8u l=0.5u ng=2
 XB1P3 BK1 DK1 b1p VDD sg13_hv_pmos w=8u l=0.5u ng=2

@@ -13,18 +13,47 @@ target (architecture section 6.1). Devices: sg13_hv_nmos, sg13_hv_pmos, rppd, rh
 
 ## Topology
 
-A Vgs/R reference: MN1's gate-source voltage across R = 2 rhigh units (2 um x 3.5 um) + 8 rppd units
-(1 um x 9.4 um), the follower MN2 holding it there and a cascoded PMOS mirror (8 : 2) closing the loop.
-MN1 runs near its zero-temperature-coefficient point, and the rhigh share of R (20 %, tc1 -2300 ppm/K
-against rppd's +170 ppm/K) takes out what is left of the first-order drift. The cascode gate PC lies one
-resistor drop (3 rppd units) below PB, so no bias branch is needed. The output is a base of 10 units on
-MN1's gate (10/16 I_R) plus the trim bits, units of a second NMOS line NGD fed I_R / 2 by MP3 into a
-44-unit diode: IOUT = I_R x (10/16 + code / 88), through the cascode MNC. The start-up holds ST at VDD
-through power-down; when PD falls MST and MSTD lift ND and NGD at once, and MNS ends the kick once NG
-passes its threshold. The schematic's header says the rest.
+A Vgs/R reference. MN1's gate-source voltage stands across R = RH (2 rhigh units of 2 um x 3.5 um) + RP
+(8 rppd units of 1 um x 9.4 um), held there by the follower MN2, and the cascoded PMOS mirror MP2 : MP1 =
+8 : 2 returns I_R / 4 to MN1, which closes the loop. MN1 runs near its zero-temperature-coefficient
+point, where Vgs1 falls slowly with temperature, and R falls with it by the mix of rhigh (tc1 -2300 ppm/K)
+and rppd (tc1 +170 ppm/K). The rhigh share, about 20 % of R, was set by simulation for the least drift
+over -40 to 125 C at five MOS corners (design record, attempt 5).
+
+| part | devices | why |
+|---|---|---|
+| core | MN1 (4 units of W 1 um, L 2 um), follower MN2, R = RH + RP | Vgs/R near MN1's zero-TC point; MN1's drain held at Vgs1 + Vgs2 by the loop |
+| mirror | MP2 8, MP1 2, MP3 4 units of W 3 um, L 2 um, each cascoded by the same units (MP2C, MP1C, MP3C) | supply rejection; the cascode gate PC lies one resistor drop (RB, 3 rppd units, about 0.35 V) below PB, so it needs no bias branch and follows PB at once |
+| output | a base of 10 units beside MN1 on NG (10/16 I_R); MP3 feeds I_R / 2 into the 44-unit diode MDD (units of W 0.4 um, L 4 um) on NGD, whose units the trim bits switch | bit k is 2^k units, so a code step is I_R / 88: IOUT = I_R x (10/16 + code / 88) through the cascode MNC (gate on ND). A bit's units have their gates on NGD (bit on) or on VSS (bit off), so no switch carries the current |
+| start-up | MPS (weak), MNS, MST, MSTD, MPX, MPST | ST is held at VDD through power-down (MPST); when PD falls, MST (its drain on VDD through MPX, which PD opens) lifts ND and MSTD lifts NGD at once; ND turns on MN2 and the mirror follows; once NG passes MNS's threshold, MNS pulls ST low against MPS and the start-up is off |
+| power-down | MPD1, MND1, MND2, MND4, MPX, MPST | PB to VDD, NG, ND and NGD to VSS, ST to VDD with MST's drain open and MPS off: no path from VDD to VSS; every output unit's gate at VSS, IOUT open |
 
 BSEL does not step the reference: the nominal drift (table below) is small against the window, so no
 band step is used.
+
+## Layout
+
+cells/iref/layout.py draws the matched parts as kulref's matched arrays (end dummies, a dummy row below
+and above, tap strips, a guard ring) and the logic as logic rows (kulref/logic.py: devices abutted where
+a source or drain net allows, one tap strip, no dummies):
+
+| block | devices | unit (W x L, um) | kind |
+|---|---|---|---|
+| A | MP2 8, MP1 2, MP3 4 (row 1) and their cascodes above each (row 2) | pmos 3 x 2 | matched array, 2 x 14, ntap ring on VDD; the mirror row common-centroid |
+| B | XMIP, XMTP0..4, XMPD1, XMPX, XMPST (pmos 1 x 0.5) and XMPS (pmos 0.3 x 4) | | pmos logic row, tap on VDD |
+| D | MN1 4, XMB 10 | nmos 1 x 2 | matched array, 2 x 7, common-centroid, ptap ring on VSS |
+| E | XMDD 44, XMB0..4 (1, 2, 4, 8, 16) | nmos 0.4 x 4 | matched array, 3 x 25, common-centroid |
+| F | MN2 8, XMNC 4, XMNS 6, XMST 3 | nmos 2 x 1 | array, 3 x 7, common-centroid |
+| G | each bit's inverter, reset and switch (XMTNk, XMRk, XMSk, sharing T_kB and G_k), then XMIN, XMND1, XMND2, XMND4, XMSTD | nmos 0.5 x 0.5 | nmos logic row, tap on VSS |
+| RP, RB, RH | RP 8 units NX to VSS, RB 3 units PB to PC, RH 2 units NG to NX | rppd 1 x 9.4, rhigh 2 x 3.5 | resistor strings with end dummies |
+
+G, E and F stand below a Metal4 routing channel (kulref/block.py), tops aligned; B, A, D, RB, RH and RP
+above it, bottoms aligned; 3 um between blocks. The primitives are flattened into iref without their
+labels, and the ports IOUT, PD, TRIM0..4, VDD and VSS are pinned on Metal4 at the blocks' left edge,
+where cells/rcs/layout.py's place_block() picks them up (a logic row pins every net on its trunks at
+its right end, so the channel's left end is set there explicitly). The logic rows took iref from 388 to
+310 MOS devices in the extraction (`signoff extract signoff/readpath.toml iref`) and from 26,193 to
+22,096 um^2.
 
 ## The trim: range and step
 

@@ -29,6 +29,69 @@ section 6.1). Devices: sg13_hv_nmos, sg13_hv_pmos, rhigh, rppd only.
 Operating points, no mismatch (`make rcs-op`, benches/own/rcs_op.sp with an ideal 27.4286 uA reference,
 schematic): see the table at the end.
 
+The gate line PG carries 46 units' gates, several pF. Fed by the 27 uA reference as a plain diode it
+settles to 0.05 % some 400 ns after PD falls, so MI is not a diode: iref sinks its current at D, the
+drain of MI's cascode, and the two followers drive PG from D. D is a high-impedance node, so the loop
+holds I(MI) at IOUT exactly, while MU and MF make PG a low-impedance node that slews at once when PD
+falls. CD sets the loop's crossover below the pole at PG. The followers' level shifts hold D at 1.49 to
+2.58 V over the corners, supplies and temperatures, where iref's output cascode (about 1.1 V needed) and
+MI's cascode are both saturated.
+
+Each output's make-before-break stage works on the gates of its PMOS pair (low = on). The BL switch's
+gate BK = not((RD and PDB) or DK) falls as soon as RD rises; the VSS switch's gate DK = RD and PDB and
+not BK rises only once BK is low. When RD falls, DK falls first and BK rises only once DK is low. X never
+floats, so the cascode never leaves saturation, and PD high holds DK low (the VSS switch on) and BK high
+(the BL switch off).
+
+## Layout
+
+cells/rcs/layout.py draws the matched parts as kulref's matched arrays (end dummies, a dummy row below
+and above, tap strips, a guard ring) and everything that needs no matching as logic rows
+(kulref/logic.py: devices abutted where a source or drain net allows, one tap strip, no dummies):
+
+| block | devices | unit or device (W x L, um) | kind |
+|---|---|---|---|
+| rcs_M | MI 4, M2 28, M1 13, MF1 1 | pmos 4 x 4 | matched array, 7 x 7 (3 inner dummies), ntap ring on VDD |
+| rcs_C | CI 4, C2 28, C1 13, MU 4 | pmos 4 x 1 | matched array, 7 x 7, ntap ring on VDD |
+| rcs_S | the splitter: 6 to X1, 2 SA, 1 SB, 1 SC, 6 to VSS | pmos 1 x 4 | matched array, 1 x 16, ntap ring on VDD |
+| rcs_SW | XS2, XD2 (sharing X2), XS1, XD1 (sharing X1) | pmos 32 / 16, L 0.5, fingers of 4 | pmos logic row, tap on VDD |
+| rcs_P1, rcs_P2 | each output's pull-ups: XBkP1..3, XKkIP, XKkOP, XKkP1..3 (rcs_P1 also XIPP) | pmos, fingers of 4 x 0.5 | pmos logic rows, tap on VDD |
+| rcs_N1, rcs_N2 | each output's pull-downs: XBkN1..3, XKkIN, XKkN1..3, XKkON (rcs_N1 also XIPN) | nmos, fingers of 2 x 0.5 | nmos logic rows, tap on VSS |
+| rcs_PS | the BSEL decoder's pull-ups (XAP1, XAP2 in two fingers of 1 um) and XPD1 | pmos 1 x 0.5 | pmos logic row, tap on VDD |
+| rcs_ND | XCN1, XCN2, XMBS, XMFS, XPD2 | nmos, L 0.5 | nmos logic row, tap on VSS |
+| rcs_NS | the decoder's pull-downs and the splitter's steering switches XSA*, XSB*, XSC* | nmos 0.5 x 0.5 | nmos logic row, tap on VSS |
+| rcs_F | MF (8 fingers of 5 x 0.5) | pmos | pmos logic row, its tap and n-well on PG |
+| rcs_CD, rcs_MA | CD (2 fingers of 5 x 5), MA (4 fingers of 5 x 1) | nmos | nmos logic rows, tap on VSS |
+| rcs_RA, rcs_RB | RA (A to VSS, 4 units), RB (PG to PBS, 8 units, PC after unit 3) | rhigh 1 x 10 | resistor strings with end dummies |
+| iref | the reference (cells/iref/layout.py), its IOUT on D | | a finished block |
+
+rcs_M and rcs_C are common-centroid on the grid (every group's mean row and column at the centre
+site). Pairs of units are point-symmetric about the centre, the one group of one unit sits at the
+centre, and where two groups have odd counts, three units of one (rows 0, +1, -1 about the centre;
+columns +2k, -k, -k) face their three mirror images of the other (rcs_M: M1 and the three inner
+dummies). Each group has about the grid's share of its units on the rows at odd offsets from the
+centre row, which kulref's array draws off their grid places (centred() in cells/rcs/layout.py). rcs_S
+is point-symmetric but for SB and SC, which sit side by side at the centre.
+
+The blocks are placed (kulref/block.py) so that BL and the output logic's nets are short and no net
+that switches in a read couples into the analog nets. Below a Metal4 routing channel, tops aligned,
+stand from the left rcs_SW (its BL trunk first), output 2's rows rcs_P2 and rcs_N2, output 1's, then
+rcs_S, rcs_C, rcs_M and iref. Above it, bottoms aligned, stand rcs_PS and rcs_ND (flipped top to bottom,
+so that their pins face the channel) over the output logic's right end, then rcs_RB, rcs_F, rcs_NS,
+rcs_MA, rcs_CD and rcs_RA from over rcs_S on, 3 um apart. The channel's rows hold five groups of nets,
+bottom up: BL alone, from its port at the channel's left end to rcs_SW's BL trunk; the output logic's
+nets, each with an empty row on both sides; the quiet analog nets (PG, PC, D, A, the units' and
+cascodes' drains), each between two VSS shield rows; the static nets; PD and PDB. A VSS shield row runs
+the channel's length between two groups. iref stands as a finished block (block.place_block): its
+Metal4 port pins run out on stubs to the channel's risers, D's between VSS's and VDD's. Everything is
+flattened into rcs without the primitives' labels, and the ports are pinned on Metal4 at the channel's
+left end.
+
+The logic rows (design-review finding P3) took the extracted rcs from 1,178 to 668 MOS devices (757 to
+247 dummies; `signoff extract signoff/readpath.toml rcs`, the committed layout before and after) and from
+145,798 to 105,740 um^2, and the wiring capacitance of BL from 16.4 to 12.7 fF, of RD1 from 49.7 to 34.3 fF
+and of RD2 from 39.9 to 28.1 fF (the sum of the extraction's capacitors on each net).
+
 ## Design record: what was tried and why it changed
 
 Rows 1 to 10 were single ngspice runs of the schematic at five MOS corners (tt, ss 125 C 3.0 V, ff -40 C
