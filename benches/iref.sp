@@ -1,4 +1,4 @@
-* iref: the reference's I2-equivalent (7 x IOUT), trimmed once at 27 C, 3.3 V inside the run, then held at the extremes and the corner
+* iref: the reference's I2-equivalent (7 x IOUT), trimmed at 27 C, 3.3 V in the run, held at the extremes and the corner
 
 .include ../cells/iref/iref.spice
 

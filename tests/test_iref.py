@@ -1,11 +1,9 @@
-"""The reference's bench (benches/iref.sp): its trim search run against stand-ins of the cell whose
-current per code is known, and its I2-equivalent held against a hand calculation at one point.
+"""The reference's bench (benches/iref.sp) against stand-ins of the cell whose current per code is known,
+its six-solution sum against a full 32-code solve of the schematic, and its I2-equivalent against a hand
+calculation.
 
 Each stand-in replaces the cell `iref` with a current IOUT = I0 + code x STEP (a behavioural source that
-decodes TRIM<4:0> at VDD / 2); the search must return the code nearest 192 uA / 7 = 27.4286 uA, with the
-nearer neighbour above in one case and below in the other, and must report a trim error past the
-bench's +/-1 % row when no code reaches the target. One ngspice run per case, tt models for the load,
-each in its own folder under build/test/iref/."""
+decodes TRIM<4:0> at VDD / 2). One ngspice run per case, each in its own folder under build/test/iref/."""
 
 import re
 
@@ -17,7 +15,12 @@ RUNS = ROOT / "build" / "test" / "iref"
 BENCH = (ROOT / "benches" / "iref.sp").read_text()
 NAMES = ["trim_code", "i2eq27_ua", "trim_error_pct", "i2eq_ua", "drift_pct", "corner_temp_c", "corner_vdd_v",
          "i2eq_cold_3v0_ua", "i2eq_cold_3v6_ua", "i2eq_hot_3v0_ua", "i2eq_hot_3v6_ua",
-         "step_max_pct", "step_min_pct", "span_lo_pct", "span_hi_pct"]
+         "step_max_pct", "step_min_pct", "span_lo_pct", "span_hi_pct",
+         "untrim_27_3v3_pct", "untrim_cold_3v0_pct", "untrim_cold_3v6_pct", "untrim_hot_3v0_pct",
+         "untrim_hot_3v6_pct", "untrim_lo_pct", "untrim_hi_pct", "range_up_pct", "range_down_pct", "trim_room_pct"]
+EXTREMES = {"untrim_cold_3v0_pct": (-40, 3.0), "untrim_cold_3v6_pct": (-40, 3.6),
+            "untrim_hot_3v0_pct": (125, 3.0), "untrim_hot_3v6_pct": (125, 3.6)}
+TARGET_UA = 192 / 7
 
 BIT = "(v(TRIM{k}) > v(VDD) / 2 ? 1 : 0)"
 
@@ -60,6 +63,8 @@ def test_trim_takes_the_nearer_code(i0, step, expected):
     assert out["step_max_pct"] == pytest.approx(step / i0 * 100, rel=1e-3)
     assert out["step_min_pct"] == pytest.approx(step / current(i0, step, 30) * 100, rel=1e-3)
     assert out["span_lo_pct"] == pytest.approx((i0 / current(i0, step, 16) - 1) * 100, rel=1e-3)
+    assert out["range_up_pct"] == pytest.approx(15 * step / current(i0, step, 16) * 100, rel=1e-3)
+    assert out["range_down_pct"] == pytest.approx(16 * step / current(i0, step, 16) * 100, rel=1e-3)
 
 
 def test_a_step_the_wrong_way_shows():
@@ -116,6 +121,7 @@ def test_dead_output_reports_failing_figures():
     out = run_stand_in("dead", 0.0, 0.0)
     assert out["trim_error_pct"] == pytest.approx(-100.0, abs=0.01)
     assert out["i2eq_ua"] < 1.0 and out["i2eq_cold_3v0_ua"] < 1.0
+    assert out["trim_room_pct"] < 0   # past the row iref_trim_range
 
 
 def test_missing_and_garbled_lines_fail():
@@ -131,6 +137,135 @@ def test_the_bench_keeps_its_cell_include():
     with pytest.raises(SpiceError):
         sub_once(r"^\.include \.\./cells/iref/iref\.spice$", lambda m: "", BENCH.replace(".include", "*.include"),
                  "the cell's include", "iref.sp")
+
+
+# the untrimmed spread: code 16 against 192 uA at the trim point and the four extremes, and the room it
+# leaves in the die's range about its own code 16
+
+
+def room(i0, step, deviations_pct):
+    up = 15 * step / current(i0, step, 16) * 100
+    down = 16 * step / current(i0, step, 16) * 100
+    return min(up - 2 * max(0.0, -min(deviations_pct)), down - 2 * max(0.0, max(deviations_pct)))
+
+
+def tv_factor(per_volt):
+    return f"(1 + {per_volt} * (v(VDD) - 3.3)) * 2 * v(tx)"
+
+
+def tv_lines(tc1):
+    return f"Vt tref VSS 1\nRt1 tref tx 1k tc1={tc1}\nRt2 tx VSS 1k\n"
+
+
+def tv_deviation_pct(i0, step, per_volt, tc1, t, v):
+    factor = (1 + per_volt * (v - 3.3)) * 2 / (2 + tc1 * (t - 27))
+    return (current(i0, step, 16) * factor / TARGET_UA - 1) * 100
+
+
+@pytest.mark.parametrize("per_volt, tc1, lowest, highest", [
+    (0.01, 0.001, "untrim_hot_3v0_pct", "untrim_cold_3v6_pct"),      # falls with temperature, rises with VDD
+    (-0.01, -0.001, "untrim_cold_3v6_pct", "untrim_hot_3v0_pct"),    # the other way round on both
+])
+def test_untrimmed_spread_against_hand(per_volt, tc1, lowest, highest):
+    i0, step = 19.5, 0.5
+    out = run_stand_in(f"untrim_{lowest}", i0, step, factor=tv_factor(per_volt), extra=tv_lines(tc1))
+    hand = {name: tv_deviation_pct(i0, step, per_volt, tc1, t, v) for name, (t, v) in EXTREMES.items()}
+    hand["untrim_27_3v3_pct"] = (current(i0, step, 16) / TARGET_UA - 1) * 100
+    for name, value in hand.items():
+        assert out[name] == pytest.approx(value, abs=2e-3), name
+    assert min(hand, key=hand.get) == lowest and max(hand, key=hand.get) == highest
+    assert out["untrim_lo_pct"] == pytest.approx(hand[lowest], abs=2e-3)
+    assert out["untrim_hi_pct"] == pytest.approx(hand[highest], abs=2e-3)
+    assert out["trim_room_pct"] == pytest.approx(room(i0, step, list(hand.values())), abs=5e-3)
+
+
+def flat_for_room(deviation, margin):
+    """I0 and STEP of a stand-in without drift whose code 16 lies `deviation` off the target and whose
+    room on that side is `margin` (fractions): the range up (deviation below 0) or down is 2 |deviation| + margin."""
+    i16 = TARGET_UA * (1 + deviation)
+    units = 15 if deviation < 0 else 16
+    step = (2 * abs(deviation) + margin) * i16 / units
+    return i16 - 16 * step, step
+
+
+@pytest.mark.parametrize("deviation, margin", [(-0.04, 0.001), (-0.04, -0.001), (0.04, 0.001), (0.04, -0.001)])
+def test_trim_room_just_inside_and_past_each_side(deviation, margin):
+    # code 16 4 % low needs 8 % of range up, 4 % high needs 8 % down; the other side keeps its whole range
+    i0, step = flat_for_room(deviation, margin)
+    out = run_stand_in(f"room_{deviation:+}_{margin:+}", i0, step)
+    assert out["untrim_lo_pct"] == pytest.approx(deviation * 100, abs=2e-3)
+    assert out["untrim_hi_pct"] == pytest.approx(deviation * 100, abs=2e-3)
+    up = out["range_up_pct"] - 2 * max(0.0, -out["untrim_lo_pct"])
+    down = out["range_down_pct"] - 2 * max(0.0, out["untrim_hi_pct"])
+    short, other = (up, down) if deviation < 0 else (down, up)
+    assert short == pytest.approx(margin * 100, abs=2e-3)
+    assert other > 7.0
+    assert out["trim_room_pct"] == pytest.approx(margin * 100, abs=2e-3)
+    assert (out["trim_room_pct"] >= 0) == (margin > 0)   # the row iref_trim_range: at least 0
+
+
+# The six-solution sum against every code solved, on the schematic with the kit's mismatch, one sample (seed 1)
+# at each MOS corner, 27 C, 3.3 V: within a tenth of the least step of the full solve.
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+CORNERS = {"tt": ("mos_tt", "res_typ"), "ss": ("mos_ss", "res_wcs"), "ff": ("mos_ff", "res_bcs"),
+           "sf": ("mos_sf", "res_typ"), "fs": ("mos_fs", "res_typ")}
+FULL_SOLVE = """
+* every code solved, against the six-solution sums
+alter vbit dc = 0
+alter vdd dc = 3.3
+option temp=27
+set flist = ( )
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vcode dc = $k
+  op
+  let ik = i(vm)
+  set flist = ( $flist $&ik )
+end
+setplot $sixplot
+compose full values $flist
+let six_error = abs(isum / full - 1) * 100
+let six_error_pct = vecmax(six_error)
+let full_step = (full[1,31] / full[0,30] - 1) * 100
+let full_step_min_pct = vecmin(full_step)
+let full_step_max_pct = vecmax(full_step)
+let full_span_hi_pct = (full[31] / full[16] - 1) * 100
+let full_span_lo_pct = (full[0] / full[16] - 1) * 100
+let full_miss = abs(full / target - 1)
+let full_code = 0
+let code = 1
+while code < 32
+  if full_miss[code] < full_miss[full_code]
+    let full_code = code
+  end
+  let code = code + 1
+end
+echo "six_error_pct = $&six_error_pct"
+echo "full_step_min_pct = $&full_step_min_pct"
+echo "full_step_max_pct = $&full_step_max_pct"
+echo "full_span_hi_pct = $&full_span_hi_pct"
+echo "full_span_lo_pct = $&full_span_lo_pct"
+echo "full_code = $&full_code"
+.endc"""
+FULL_NAMES = ["six_error_pct", "full_step_min_pct", "full_step_max_pct", "full_span_hi_pct", "full_span_lo_pct",
+              "full_code"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_six_solution_sum_against_full_solve(corner):
+    mos, res = CORNERS[corner]
+    text = sub_once(r"^\.include \.\./cells/iref/iref\.spice$",
+                    lambda m: f".include {ROOT / 'cells' / 'iref' / 'iref.spice'}", BENCH, "the cell's include", "iref.sp")
+    text = sub_once(r"^compose ione values \$ilist$", lambda m: m.group(0) + "\nset sixplot = $curplot", text,
+                    "the six solutions' compose", "iref.sp")
+    text = sub_once(r"^\.endc$", lambda m: FULL_SOLVE.strip("\n"), text, "the .endc", "iref.sp")
+    deck = (f"* iref six solutions against 32, {corner}\n.lib {MODELS}/cornerMOShv.lib {mos}_mismatch\n"
+            f".lib {MODELS}/cornerRES.lib {res}_mismatch\n.option seed=1\n.temp 27\n" + text.split("\n", 1)[1])
+    out = run(deck, RUNS / f"six_{corner}", NAMES + FULL_NAMES, kit=True)
+    bound = out["full_step_min_pct"] / 10
+    assert 0 < out["six_error_pct"] <= bound, f"{out['six_error_pct']} % against {bound} %"
+    assert out["trim_code"] == out["full_code"]
+    for name in ("step_min_pct", "step_max_pct", "span_hi_pct", "span_lo_pct"):
+        assert out[name] == pytest.approx(out["full_" + name], abs=2.1 * out["six_error_pct"] + 1e-3), name
 
 
 # The kit's resistor models (resistors_mod.lib): R = rsh x L / W_eff + 2 x rzspec / W per unit, at 27 C
