@@ -73,14 +73,34 @@ set slo = $&span_lo
 set shi = $&span_hi
 set i16 = $&i16
 
-* the chosen code itself
+* the chosen code itself, then its neighbour across the target, and the nearer of the two held
 alter vbit dc = 0
 alter vcode dc = $best
 op
 let itrim = i(vm)
+let trim_miss = abs(itrim * 7 / 192e-6 - 1)
+let other = $best + 1
+if itrim > 192e-6 / 7
+  let other = $best - 1
+end
+set other = $&other
 set itrim = $&itrim
+set trim_miss = $&trim_miss
+if $other ge 0
+  if $other le 31
+    alter vcode dc = $other
+    op
+    let iother = i(vm)
+    let other_miss = abs(iother * 7 / 192e-6 - 1)
+    if other_miss lt $trim_miss
+      set best = $other
+      set itrim = $&iother
+    end
+  end
+end
 
 * the held code at the four extremes, points in the order (3.0 V, -40 C) (3.6, -40) (3.0, 125) (3.6, 125)
+alter vcode dc = $best
 dc vdd 3.0 3.6 0.6 temp -40 125 165
 let iext = 7 * i(vm) * 1e6
 let i_cold_3v0 = iext[0]

@@ -25,12 +25,13 @@ TARGET_UA = 192 / 7
 BIT = "(v(TRIM{k}) > v(VDD) / 2 ? 1 : 0)"
 
 
-def stand_in(i0, step, msb_units=16, factor="1", extra=""):
-    """The cell as a stand-in: IOUT = (I0 + STEP x code) x factor uA, the code read from TRIM<4:0> at
-    VDD / 2; bit 4 weighs msb_units codes. `extra` adds lines to the subcircuit."""
+def stand_in(i0, step, msb_units=16, factor="1", extra="", curve=0):
+    """The cell as a stand-in: IOUT = (I0 + STEP x code - CURVE x code^2) x factor uA, the code read from
+    TRIM<4:0> at VDD / 2; bit 4 weighs msb_units codes. `extra` adds lines to the subcircuit."""
     code = " + ".join(f"{w} * {BIT.format(k=k)}" for k, w in enumerate((1, 2, 4, 8, msb_units)))
     return (".subckt iref IOUT PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS\n"
-            f"Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ({code})) * {factor}\n{extra}.ends iref\n")
+            f"Bout IOUT VSS I = 1e-6 * ({i0} + {step} * ({code}) - {curve} * ({code}) * ({code})) * {factor}\n"
+            f"{extra}.ends iref\n")
 
 
 def bench_with(cell_text, temp=27, vdd=3.3):
@@ -65,6 +66,32 @@ def test_trim_takes_the_nearer_code(i0, step, expected):
     assert out["span_lo_pct"] == pytest.approx((i0 / current(i0, step, 16) - 1) * 100, rel=1e-3)
     assert out["range_up_pct"] == pytest.approx(15 * step / current(i0, step, 16) * 100, rel=1e-3)
     assert out["range_down_pct"] == pytest.approx(16 * step / current(i0, step, 16) * 100, rel=1e-3)
+
+
+def curved(i0, step, curve, code):
+    return i0 + step * code - curve * code * code
+
+
+def bit_sum(i0, step, curve, code):
+    bits = [1 << k for k in range(5) if code >> k & 1]
+    return curved(i0, step, curve, 0) + sum(curved(i0, step, curve, b) - curved(i0, step, curve, 0) for b in bits)
+
+
+@pytest.mark.parametrize("i0, curve, expected", [
+    (16.217721, 1e-4, 23),     # the sums run high: they put code 22 nearer, the solved codes 23
+    (16.139471, -1e-4, 22),    # the sums run low: they put code 23 nearer, the solved codes 22
+])
+def test_the_solved_neighbour_decides_a_near_tie(i0, curve, expected):
+    step = 0.5
+    nearest = lambda currents: min(range(32), key=lambda c: abs(currents(c) / TARGET_UA - 1))
+    assert nearest(lambda c: curved(i0, step, curve, c)) == expected
+    assert nearest(lambda c: bit_sum(i0, step, curve, c)) != expected
+    out = run_stand_in(f"tie_{expected}", i0, step, curve=curve)
+    assert out["trim_code"] == expected
+    assert out["i2eq27_ua"] == pytest.approx(7 * curved(i0, step, curve, expected), rel=1e-5)
+    assert out["i2eq_ua"] == pytest.approx(out["i2eq27_ua"], rel=1e-5)   # and held at the corner
+    assert out["span_hi_pct"] == pytest.approx((bit_sum(i0, step, curve, 31) / bit_sum(i0, step, curve, 16) - 1) * 100,
+                                               abs=1e-3)
 
 
 def test_a_step_the_wrong_way_shows():
