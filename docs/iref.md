@@ -31,7 +31,7 @@ band step is used.
 IOUT = I_R x (10/16 + code / 88): the base gives 10/16 I_R, and each bit unit carries I_R / 88 (MP3
 feeds I_R / 2 into the 44-unit diode MDD).
 
-| code | IOUT / I_R | against code 16, hand | against code 16, tt (the iref bench's 32 codes, schematic, no mismatch) | step to the next code, of its own value, hand |
+| code | IOUT / I_R | against code 16, hand | against code 16, tt (32 codes solved, schematic, no mismatch) | step to the next code, of its own value, hand |
 |---|---|---|---|---|
 | 0 | 0.625 | -22.5 % | -23.2 % | 1.82 % |
 | 16 | 0.807 | 0 | 0 | 1.41 % |
@@ -39,11 +39,12 @@ feeds I_R / 2 into the 44-unit diode MDD).
 
 The largest nominal step is the first one, 1.82 % by hand and 1.89 % in ngspice (tt). With the kit's
 mismatch the step from code 15 to 16 (the 16 units of bit 4 against the 15 of bits 0 to 3) grows: in
-the extracted run below the largest step is 1.81 % to 2.36 % over 40 samples at each of five corners,
-and over 2 % in 84 of the 200 samples: the largest step is **unmet**, and printed by the stretch row
+the extracted runs of fd313f3 (below) the largest step is 1.81 % to 2.36 % over 40 samples at each of
+five corners, and over 2 % in 81 of the 200 samples (84 in the run of c21181e, whose bench solved every
+code): the largest step is **unmet**, and printed by the stretch row
 iref_trim_step_max. Units that match better are longer and slower: the bits' line NGD must settle within
 the start-up's 100 ns, and its time constant grows as the unit's length squared, while the mismatch falls
-only as the length. The code never steps the wrong way (least step 0.83 % in those 200 samples; row
+only as the length. The code never steps the wrong way (least step 0.81 % in those 200 samples; row
 iref_trim_monotonic). What the step is for, the error left after the trim, is gated by iref_trim_error
 (+/-1 %).
 
@@ -57,6 +58,77 @@ output spreads -7.3 % (slow_hot, 25.47 uA) to +8.2 % (fast_cold, 29.71 uA) about
 solved at each corner's own supply and temperature, schematic, no mismatch), and the codes that the 200
 trims of the run below found (40 samples at each of five corners, extracted) lie between 8 and 26: 8
 codes of room at the bottom and 5 at the top. The shortfall stays on signoff/pending under brief:block:read_current_source.
+
+### How the bench trims
+
+The iref bench solves six codes at 27 C, 3.3 V: the base (code 0) and each bit alone (codes 1, 2, 4, 8
+and 16). Every other code is taken as their sum, I(c) = I(0) + the sum over the set bits of
+(I(2^k) - I(0)). The trim is the code whose sum lies nearest 192 uA / 7 = 27.428571 uA, and the steps and
+the span come from the 32 sums. We then solve the chosen code and its neighbour on the other side of the
+target, and hold the nearer of the two. The four extremes are one 2-D sweep at the held code
+(`dc vdd 3.0 3.6 0.6 temp -40 125 165`), and a second one at code 16 gives the untrimmed spread (below).
+The corner's own supply and temperature are solved last. They are read before the first solution (the
+temperature option that signoff's `.temp` sets, and the supply source's value), and printed from the
+last one.
+
+The sum is not exact. The bits' units share the node NC below the cascode MNC, and NC falls as the
+current rises (0.865 V at code 0, 0.815 V at code 31, tt, no mismatch), so a bit solved alone sees a
+little more drain voltage than it does beside the others. We take this to be why the sum runs high, by
+an amount that grows with the number of set bits. A test (tests/test_iref.py)
+holds it against all 32 codes solved, on the schematic with the kit's mismatch (seed 1), at 27 C, 3.3 V,
+within a tenth of the least step of that solve:
+
+| corner | worst error of the sum (code 31) | bound | trim code, sums and full solve |
+|---|---|---|---|
+| tt | 0.050 % | 0.109 % | 16, 16 |
+| ss, res wcs | 0.047 % | 0.109 % | 21, 21 |
+| ff, res bcs | 0.053 % | 0.109 % | 10, 10 |
+| sf | 0.048 % | 0.109 % | 14, 14 |
+| fs | 0.051 % | 0.108 % | 18, 18 |
+
+Near a tie the bias can still move the nearest code. In 120 samples of the extracted layout (below) it
+moved one (slow_hot, sample 23, code 23 solved against 22 from the sums, trim errors +0.65 % and -0.67 %),
+which is why the neighbour is solved as well. The bias also lowers the step into code 16, the largest,
+by up to 0.016 percentage points, and the least step by as much.
+
+The six are fresh operating points from the .nodeset and not a `dc` sweep of a bit index. Their points
+agree with fresh solutions to 2.4e-9, but each took about 120 Newton iterations against 49 for a fresh
+solution, because the trim inputs' inverters flip between points (687 iterations for the six against
+294, extracted netlist, tt). The 2-D sweep of the extremes takes 47 iterations for all four points.
+A run now takes 535 iterations in all against 2,181 for the bench that solved every code.
+
+### The trim's range against the untrimmed spread
+
+Architecture section 6.1 asks for a range that covers the reference's untrimmed spread (every corner,
+supply and temperature extreme, and mismatch sample) with at least twice that spread on each side
+(design review, finding P1). The bench measures this in each run, which is one die at one corner:
+
+| figure | definition |
+|---|---|
+| d_k | I2-equivalent at code 16 over 192 uA, less 1, at 27 C, 3.3 V and at the four extremes (`untrim_27_3v3_pct`, `untrim_cold_3v0_pct` ...) |
+| untrim_lo_pct, untrim_hi_pct | the least and greatest d_k |
+| range_up_pct | I(31) / I(16) - 1 at 27 C, 3.3 V (equal to span_hi_pct) |
+| range_down_pct | 1 - I(0) / I(16) at 27 C, 3.3 V (minus span_lo_pct) |
+| trim_room_pct | the lesser of range_up_pct - 2 max(0, -untrim_lo_pct) and range_down_pct - 2 max(0, untrim_hi_pct) |
+
+Every figure is in percent. The row iref_trim_range asks for trim_room_pct of at least 0 in each of 40
+samples at five corners. A die whose code 16 is 4 % low at its worst point needs 8 % of range above
+code 16, for example.
+
+The design misses it. In the run below the range is 20.6 % to 22.8 % up and 22.6 % to 24.3 % down, but
+with mismatch the untrimmed output spreads much further than the nominal -7.3 % / +8.2 %:
+
+| corner | untrimmed d_k, least / greatest | trim_room_pct, least / greatest | samples below 0 (side) |
+|---|---|---|---|
+| tt | -8.55 / +3.12 % | 5.67 / 20.62 % | 0 |
+| slow_hot | -15.71 / -4.53 % | -8.60 / 8.84 % | 11 (up) |
+| fast_cold | +0.75 / +12.95 % | -3.18 / 18.31 % | 6 (down) |
+| sf | -5.39 / +6.66 % | 9.42 / 19.34 % | 0 |
+| fs | -11.86 / -0.59 % | -0.91 / 17.52 % | 1 (up) |
+
+Every one of those 200 dice still trims within +/-1 % (row iref_trim_error), so the miss is in the
+margin the plan asks for, not in the trim itself. The worst die at slow_hot needs 31.4 % of range up
+(twice 15.71 %), against at most 22.8 % in this design.
 
 ## Design record: what was tried and why it changed
 
@@ -114,6 +186,34 @@ iref_extremes.py, generated from that run's values.csv).
 | iref_ramp_state, ramp against PD start | +/-0.05 % | -0.00004 % | -0.00016 % | 0 | | |
 | iref_dc_state, DC solution (from the iref bench's .nodeset) against the settled current; run of 5d78160 | +/-0.05 % | -0.00006 % | -0.00014 % | -0.00001 % | | |
 | iref_pd_current, PD high | 5 nA | 0.0020 nA | | | | |
+| iref_trim_range, trim_room_pct, least / greatest; run of fd313f3 | at least 0 | 5.67 / 20.62 % | -8.60 / 8.84 % (11 below 0) | -3.18 / 18.31 % (6 below 0) | 9.42 / 19.34 % | -0.91 / 17.52 % (1 below 0) |
+
+The row iref_trim_range is from `signoff sim signoff/readpath.toml iref` of fd313f3 at each of the five
+corners, 40 samples, extracted layout. It is **unmet** at slow_hot, fast_cold and fs (the trim section
+above). The same runs hold the bench's six-solution trim against the bench that solved every code, which
+was rerun by hand under the same run decks (signoff's headers, seeds 1 to 40) at the three locked corners:
+
+| figure, 120 samples | new against old |
+|---|---|
+| trim_code | identical in all 120 |
+| i2eq27_ua, i2eq_ua and the four extremes | equal to the printed six digits (at most 1.0e-5 apart) |
+| step_max_pct | up to 0.016 points lower (at most 0.0002 higher), so 16 samples over 2 % at tt (17 before), 17 at slow_hot (18), 15 at fast_cold (15) |
+| step_min_pct | 0.016 points lower to 0.005 points higher, least 0.834 % at tt (0.849 % before) |
+| span_hi_pct | 0 to 0.067 points higher |
+| span_lo_pct | equal |
+
+Seconds a run were measured in turns, old and new, on a shared and busy machine: `taskset -c 5 signoff
+sim signoff/readpath.toml iref --corner tt --samples 2 -j 1` (wall time over its 2 runs, extraction
+included, 3 turns) and the folder of tt sample 1 by hand (`ngspice -b run.sp` on core 5, 5 turns):
+
+| bench | signoff sim, a run | by hand, a run |
+|---|---|---|
+| every code solved (ae43ed1) | 9.4 to 14.6 s | 8.6 to 12.0 s |
+| six solutions and the neighbour (fd313f3) | 4.7 to 5.2 s | 2.8 to 3.6 s |
+
+Earlier, on a quieter machine, the same folder took 6.4 to 7.8 s by hand with the old bench and 2.1 to
+2.2 s with the six solutions before the neighbour was added. About 1.1 s of each run is parsing the
+extracted netlist.
 
 Worst I2-equivalent of the twenty extremes: 186.07 uA (sf, -40 C, 3.0 V) and 194.67 uA (slow_hot, 125 C,
 3.6 V); the window's room is 2.07 uA below and 5.33 uA above. The cold extremes sit lowest: the drift
