@@ -24,7 +24,7 @@ row.
 | `make osdi` | `build/osdi/mtj.osdi` from `models/mtj.va` (OpenVAF) |
 | `make demo` | the hand analysis of the design's cell, the BSEL table, the independent ngspice sweeps, the mirror bench at tt |
 | `make analysis` | kulref/analysis/bsel_table.txt and docs/analysis.md (both generated; runs ngspice) |
-| `make test` | pytest, `make rules`, `signoff run signoff/primitives.toml`, `signoff run signoff/readpath.toml`, the pending list |
+| `make test` | `make rules`, then `signoff run signoff/readpath.toml` beside pytest and `signoff run signoff/primitives.toml` (these two niced, so that they fill the cores the read path's planted fault leaves idle), then the pending list; either side failing fails it |
 | `make klvs` | the kit's KLayout LVS deck on each cell (the customer's request; signoff's LVS is the sign-off) |
 | `make iref-extremes` | the reference's I2-equivalent, least and greatest at each corner and extreme, from the last read-path run |
 | `make rcs-op` | the read source's operating points at 3.0 / 3.3 / 3.6 V, five MOS corners, -40 / 27 / 125 C (the table of docs/rcs.md) |
@@ -50,6 +50,7 @@ row.
 | ABBA matched pair, three NMOS gate areas and one PMOS | kulref/pair.py, cells/pair_n1, pair_n8, pair_n64, pair_p8 | SIGNOFF PASS (primitives) |
 | guard rings (ntap, ptap), one cell each | kulref/guardring.py, cells/ring_ntap_20x10, ring_ptap_20x10 | SIGNOFF PASS (primitives) |
 | layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
+| logic row: devices abutted where a source or drain net allows, one tap strip, no dummies; the rule check treats it as logic | kulref/logic.py, cells/logic_n4, logic_p6 | DRC and LVS clean in the primitives' sign-off; rcs and iref draw their logic in it |
 | resistor string (rhigh, rppd), end dummies, taps on Metal2, optional paired cap_cmim units | kulref/resstring.py, cells/rstring_rhigh16, rstring_rppd16, rstring_rhigh16c | SIGNOFF PASS (primitives); the paired string's 12 ns ratio is unmet (stretch row; signoff/pending) |
 | cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
 | block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref and rcs |
