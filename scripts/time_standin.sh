@@ -20,6 +20,14 @@
 #                                                               2 ns power-down, 200 ps or 1 ns maximum step
 #                                       slow_hot_lever_1n + fast_cold_lever_1n   the same at 1 ns
 #                                     -> build/standin/summary.md
+#   scripts/time_standin.sh rcs       the stand-in with the extracted read source (--source rcs, RD1 at
+#                                     PD + 150 ns; build/extracted/rcs.spice from `signoff extract
+#                                     signoff/readpath.toml rcs`), in pairs on cores 0,1 as above:
+#                                       rcs_tt_a + rcs_tt_b              tt, 1 ns maximum step (twice)
+#                                       rcs_slow_hot + rcs_fast_cold     1 ns, TRIM code 16
+#                                       rcs_tt_2n + rcs_tt_5n            tt, 2 ns and 5 ns maximum step
+#                                     -> build/standin/rcs.md, with every figure of the 1 ns, 2 ns and
+#                                        5 ns runs at tt side by side
 #   scripts/time_standin.sh project   `make pytest`, `make rules`, `make signoff-primitives` and
 #                                     `make signoff-readpath` of a clean clone of HEAD, one after another,
 #                                     each pinned to cores 0,1 (setup `make venv osdi gds` untimed)
@@ -97,6 +105,38 @@ standin() {
   cat "$OUT/summary.md"
 }
 
+rcs() {
+  [[ -f build/osdi/mtj.osdi ]] || make -s osdi
+  [[ -f build/extracted/rcs.spice ]] || { echo "time_standin: no build/extracted/rcs.spice (signoff extract signoff/readpath.toml rcs)" >&2; exit 1; }
+  A=(--source rcs --corner tt --step 1n);        B=(--source rcs --corner tt --step 1n);        pair rcs_tt_a rcs_tt_b
+  A=(--source rcs --corner slow_hot --step 1n);  B=(--source rcs --corner fast_cold --step 1n); pair rcs_slow_hot rcs_fast_cold
+  A=(--source rcs --corner tt --step 2n);        B=(--source rcs --corner tt --step 5n);        pair rcs_tt_2n rcs_tt_5n
+  {
+    echo "# column stand-in with the extracted rcs, CI time (${TAG:+TAG=$TAG }scripts/time_standin.sh rcs)"
+    echo
+    echo "HEAD $commit$(git status --porcelain -- benches/own/ scripts/column_standin.py scripts/time_standin.sh | grep -q . && echo ' + the stand-in files uncommitted'); $(nproc) cores, runs pinned to $CORES (not reserved); ngspice $(ngspice --version 2>/dev/null | grep -m1 -oE 'ngspice-[0-9]+'); rcs $(grep -ciE '^x.*sg13_hv_[np]mos' build/extracted/rcs.spice) MOS"
+    echo
+    echo "| run | simulated ns | wall s | user s | sys s | tranpoints | read_errors | state_flips | peak_cell_ua | worst_margin_mv | hold_error_mv | beta_min | beta_max | load before |"
+    echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    for r in rcs_tt_a rcs_tt_b rcs_slow_hot rcs_fast_cold rcs_tt_2n rcs_tt_5n; do
+      read -r wall user sys < "$OUT/$r/time.txt" || true
+      tstop=$(grep -m1 -oE '^tran [^ ]+ [^ ]+' "$OUT/$r/deck.sp" | awk '{print $3}')
+      echo "| $r | $tstop | $wall | $user | $sys | $(figure $r tranpoints) | $(figure $r read_errors) | $(figure $r state_flips) | $(figure $r peak_cell_ua) | $(figure $r worst_margin_mv) | $(figure $r hold_error_mv) | $(figure $r beta_min) | $(figure $r beta_max) | $(cut -d' ' -f3- "$OUT/$r.load") |"
+    done
+    echo
+    echo "Every figure at tt, 1 ns (rcs_tt_a) against 2 ns and 5 ns:"
+    echo
+    echo "| figure | 1 ns | 2 ns | 5 ns |"
+    echo "|---|---|---|---|"
+    grep -E '^[a-z0-9_]+ = ' "$OUT/rcs_tt_a/run.log" | awk '{print $1}' | while read -r name; do
+      echo "| $name | $(figure rcs_tt_a "$name") | $(figure rcs_tt_2n "$name") | $(figure rcs_tt_5n "$name") |"
+    done
+    echo
+    echo "Commands: $OUT/RUN/command.txt; logs $OUT/RUN/run.log."
+  } > "$OUT/rcs.md"
+  cat "$OUT/rcs.md"
+}
+
 project() {
   local tmp
   tmp=$(mktemp -d /var/tmp/kulref-ci-XXXXXX)
@@ -128,7 +168,8 @@ project() {
 
 case "$what" in
   standin) standin ;;
+  rcs) rcs ;;
   project) project ;;
   all) standin; project ;;
-  *) echo "usage: scripts/time_standin.sh [standin|project|all]"; exit 2 ;;
+  *) echo "usage: scripts/time_standin.sh [standin|rcs|project|all]"; exit 2 ;;
 esac
