@@ -178,7 +178,7 @@ def deck(corner="tt", step="0.1n", tpu=100.0, tpd=14.8, unselected="lumped", rea
     w(f"* right answer, worst read), hold_error_mv (V_C1 at LAT - V_BL at the end of read 1, worst |.|),")
     w(f"* alpha_error_pct (V_BO / V_BL at LAT / 0.5 - 1, worst |.|), per read rNN_v_bl1, rNN_v_bl2 (V),")
     if rcs:
-        w(f"* rNN_margin_mv, rNN_i1_ua, rNN_i2_ua (the source's mean current over the last 4 ns of each read);")
+        w(f"* rNN_margin_mv, rNN_i1_ua, rNN_i2_ua (the source's current where V_BL1 and V_BL2 are read);")
         w(f"* beta_min, beta_max (I2 / I1 of a read); pd_pg_mv (VDD - V_PG) and pd_d_mv (V_D) inside the source as")
         w(f"* each PD falls, worst read; tranpoints, and ngspice's")
     else:
@@ -340,8 +340,8 @@ def deck(corner="tt", step="0.1n", tpu=100.0, tpd=14.8, unselected="lumped", rea
         w(f"meas tran r{n}_bo find v(tap) at={t0 + p['lat'] - 0.01:.2f}n")
         w(f"meas tran r{n}_do find v(dout) at={t0 + p['end']:.2f}n")
         if rcs:
-            w(f"meas tran r{n}_i1 avg i(vsrc) from={t0 + p['s1_open'] - 4.0:.2f}n to={t0 + p['s1_open']:.2f}n")
-            w(f"meas tran r{n}_i2 avg i(vsrc) from={t0 + p['lat'] - 4.0:.2f}n to={t0 + p['lat']:.2f}n")
+            w(f"meas tran r{n}_i1 find i(vsrc) at={t0 + p['s1_open'] - 0.01:.2f}n")
+            w(f"meas tran r{n}_i2 find i(vsrc) at={t0 + p['lat'] - 0.01:.2f}n")
             w(f"meas tran r{n}_pg find v(xrcs.pg) at={t0 + p['pd_fall']:.2f}n")
             w(f"meas tran r{n}_d find v(xrcs.d) at={t0 + p['pd_fall']:.2f}n")
         else:

@@ -26,6 +26,8 @@
 #                                       rcs_tt_a + rcs_tt_b              tt, 1 ns maximum step (twice)
 #                                       rcs_slow_hot + rcs_fast_cold     1 ns, TRIM code 16
 #                                       rcs_tt_2n + rcs_tt_5n            tt, 2 ns and 5 ns maximum step
+#                                       rcs_slow_hot_trim + rcs_fast_cold_trim   1 ns, each corner's own
+#                                                               trim code (21, 10: the ratio bench's trim)
 #                                     -> build/standin/rcs.md, with every figure of the 1 ns, 2 ns and
 #                                        5 ns runs at tt side by side
 #   scripts/time_standin.sh project   `make pytest`, `make rules`, `make signoff-primitives` and
@@ -111,17 +113,19 @@ rcs() {
   A=(--source rcs --corner tt --step 1n);        B=(--source rcs --corner tt --step 1n);        pair rcs_tt_a rcs_tt_b
   A=(--source rcs --corner slow_hot --step 1n);  B=(--source rcs --corner fast_cold --step 1n); pair rcs_slow_hot rcs_fast_cold
   A=(--source rcs --corner tt --step 2n);        B=(--source rcs --corner tt --step 5n);        pair rcs_tt_2n rcs_tt_5n
+  A=(--source rcs --corner slow_hot --step 1n --trim 21); B=(--source rcs --corner fast_cold --step 1n --trim 10)
+  pair rcs_slow_hot_trim rcs_fast_cold_trim
   {
     echo "# column stand-in with the extracted rcs, CI time (${TAG:+TAG=$TAG }scripts/time_standin.sh rcs)"
     echo
     echo "HEAD $commit$(git status --porcelain -- benches/own/ scripts/column_standin.py scripts/time_standin.sh | grep -q . && echo ' + the stand-in files uncommitted'); $(nproc) cores, runs pinned to $CORES (not reserved); ngspice $(ngspice --version 2>/dev/null | grep -m1 -oE 'ngspice-[0-9]+'); rcs $(grep -ciE '^x.*sg13_hv_[np]mos' build/extracted/rcs.spice) MOS"
     echo
-    echo "| run | simulated ns | wall s | user s | sys s | tranpoints | read_errors | state_flips | peak_cell_ua | worst_margin_mv | hold_error_mv | beta_min | beta_max | load before |"
-    echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
-    for r in rcs_tt_a rcs_tt_b rcs_slow_hot rcs_fast_cold rcs_tt_2n rcs_tt_5n; do
+    echo "| run | simulated ns | wall s | user s | sys s | tranpoints | read_errors | state_flips | peak_cell_ua | worst_margin_mv | hold_error_mv | beta_min | beta_max | errors in log | load before |"
+    echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    for r in rcs_tt_a rcs_tt_b rcs_slow_hot rcs_fast_cold rcs_tt_2n rcs_tt_5n rcs_slow_hot_trim rcs_fast_cold_trim; do
       read -r wall user sys < "$OUT/$r/time.txt" || true
       tstop=$(grep -m1 -oE '^tran [^ ]+ [^ ]+' "$OUT/$r/deck.sp" | awk '{print $3}')
-      echo "| $r | $tstop | $wall | $user | $sys | $(figure $r tranpoints) | $(figure $r read_errors) | $(figure $r state_flips) | $(figure $r peak_cell_ua) | $(figure $r worst_margin_mv) | $(figure $r hold_error_mv) | $(figure $r beta_min) | $(figure $r beta_max) | $(cut -d' ' -f3- "$OUT/$r.load") |"
+      echo "| $r | $tstop | $wall | $user | $sys | $(figure $r tranpoints) | $(figure $r read_errors) | $(figure $r state_flips) | $(figure $r peak_cell_ua) | $(figure $r worst_margin_mv) | $(figure $r hold_error_mv) | $(figure $r beta_min) | $(figure $r beta_max) | $(grep -ciE '^error' "$OUT/$r/run.log") | $(cut -d' ' -f3- "$OUT/$r.load") |"
     done
     echo
     echo "Every figure at tt, 1 ns (rcs_tt_a) against 2 ns and 5 ns:"
