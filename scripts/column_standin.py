@@ -117,9 +117,12 @@ def fmt(v):
 
 
 def deck(corner="tt", step="0.1n", tpu=100.0, tpd=14.8, unselected="lumped", reads=16, tref="10n", clock="none", generated_by=None,
-         source="ideal", rcs_include=None, rcs_mos=None, trim=16):
+         source="ideal", rcs_include=None, rcs_mos=None, trim=16, method=None):
     c = CORNERS[corner]
     rcs = source == "rcs"
+    method = method or ("gear" if rcs else "trap")
+    if method not in ("trap", "gear"):
+        raise ValueError(f"integration method {method}: trap or gear")
     if rcs and (rcs_include is None or rcs_mos is None):
         raise ValueError("--source rcs needs the extracted netlist's include path and device count")
     if not 0 <= trim <= 31:
@@ -190,6 +193,11 @@ def deck(corner="tt", step="0.1n", tpu=100.0, tpd=14.8, unselected="lumped", rea
     if rcs:
         w(f".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib {c['res']}")
         w(f".include {rcs_include}")
+    if method == "gear":
+        if rcs:
+            w("* gear, because at a 1 ns step the trapezoidal rule rings point to point on BL behind the source's")
+            w("* high-impedance output (+/-0.15 mV on V_BL, +/-25 uA in its current)")
+        w(".options method=gear")
     w(f".temp {c['temp']}")
     if rcs:
         w(f".param vdd={vdd}")
@@ -420,6 +428,8 @@ def main():
                     help="the read-current source: ideal I1 and I2, or the extracted rcs")
     ap.add_argument("--netlist", default=str(RCS_NETLIST.relative_to(ROOT)), help="the extracted rcs, for --source rcs")
     ap.add_argument("--trim", type=int, default=16, help="TRIM<4:0> code of the rcs (default 16)")
+    ap.add_argument("--method", choices=["trap", "gear"], default=None,
+                    help="integration method (default gear with --source rcs, else ngspice's trap)")
     ap.add_argument("--out", default=str(DECK.relative_to(ROOT)))
     a = ap.parse_args()
     argv = " ".join(shlex.quote(x) for x in sys.argv[1:])
@@ -437,7 +447,7 @@ def main():
         include = os.path.relpath(netlist.resolve(), out.parent.resolve())
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(deck(a.corner, a.step, a.powerup, a.powerdown, a.unselected, a.reads, a.tref, a.clock, cmd,
-                        a.source, include, mos, a.trim))
+                        a.source, include, mos, a.trim, a.method))
     print(out)
 
 

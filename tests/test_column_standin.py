@@ -74,6 +74,15 @@ def test_rcs_deck_wiring(tmp_path):
     assert max(v for _, v in pwl_times(text, "Vdis")) == 1
 
 
+def test_integration_method():
+    assert ".options method=gear" in cs.deck(source="rcs", rcs_include="r", rcs_mos=1)
+    assert ".options method" not in cs.deck(source="rcs", rcs_include="r", rcs_mos=1, method="trap")
+    assert ".options method" not in cs.deck()
+    assert ".options method=gear" in cs.deck(method="gear")
+    with pytest.raises(ValueError):
+        cs.deck(method="euler")
+
+
 def test_rcs_powerup_puts_rd1_at_pd_plus_150():
     assert cs.rcs_powerup() == pytest.approx(148.8)
     p = cs.phases(cs.rcs_powerup(), 14.8)
