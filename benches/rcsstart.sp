@@ -5,7 +5,7 @@
 * of the first read, which comes 150 ns after PD falls (power-up 150 ns, then a read of about 30 ns from
 * EN to DOUT, inside the 200 ns start-up row; architecture section 6.5 first put power-up at 100 ns or less,
 * but the extracted reference alone takes 89 ns at slow_hot, docs/rcs.md). The trim is code 16 (TRIM4 high) and BSEL code 0 throughout.
-* 1. pd_na: the whole supply current with PD high (the DC solution at time 0), tt.
+* 1. pd_na: the whole supply current with PD high (the DC solution at time 0 of part 2's first transient), tt.
 * 2. PD falls at 10 ns (to 0 V by 11 ns) with RD2 high and BL held at 0.55 V: settle_i2_ns from PD falling to
 *    the last time I2 leaves 0.05 % of its final value (its mean over 560 to 600 ns). Then the same with RD1
 *    high and BL at 0.30 V: settle_i1_ns. dc_vs_settled_pct: the DC solution with PD low and RD2 high, from
@@ -20,7 +20,7 @@
 *    held; how BL itself settles through the cell, with the source's output capacitance on it, is the
 *    bitline budget's (architecture section 6.8). c_out_ff: that output capacitance with RD2 high, from
 *    the output current while BL ramps by 0.1 V in 10 ns (620 to 630 ns): C = -(I(625 to 630 ns) - I final) / (0.01 V/ns).
-* 4. PD low throughout, RD2 high, and VDD rising from 0 V to the corner's supply in 10 us (alterparam):
+* 4. PD low throughout, RD2 high, BL at 0.55 V, and VDD rising from 0 V to the corner's supply in 10 us:
 *    ramp_settle_ns from the end of the ramp to the last time I2 leaves 0.05 % of its final value (the mean
 *    over 10.38 to 10.40 us), 0 when it had settled before; ramp_vs_pd_pct, that final value against part 2's.
 *
@@ -30,60 +30,64 @@
 .include ../cells/iref/iref.spice
 .include ../cells/rcs/rcs.spice
 
-.param vdd=3.3 pdhigh=1 vstart=1 tramp=1p r1on=0 r2on=1 seq=0
-Vdd vdd 0 pwl(0 {vdd*vstart} {tramp} {vdd})
-Vpd pd 0 pwl(0 {vdd*pdhigh} 10n {vdd*pdhigh} 11n 0)
-* RD1 and RD2: held at r1on / r2on (parts 1, 2, 4), or the read sequence (part 3, seq = 1)
-Vs1 s1 0 pwl(0 0 160n 0 160.2n 1 173n 1 173.2n 0 560n 0 560.2n 1 573n 1 573.2n 0)
-Vs2 s2 0 pwl(0 0 175n 0 175.2n 1 185n 1 185.2n 0 575n 0 575.2n 1 632n 1 632.2n 0)
-Brd1 rd1 0 V = v(vdd) * ({seq} * v(s1) + (1 - {seq}) * {r1on})
-Brd2 rd2 0 V = v(vdd) * ({seq} * v(s2) + (1 - {seq}) * {r2on})
+.param vdd=3.3
+Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
+* PD, RD1 and RD2 as fractions of VDD; each part sets their waveforms by alter, so no reset is needed
+Vpdf pdf 0 pwl(0 1 10n 1 11n 0)
+Vs1 s1 0 pwl(0 0 1 0)
+Vs2 s2 0 pwl(0 1 1 1)
+Bpd pd 0 V = v(vdd) * v(pdf)
+Brd1 rd1 0 V = v(vdd) * v(s1)
+Brd2 rd2 0 V = v(vdd) * v(s2)
 Btrim trim4 0 V = v(vdd)
 X1 bl pd rd1 rd2 0 0 0 0 0 0 trim4 vdd 0 rcs
 * the bitline, held at a read's voltage (in part 3 it ramps by 0.1 V from 620 to 630 ns); Vm carries the
 * source's output current
 Vm bl blm 0
-Vbl blm 0 pwl(0 0.55 620n 0.55 630n 0.65)
+Vbl blm 0 pwl(0 0.55 1 0.55)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=300
 .nodeset v(x1.x1.ng)=0.88 v(x1.x1.nd)=1.89 v(x1.x1.pb)=2.16 v(x1.x1.pc)=1.89 v(x1.x1.ngd)=0.86 v(x1.x1.nc)=0.84 v(x1.x1.st)=0.02 v(x1.x1.nx)=0.70 v(x1.pg)=1.94 v(x1.pc)=1.22 v(x1.d)=2.01 v(x1.a)=1.04 v(x1.mis)=2.52 v(x1.m2s)=2.52 v(x1.m1s)=2.52 v(x1.mfs)=2.54 v(x1.x2)=1.64 v(x1.x1)=1.64 v(x1.pdb)=3.3 v(x1.bk1)=3.3 v(x1.bk1b)=0 v(x1.dk1b)=3.3 v(x1.dk1)=0 v(x1.bk2)=0 v(x1.bk2b)=3.3 v(x1.dk2b)=0 v(x1.dk2)=3.3 v(x1.asb)=3.3 v(x1.as)=0 v(x1.bsb)=3.3 v(x1.bs)=0 v(x1.csb)=3.3 v(x1.cs)=0 v(x1.fd)=0.01 v(x1.pbs)=0.01 v(x1.x1.pdb)=3.3 v(x1.x1.ps1)=3.09 v(x1.x1.ps2)=3.09 v(x1.x1.ps3)=3.09 v(x1.x1.kx)=3.3 v(x1.sa)=0 v(x1.sb)=0 v(x1.sc)=0
 .control
 set num_threads=1
+
 * 1. power-down current, and 2. from PD falling, I2
-op
-let pd_na = -i(vdd) * 1e9
-set pdv = $&pd_na
 tran 0.2n 600n
+let pd_na = -i(vdd)[0] * 1e9
 meas tran i2f avg i(vm) from=560n to=600n
 let err = abs(i(vm) / i2f - 1)
 meas tran tl2 when err=5e-4 fall=LAST
-let s2 = (tl2 - 10n) * 1e9
-set s2v = $&s2
-set i2fv = $&i2f
+let settle_i2_ns = (tl2 - 10n) * 1e9
+let i2_ua = i2f * 1e6
+set part2 = $curplot
+
 * 2. from PD falling, I1
-alterparam r1on = 1
-alterparam r2on = 0
+alter vs1 pwl = [ 0 1 1 1 ]
+alter vs2 pwl = [ 0 0 1 0 ]
 alter vbl pwl = [ 0 0.30 1 0.30 ]
-reset
 tran 0.2n 600n
 meas tran i1f avg i(vm) from=560n to=600n
 let err = abs(i(vm) / i1f - 1)
 meas tran tl1 when err=5e-4 fall=LAST
-let s1 = (tl1 - 10n) * 1e9
-set s1v = $&s1
+let settle_i1_ns = (tl1 - 10n) * 1e9
+set part2i1 = $curplot
+
 * the DC solution with PD low and RD2 high, against the settled I2
-alterparam pdhigh = 0
-alterparam r1on = 0
-alterparam r2on = 1
-alter vbl pwl = [ 0 0.55 620n 0.55 630n 0.65 ]
-reset
+alter vpdf pwl = [ 0 0 1 0 ]
+alter vs1 pwl = [ 0 0 1 0 ]
+alter vs2 pwl = [ 0 1 1 1 ]
+alter vbl pwl = [ 0 0.55 1 0.55 ]
 op
-let dcs = (i(vm) / $i2fv - 1) * 100
-set dcv = $&dcs
+let dc_vs_settled_pct = (i(vm) / {$part2}.i2f - 1) * 100
+set dcop = $curplot
+let vc = v(vdd)
+set vcv = $&vc
+
 * 3. the first read and a settled read, BL held
-alterparam pdhigh = 1
-alterparam seq = 1
-reset
+alter vpdf pwl = [ 0 1 10n 1 11n 0 ]
+alter vs1 pwl = [ 0 0 160n 0 160.2n 1 173n 1 173.2n 0 560n 0 560.2n 1 573n 1 573.2n 0 ]
+alter vs2 pwl = [ 0 0 175n 0 175.2n 1 185n 1 185.2n 0 575n 0 575.2n 1 632n 1 632.2n 0 ]
+alter vbl pwl = [ 0 0.55 620n 0.55 630n 0.65 ]
 tran 0.1n 632n
 meas tran i1a avg i(vm) from=171n to=173n
 meas tran i2a avg i(vm) from=183n to=185n
@@ -93,30 +97,24 @@ meas tran i2z avg i(vm) from=605n to=615n
 let errz = abs(i(vm) / i2z - 1)
 meas tran tlz when errz=1e-3 fall=LAST from=575n to=615n
 meas tran icr avg i(vm) from=625n to=630n
-let cout = -(icr - i2z) / 1e7 * 1e15
-set coutv = $&cout
-let rd2s = (tlz - 575n) * 1e9
-if rd2s < 0
-  let rd2s = 0
+let c_out_ff = -(icr - i2z) / 1e7 * 1e15
+let rd2_settle_ns = (tlz - 575n) * 1e9
+if rd2_settle_ns < 0
+  let rd2_settle_ns = 0
 end
-let bfirst = i2a / i1a
-let bsettled = i2b / i1b
-let fvs = (bfirst / bsettled - 1) * 100
-let i1fp = (i1a / i1b - 1) * 100
-let i2fp = (i2a / i2b - 1) * 100
-set bfv = $&bfirst
-set bsv = $&bsettled
-set fvsv = $&fvs
-set i1fpv = $&i1fp
-set i2fpv = $&i2fp
-set rd2sv = $&rd2s
+let beta_first = i2a / i1a
+let beta_settled = i2b / i1b
+let first_vs_settled_pct = (beta_first / beta_settled - 1) * 100
+let i1_first_pct = (i1a / i1b - 1) * 100
+let i2_first_pct = (i2a / i2b - 1) * 100
+set part3 = $curplot
+
 * 4. from a VDD ramp of 10 us, PD low, RD2 high
-alterparam seq = 0
+alter vpdf pwl = [ 0 0 1 0 ]
+alter vs1 pwl = [ 0 0 1 0 ]
+alter vs2 pwl = [ 0 1 1 1 ]
 alter vbl pwl = [ 0 0.55 1 0.55 ]
-alterparam pdhigh = 0
-alterparam vstart = 0
-alterparam tramp = 10u
-reset
+alter vdd pwl = [ 0 0 10u $vcv ]
 tran 5n 10.4u
 meas tran iramp avg i(vm) from=10.38u to=10.4u
 let errr = abs(i(vm) / iramp - 1)
@@ -125,19 +123,20 @@ let ramp_settle_ns = (tlastr - 10u) * 1e9
 if ramp_settle_ns < 0
   let ramp_settle_ns = 0
 end
-let ramp_vs_pd_pct = (iramp / $i2fv - 1) * 100
-let pd_na = $pdv
-let settle_i2_ns = $s2v
-let settle_i1_ns = $s1v
-let i2_ua = $i2fv * 1e6
-let dc_vs_settled_pct = $dcv
-let beta_first = $bfv
-let beta_settled = $bsv
-let first_vs_settled_pct = $fvsv
-let i1_first_pct = $i1fpv
-let i2_first_pct = $i2fpv
-let rd2_settle_ns = $rd2sv
-let c_out_ff = $coutv
+let ramp_vs_pd_pct = (iramp / {$part2}.i2f - 1) * 100
+
+let pd_na = {$part2}.pd_na
+let settle_i2_ns = {$part2}.settle_i2_ns
+let settle_i1_ns = {$part2i1}.settle_i1_ns
+let i2_ua = {$part2}.i2_ua
+let dc_vs_settled_pct = {$dcop}.dc_vs_settled_pct
+let beta_first = {$part3}.beta_first
+let beta_settled = {$part3}.beta_settled
+let first_vs_settled_pct = {$part3}.first_vs_settled_pct
+let i1_first_pct = {$part3}.i1_first_pct
+let i2_first_pct = {$part3}.i2_first_pct
+let rd2_settle_ns = {$part3}.rd2_settle_ns
+let c_out_ff = {$part3}.c_out_ff
 echo "pd_na = $&pd_na"
 echo "settle_i2_ns = $&settle_i2_ns"
 echo "settle_i1_ns = $&settle_i1_ns"

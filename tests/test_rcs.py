@@ -179,9 +179,10 @@ def start_lines(tau2, tau1, taus, cout):
             f"Co BL VSS {cout}\nRpd VDD VSS 1e9\n")
 
 
-def run_start(name, tau2=TAU2, tau1=TAU1, taus=TAUS, cout=COUT):
+def run_start(name, tau2=TAU2, tau1=TAU1, taus=TAUS, cout=COUT, factor="1"):
     # ss follows RD2 through TAUS only where RD2 switches (the read); held high, it is 1 throughout
-    cell = stand_in(150.0, 2.7, i2_on="v(s2) * v(ss)", i1_on="v(s1)", extra=start_lines(tau2, tau1, taus, cout))
+    cell = stand_in(150.0, 2.7, factor=factor, i2_on="v(s2) * v(ss)", i1_on="v(s1)",
+                    extra=start_lines(tau2, tau1, taus, cout))
     return run(with_cell(START, cell, 27, 3.3, "rcsstart.sp"), RUNS / name, START_NAMES)
 
 
@@ -212,6 +213,14 @@ def test_start_figures_swap_with_the_time_constants():
     out = run_start("start_swapped", tau2=TAU1, tau1=TAU2)
     assert out["settle_i2_ns"] < out["settle_i1_ns"]
     assert out["settle_i1_ns"] == pytest.approx(0.5 + TAU2 * 1e9 * math.log(2000), abs=0.3)
+
+
+def test_start_figures_hold_the_bitline_of_each_part():
+    # I2 and I1 rise 1 %/V with BL. The ramp's I2 and the DC solution are read at 0.55 V, as part 2's is, so
+    # both state figures stay 0; a part left at part 3's BL (0.65 V after 630 ns) would read +0.1 %.
+    out = run_start("start_bitline", factor="(1 + 0.01 * (v(BL) - 0.55))")
+    assert out["ramp_vs_pd_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert out["dc_vs_settled_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_a_slow_switch_fails_its_row():
