@@ -20,9 +20,10 @@
 *    held; how BL itself settles through the cell, with the source's output capacitance on it, is the
 *    bitline budget's (architecture section 6.8). c_out_ff: that output capacitance with RD2 high, from
 *    the output current while BL ramps by 0.1 V in 10 ns (620 to 630 ns): C = -(I(625 to 630 ns) - I final) / (0.01 V/ns).
-* 4. PD low throughout, RD2 high, BL at 0.55 V, and VDD rising from 0 V to the corner's supply in 10 us:
-*    ramp_settle_ns from the end of the ramp to the last time I2 leaves 0.05 % of its final value (the mean
-*    over 10.38 to 10.40 us), 0 when it had settled before; ramp_vs_pd_pct, that final value against part 2's.
+* 4. PD low throughout, RD2 high, BL at 0.55 V, and VDD rising from 0 V to the corner's supply in 10 us, from
+*    the discharged circuit (uic): ramp_settle_ns from the end of the ramp to the last time I2 leaves 0.05 % of
+*    its final value (the mean over 10.38 to 10.40 us), 0 when it had settled before; ramp_vs_pd_pct, that
+*    final value against part 2's.
 *
 * Prints: pd_na, settle_i2_ns, settle_i1_ns, i2_ua, dc_vs_settled_pct, beta_first, beta_settled,
 * first_vs_settled_pct, i1_first_pct, i2_first_pct, rd2_settle_ns, c_out_ff, ramp_settle_ns, ramp_vs_pd_pct.
@@ -45,6 +46,10 @@ X1 bl pd rd1 rd2 0 0 0 0 0 0 trim4 vdd 0 rcs
 * source's output current
 Vm bl blm 0
 Vbl blm 0 pwl(0 0.55 1 0.55)
+* time points: zero-amplitude pulses, whose corners (one every quarter period) are breakpoints; each part
+* sets its own (below)
+Vtpa tpa 0 pulse(0 0 11n 1.25n 1.25n 1.25n 5n 35)
+Vtpb tpb 0 pulse(0 0 1 1n 1n 1n 4n 1)
 
 .options method=gear reltol=1e-4 itl1=300
 .nodeset v(x1.x1.ng)=0.88 v(x1.x1.nd)=1.89 v(x1.x1.pb)=2.16 v(x1.x1.pc)=1.89 v(x1.x1.ngd)=0.86 v(x1.x1.nc)=0.84 v(x1.x1.st)=0.02 v(x1.x1.nx)=0.70 v(x1.pg)=1.94 v(x1.pc)=1.22 v(x1.d)=2.01 v(x1.a)=1.04 v(x1.mis)=2.52 v(x1.m2s)=2.52 v(x1.m1s)=2.52 v(x1.mfs)=2.54 v(x1.x2)=1.64 v(x1.x1)=1.64 v(x1.pdb)=3.3 v(x1.bk1)=3.3 v(x1.bk1b)=0 v(x1.dk1b)=3.3 v(x1.dk1)=0 v(x1.bk2)=0 v(x1.bk2b)=3.3 v(x1.dk2b)=0 v(x1.dk2)=3.3 v(x1.asb)=3.3 v(x1.as)=0 v(x1.bsb)=3.3 v(x1.bs)=0 v(x1.csb)=3.3 v(x1.cs)=0 v(x1.fd)=0.01 v(x1.pbs)=0.01 v(x1.x1.pdb)=3.3 v(x1.x1.ps1)=3.09 v(x1.x1.ps2)=3.09 v(x1.x1.ps3)=3.09 v(x1.x1.kx)=3.3 v(x1.sa)=0 v(x1.sb)=0 v(x1.sc)=0
@@ -52,7 +57,9 @@ Vbl blm 0 pwl(0 0.55 1 0.55)
 set num_threads=1
 
 * 1. power-down current, and 2. from PD falling, I2
-tran 0.2n 600n
+* Gear's damping reads a settle short once the step nears 1 ns, so Vtpa keeps the step at 0.7 ns or less
+* from PD falling to 176 ns after it (past the 150 ns rows); tmax 2 ns serves the rest.
+tran 0.2n 600n 0 2n
 let pd_na = -i(vdd)[0] * 1e9
 meas tran i2f avg i(vm) from=560n to=600n
 let err = abs(i(vm) / i2f - 1)
@@ -65,7 +72,7 @@ set part2 = $curplot
 alter vs1 pwl = [ 0 1 1 1 ]
 alter vs2 pwl = [ 0 0 1 0 ]
 alter vbl pwl = [ 0 0.30 1 0.30 ]
-tran 0.2n 600n
+tran 0.2n 600n 0 2n
 meas tran i1f avg i(vm) from=560n to=600n
 let err = abs(i(vm) / i1f - 1)
 meas tran tl1 when err=5e-4 fall=LAST
@@ -88,7 +95,9 @@ alter vpdf pwl = [ 0 1 10n 1 11n 0 ]
 alter vs1 pwl = [ 0 0 160n 0 160.2n 1 173n 1 173.2n 0 560n 0 560.2n 1 573n 1 573.2n 0 ]
 alter vs2 pwl = [ 0 0 175n 0 175.2n 1 185n 1 185.2n 0 575n 0 575.2n 1 632n 1 632.2n 0 ]
 alter vbl pwl = [ 0 0.55 620n 0.55 630n 0.65 ]
-tran 0.1n 632n
+* time points every 0.25 ns for 5 ns after RD2 rises, for rd2_settle_ns
+alter @vtpa[pulse] = [ 0 0 575.2n 0.25n 0.25n 0.25n 1n 5 ]
+tran 0.1n 632n 0 1n
 meas tran i1a avg i(vm) from=171n to=173n
 meas tran i2a avg i(vm) from=183n to=185n
 meas tran i1b avg i(vm) from=571n to=573n
@@ -115,7 +124,12 @@ alter vs1 pwl = [ 0 0 1 0 ]
 alter vs2 pwl = [ 0 1 1 1 ]
 alter vbl pwl = [ 0 0.55 1 0.55 ]
 alter vdd pwl = [ 0 0 10u $vcv ]
-tran 5n 10.4u
+* time points every 2 ns for 176 ns after the ramp ends, then every 10 ns to the end
+alter @vtpa[pulse] = [ 0 0 10u 2n 2n 2n 8n 22 ]
+alter @vtpb[pulse] = [ 0 0 10.176u 10n 10n 10n 40n 6 ]
+* The DC solution at VDD = 0 is the discharged circuit, but from the .nodeset's PD-low state the op needs
+* gmin and source stepping (about 16 s); uic starts from the discharged circuit directly.
+tran 5n 10.4u 0 100n uic
 meas tran iramp avg i(vm) from=10.38u to=10.4u
 let errr = abs(i(vm) / iramp - 1)
 meas tran tlastr when errr=5e-4 fall=LAST

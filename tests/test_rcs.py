@@ -215,6 +215,17 @@ def test_start_figures_swap_with_the_time_constants():
     assert out["settle_i1_ns"] == pytest.approx(0.5 + TAU2 * 1e9 * math.log(2000), abs=0.3)
 
 
+@pytest.mark.parametrize("tau2, tau1", [(19.15e-9, 20.2e-9), (20.2e-9, 19.15e-9)])
+def test_start_figures_settle_on_either_side_of_the_limit(tau2, tau1):
+    # settling times of about 146 and 154 ns, both ways round: each within 0.3 ns of its hand value and on its
+    # own side of the rows rcs_startup_i2 and rcs_startup_i1 (150 ns)
+    out = run_start(f"start_limit_{tau2 * 1e12:.0f}", tau2=tau2, tau1=tau1)
+    for name, tau in (("settle_i2_ns", tau2), ("settle_i1_ns", tau1)):
+        expected = 0.5 + tau * 1e9 * math.log(2000)
+        assert out[name] == pytest.approx(expected, abs=0.3), name
+        assert (out[name] > 150.0) == (expected > 150.0), name
+
+
 def test_start_figures_hold_the_bitline_of_each_part():
     # I2 and I1 rise 1 %/V with BL. The ramp's I2 and the DC solution are read at 0.55 V, as part 2's is, so
     # both state figures stay 0; a part left at part 3's BL (0.65 V after 630 ns) would read +0.1 %.
