@@ -12,14 +12,14 @@
 *    the DC benches' .nodeset (benches/rcs_dc.inc, the same line), against part 2's final I2 (the DC benches'
 *    solutions are that state).
 * 3. A read as the sequencer gives it, BL held at 0.55 V: PD falls at 10 ns; the first read has RD1 high
-*    from 160 to 173 ns and RD2 from 175 to 185 ns; a settled read repeats it at 560 ns, with RD2 held to
-*    632 ns. I1 and I2 are the means of the output current over the last 2 ns of each phase.
+*    from 160 to 173 ns and RD2 from 175 to 185 ns; a settled read repeats it at 360 ns, with RD2 held to
+*    432 ns. I1 and I2 are the means of the output current over the last 2 ns of each phase.
 *    first_vs_settled_pct compares I2 / I1 of the first read with the settled read's; i1_first_pct and
-*    i2_first_pct each current. rd2_settle_ns: from RD2 rising (575 ns) to the last time the output current
-*    leaves 0.1 % of its final value (the mean over 605 to 615 ns): the source's own switching, with BL
+*    i2_first_pct each current. rd2_settle_ns: from RD2 rising (375 ns) to the last time the output current
+*    leaves 0.1 % of its final value (the mean over 405 to 415 ns): the source's own switching, with BL
 *    held; how BL itself settles through the cell, with the source's output capacitance on it, is the
 *    bitline budget's (architecture section 6.8). c_out_ff: that output capacitance with RD2 high, from
-*    the output current while BL ramps by 0.1 V in 10 ns (620 to 630 ns): C = -(I(625 to 630 ns) - I final) / (0.01 V/ns).
+*    the output current while BL ramps by 0.1 V in 10 ns (420 to 430 ns): C = -(I(425 to 430 ns) - I final) / (0.01 V/ns).
 * 4. PD low throughout, RD2 high, BL at 0.55 V, and VDD rising from 0 V to the corner's supply in 10 us, from
 *    the discharged circuit (uic): ramp_settle_ns from the end of the ramp to the last time I2 leaves 0.05 % of
 *    its final value (the mean over 10.38 to 10.40 us), 0 when it had settled before; ramp_vs_pd_pct, that
@@ -42,7 +42,7 @@ Brd1 rd1 0 V = v(vdd) * v(s1)
 Brd2 rd2 0 V = v(vdd) * v(s2)
 Btrim trim4 0 V = v(vdd)
 X1 bl pd rd1 rd2 0 0 0 0 0 0 trim4 vdd 0 rcs
-* the bitline, held at a read's voltage (in part 3 it ramps by 0.1 V from 620 to 630 ns); Vm carries the
+* the bitline, held at a read's voltage (in part 3 it ramps by 0.1 V from 420 to 430 ns); Vm carries the
 * source's output current
 Vm bl blm 0
 Vbl blm 0 pwl(0 0.55 1 0.55)
@@ -92,22 +92,22 @@ set vcv = $&vc
 
 * 3. the first read and a settled read, BL held
 alter vpdf pwl = [ 0 1 10n 1 11n 0 ]
-alter vs1 pwl = [ 0 0 160n 0 160.2n 1 173n 1 173.2n 0 560n 0 560.2n 1 573n 1 573.2n 0 ]
-alter vs2 pwl = [ 0 0 175n 0 175.2n 1 185n 1 185.2n 0 575n 0 575.2n 1 632n 1 632.2n 0 ]
-alter vbl pwl = [ 0 0.55 620n 0.55 630n 0.65 ]
+alter vs1 pwl = [ 0 0 160n 0 160.2n 1 173n 1 173.2n 0 360n 0 360.2n 1 373n 1 373.2n 0 ]
+alter vs2 pwl = [ 0 0 175n 0 175.2n 1 185n 1 185.2n 0 375n 0 375.2n 1 432n 1 432.2n 0 ]
+alter vbl pwl = [ 0 0.55 420n 0.55 430n 0.65 ]
 * time points every 0.25 ns for 5 ns after RD2 rises, for rd2_settle_ns
-alter @vtpa[pulse] = [ 0 0 575.2n 0.25n 0.25n 0.25n 1n 5 ]
-tran 0.1n 632n 0 1n
+alter @vtpa[pulse] = [ 0 0 375.2n 0.25n 0.25n 0.25n 1n 5 ]
+tran 0.1n 432n 0 1n
 meas tran i1a avg i(vm) from=171n to=173n
 meas tran i2a avg i(vm) from=183n to=185n
-meas tran i1b avg i(vm) from=571n to=573n
-meas tran i2b avg i(vm) from=583n to=585n
-meas tran i2z avg i(vm) from=605n to=615n
+meas tran i1b avg i(vm) from=371n to=373n
+meas tran i2b avg i(vm) from=383n to=385n
+meas tran i2z avg i(vm) from=405n to=415n
 let errz = abs(i(vm) / i2z - 1)
-meas tran tlz when errz=1e-3 fall=LAST from=575n to=615n
-meas tran icr avg i(vm) from=625n to=630n
+meas tran tlz when errz=1e-3 fall=LAST from=375n to=415n
+meas tran icr avg i(vm) from=425n to=430n
 let c_out_ff = -(icr - i2z) / 1e7 * 1e15
-let rd2_settle_ns = (tlz - 575n) * 1e9
+let rd2_settle_ns = (tlz - 375n) * 1e9
 if rd2_settle_ns < 0
   let rd2_settle_ns = 0
 end

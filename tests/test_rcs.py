@@ -194,14 +194,16 @@ def test_start_figures_follow_the_stand_in():
     assert out["settle_i1_ns"] == pytest.approx(0.5 + TAU1 * 1e9 * math.log(2000), abs=0.3)
     assert out["i2_ua"] == pytest.approx(i2(150.0, 2.7, 16), rel=1e-4)
     assert out["dc_vs_settled_pct"] == pytest.approx(0.0, abs=1e-3)
-    # the first read's currents, the means over 171 to 173 ns (I1) and 183 to 185 ns (I2), by hand
-    i1_short = math.exp(-(172e-9 - 10.5e-9) / TAU1)
-    i2_short = math.exp(-(184e-9 - 10.5e-9) / TAU2)
-    assert out["i1_first_pct"] == pytest.approx(-100 * i1_short, rel=0.02)
-    assert out["i2_first_pct"] == pytest.approx(-100 * i2_short, rel=0.02)
-    assert out["first_vs_settled_pct"] == pytest.approx(100 * ((1 - i2_short) / (1 - i1_short) - 1), rel=0.02)
+    # the first read's currents, the means over 171 to 173 ns (I1) and 183 to 185 ns (I2), against the settled
+    # read's (371 to 373 ns, 383 to 385 ns), by hand
+    i1_first, i1_settled = (1 - math.exp(-(t - 10.5e-9) / TAU1) for t in (172e-9, 372e-9))
+    i2_first, i2_settled = (1 - math.exp(-(t - 10.5e-9) / TAU2) for t in (184e-9, 384e-9))
+    assert out["i1_first_pct"] == pytest.approx(100 * (i1_first / i1_settled - 1), rel=0.02)
+    assert out["i2_first_pct"] == pytest.approx(100 * (i2_first / i2_settled - 1), rel=0.02)
+    assert out["first_vs_settled_pct"] == pytest.approx(
+        100 * ((i2_first / i2_settled) / (i1_first / i1_settled) - 1), rel=0.02)
     assert out["beta_settled"] == pytest.approx(BETA[0], rel=1e-3)
-    # RD2 rises from 575 to 575.2 ns: the switch's RC is within 0.1 % about 0.1 ns + TAUS ln(1000) after 575 ns
+    # RD2 rises from 375 to 375.2 ns: the switch's RC is within 0.1 % about 0.1 ns + TAUS ln(1000) after 375 ns
     assert out["rd2_settle_ns"] == pytest.approx(0.1 + TAUS * 1e9 * math.log(1000), abs=0.15)
     assert out["c_out_ff"] == pytest.approx(COUT * 1e15, rel=0.01)
     assert out["ramp_settle_ns"] == pytest.approx(0.0, abs=1e-6)
