@@ -179,9 +179,10 @@ def start_lines(tau2, tau1, taus, cout):
             f"Co BL VSS {cout}\nRpd VDD VSS 1e9\n")
 
 
-def run_start(name, tau2=TAU2, tau1=TAU1, taus=TAUS, cout=COUT):
+def run_start(name, tau2=TAU2, tau1=TAU1, taus=TAUS, cout=COUT, factor="1"):
     # ss follows RD2 through TAUS only where RD2 switches (the read); held high, it is 1 throughout
-    cell = stand_in(150.0, 2.7, i2_on="v(s2) * v(ss)", i1_on="v(s1)", extra=start_lines(tau2, tau1, taus, cout))
+    cell = stand_in(150.0, 2.7, factor=factor, i2_on="v(s2) * v(ss)", i1_on="v(s1)",
+                    extra=start_lines(tau2, tau1, taus, cout))
     return run(with_cell(START, cell, 27, 3.3, "rcsstart.sp"), RUNS / name, START_NAMES)
 
 
@@ -193,14 +194,16 @@ def test_start_figures_follow_the_stand_in():
     assert out["settle_i1_ns"] == pytest.approx(0.5 + TAU1 * 1e9 * math.log(2000), abs=0.3)
     assert out["i2_ua"] == pytest.approx(i2(150.0, 2.7, 16), rel=1e-4)
     assert out["dc_vs_settled_pct"] == pytest.approx(0.0, abs=1e-3)
-    # the first read's currents, the means over 171 to 173 ns (I1) and 183 to 185 ns (I2), by hand
-    i1_short = math.exp(-(172e-9 - 10.5e-9) / TAU1)
-    i2_short = math.exp(-(184e-9 - 10.5e-9) / TAU2)
-    assert out["i1_first_pct"] == pytest.approx(-100 * i1_short, rel=0.02)
-    assert out["i2_first_pct"] == pytest.approx(-100 * i2_short, rel=0.02)
-    assert out["first_vs_settled_pct"] == pytest.approx(100 * ((1 - i2_short) / (1 - i1_short) - 1), rel=0.02)
+    # the first read's currents, the means over 171 to 173 ns (I1) and 183 to 185 ns (I2), against the settled
+    # read's (371 to 373 ns, 383 to 385 ns), by hand
+    i1_first, i1_settled = (1 - math.exp(-(t - 10.5e-9) / TAU1) for t in (172e-9, 372e-9))
+    i2_first, i2_settled = (1 - math.exp(-(t - 10.5e-9) / TAU2) for t in (184e-9, 384e-9))
+    assert out["i1_first_pct"] == pytest.approx(100 * (i1_first / i1_settled - 1), rel=0.02)
+    assert out["i2_first_pct"] == pytest.approx(100 * (i2_first / i2_settled - 1), rel=0.02)
+    assert out["first_vs_settled_pct"] == pytest.approx(
+        100 * ((i2_first / i2_settled) / (i1_first / i1_settled) - 1), rel=0.02)
     assert out["beta_settled"] == pytest.approx(BETA[0], rel=1e-3)
-    # RD2 rises from 575 to 575.2 ns: the switch's RC is within 0.1 % about 0.1 ns + TAUS ln(1000) after 575 ns
+    # RD2 rises from 375 to 375.2 ns: the switch's RC is within 0.1 % about 0.1 ns + TAUS ln(1000) after 375 ns
     assert out["rd2_settle_ns"] == pytest.approx(0.1 + TAUS * 1e9 * math.log(1000), abs=0.15)
     assert out["c_out_ff"] == pytest.approx(COUT * 1e15, rel=0.01)
     assert out["ramp_settle_ns"] == pytest.approx(0.0, abs=1e-6)
@@ -212,6 +215,25 @@ def test_start_figures_swap_with_the_time_constants():
     out = run_start("start_swapped", tau2=TAU1, tau1=TAU2)
     assert out["settle_i2_ns"] < out["settle_i1_ns"]
     assert out["settle_i1_ns"] == pytest.approx(0.5 + TAU2 * 1e9 * math.log(2000), abs=0.3)
+
+
+@pytest.mark.parametrize("tau2, tau1", [(19.15e-9, 20.2e-9), (20.2e-9, 19.15e-9)])
+def test_start_figures_settle_on_either_side_of_the_limit(tau2, tau1):
+    # settling times of about 146 and 154 ns, both ways round: each within 0.3 ns of its hand value and on its
+    # own side of the rows rcs_startup_i2 and rcs_startup_i1 (150 ns)
+    out = run_start(f"start_limit_{tau2 * 1e12:.0f}", tau2=tau2, tau1=tau1)
+    for name, tau in (("settle_i2_ns", tau2), ("settle_i1_ns", tau1)):
+        expected = 0.5 + tau * 1e9 * math.log(2000)
+        assert out[name] == pytest.approx(expected, abs=0.3), name
+        assert (out[name] > 150.0) == (expected > 150.0), name
+
+
+def test_start_figures_hold_the_bitline_of_each_part():
+    # I2 and I1 rise 1 %/V with BL. The ramp's I2 and the DC solution are read at 0.55 V, as part 2's is, so
+    # both state figures stay 0; a part left at part 3's BL (0.65 V after 630 ns) would read +0.1 %.
+    out = run_start("start_bitline", factor="(1 + 0.01 * (v(BL) - 0.55))")
+    assert out["ramp_vs_pd_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert out["dc_vs_settled_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_a_slow_switch_fails_its_row():
