@@ -7,8 +7,8 @@
 * I2 flows); this bench then holds the code and solves I2 at each extreme. Every step is a DC solution
 * with PD low (row rcs_dc_state); the mismatch sample is the same in every step.
 *
-* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, i2_cold_3v0_ua, i2_cold_3v6_ua,
-* i2_hot_3v0_ua, i2_hot_3v6_ua.
+* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, trim_solutions, i2_cold_3v0_ua,
+* i2_cold_3v6_ua, i2_hot_3v0_ua, i2_hot_3v6_ua.
 
 .include ../cells/iref/iref.spice
 .include ../cells/rcs/rcs.spice
@@ -38,6 +38,7 @@ let corner_vdd_v = $vc
 let trim_code = $best
 let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
+let trim_solutions = $nsol
 let i2_cold_3v0_ua = $i_cold_3v0
 let i2_cold_3v6_ua = $i_cold_3v6
 let i2_hot_3v0_ua = $i_hot_3v0
@@ -47,6 +48,7 @@ echo "corner_vdd_v = $&corner_vdd_v"
 echo "trim_code = $&trim_code"
 echo "i2_27_ua = $&i2_27_ua"
 echo "trim_error_pct = $&trim_error_pct"
+echo "trim_solutions = $&trim_solutions"
 echo "i2_cold_3v0_ua = $&i2_cold_3v0_ua"
 echo "i2_cold_3v6_ua = $&i2_cold_3v6_ua"
 echo "i2_hot_3v0_ua = $&i2_hot_3v0_ua"

@@ -13,8 +13,8 @@
 * start-up reaches (row rcs_dc_state). The mismatch sample is the same in every step (no reset: sources
 * and temperature are altered).
 *
-* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, bsel_code, i1_ua, i2_ua, beta,
-* beta_design, beta_error_pct.
+* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, trim_solutions, bsel_code, i1_ua,
+* i2_ua, beta, beta_design, beta_error_pct.
 
 .include ../cells/iref/iref.spice
 .include ../cells/rcs/rcs.spice
@@ -58,6 +58,7 @@ let corner_vdd_v = $vc
 let trim_code = $best
 let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
+let trim_solutions = $nsol
 let bsel_code = $kcv
 let i1_ua = i1c * 1e6
 let i2_ua = $i2cv * 1e6
@@ -69,6 +70,7 @@ echo "corner_vdd_v = $&corner_vdd_v"
 echo "trim_code = $&trim_code"
 echo "i2_27_ua = $&i2_27_ua"
 echo "trim_error_pct = $&trim_error_pct"
+echo "trim_solutions = $&trim_solutions"
 echo "bsel_code = $&bsel_code"
 echo "i1_ua = $&i1_ua"
 echo "i2_ua = $&i2_ua"

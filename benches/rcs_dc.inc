@@ -4,7 +4,8 @@
 * The bench's state Q selects the read: Q = 0 reads I2 (RD2 high, BL at 0.55 V), Q = 1 to 4 reads I1 (RD1
 * high, BL at 0.30 V) with BSEL code Q - 1; CODE is the trim code as a voltage (0 to 31 V); Vm carries the
 * source's output current. The control block below runs first in each bench: it reads the corner (tc, vc),
-* trims at 27 C and 3.3 V (best, the code held; itrimv, its I2 in A) and leaves the code on CODE.
+* trims at 27 C and 3.3 V (best, the code held; itrimv, its I2 in A; nsol, the DC solutions it took) and
+* leaves the code on CODE.
 .param vdd=3.3
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -45,13 +46,16 @@ set vc = $&vcorner
 * (10/16 + code / 88) in iref), so the code is estimated from it and solved; if that code lies within 0.4 %
 * of 192 uA (less than half the least step of the reference's trim, 0.83 % in 200 extracted samples) it is
 * held; else the walk goes on towards 192 uA one code at a time until two neighbouring codes bracket it, or
-* the range ends, and the nearer of the two is held
+* the range ends, and the nearer of the two is held. A walk onto code 16 takes its current from the first
+* solution instead of solving it again.
 alter vdd dc = 3.3
 option temp=27
 alter vcode dc = 16
 op
 let ik = i(vm)
 set ikv = $&ik
+set i16v = $ikv
+set nsol = 1
 let e = 31
 if ik > 0
   let e = 16 + floor((192e-6 - ik) / (ik / 71) + 0.5)
@@ -68,6 +72,7 @@ if $kv <> 16
   op
   let ik = i(vm)
   set ikv = $&ik
+  set nsol = 2
 end
 set best = $kv
 set itrimv = $ikv
@@ -88,10 +93,15 @@ while $nv < 32
     break
   end
   set knv = $&kn
-  alter vcode dc = $knv
-  op
-  let ikn = i(vm)
-  set iknv = $&ikn
+  set iknv = $i16v
+  if $knv <> 16
+    alter vcode dc = $knv
+    op
+    let ikn = i(vm)
+    set iknv = $&ikn
+    let ns = $nsol + 1
+    set nsol = $&ns
+  end
   if ($ikv - 192e-6) * ($iknv - 192e-6) <= 0
     if abs($iknv / 192e-6 - 1) < abs($ikv / 192e-6 - 1)
       set best = $knv

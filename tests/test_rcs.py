@@ -1,13 +1,13 @@
-"""The read source's benches (benches/ratio.sp, betaedge.sp, rcsstart.sp) run against stand-ins of the cell
-whose currents are known, so that each figure the benches compute is held against a hand value.
+"""The read source's benches (benches/ratio.sp, i2window.sp, betaedge.sp, rcsstart.sp) run against stand-ins
+of the cell whose currents are known, so that each figure the benches compute is held against a hand value.
 
 A stand-in replaces the cell `rcs` with behavioural sources: I2 = (I0 + STEP x code) x f, the code read
 from TRIM<4:0> at VDD / 2, into BL while RD2 is high; I1 = I2 / (beta_K x (1 + d_K / 100)) while RD1 is
 high, K read from BSEL<1:0>, beta_K = 28 / (13 + m_K / 16) with m = 6, 8, 9, 10. The ratio bench must
 return the code nearest 192 uA (the nearer neighbour above in one case, below in the other), a failing
 trim error when no code reaches the target, the code of the corner's band; betaedge each band edge's beta error at its own temperature; rcsstart's settling, first-read, switching and capacitance figures must follow
-the stand-in's time constants and capacitor. One ngspice run per case, each in its own folder under
-build/test/rcs/."""
+the stand-in's time constants and capacitor. The trim's count of DC solutions is held against a hand count.
+One ngspice run per case, each in its own folder under build/test/rcs/."""
 
 import math
 
@@ -19,11 +19,11 @@ RUNS = ROOT / "build" / "test" / "rcs"
 RATIO = (ROOT / "benches" / "ratio.sp").read_text()
 EDGE = (ROOT / "benches" / "betaedge.sp").read_text()
 START = (ROOT / "benches" / "rcsstart.sp").read_text()
-RATIO_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "bsel_code", "i1_ua",
-               "i2_ua", "beta", "beta_design", "beta_error_pct"]
+RATIO_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "trim_solutions",
+               "bsel_code", "i1_ua", "i2_ua", "beta", "beta_design", "beta_error_pct"]
 WINDOW = (ROOT / "benches" / "i2window.sp").read_text()
-WINDOW_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "i2_cold_3v0_ua",
-                "i2_cold_3v6_ua", "i2_hot_3v0_ua", "i2_hot_3v6_ua"]
+WINDOW_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "trim_solutions",
+                "i2_cold_3v0_ua", "i2_cold_3v6_ua", "i2_hot_3v0_ua", "i2_hot_3v6_ua"]
 EDGE_NAMES = ["corner_vdd_v", "beta_c0_m40_pct", "beta_c0_40_pct", "beta_c1_40_pct", "beta_c1_85_pct", "beta_c2_85_pct",
               "beta_c2_110_pct", "beta_c3_110_pct", "beta_c3_125_pct"]
 START_NAMES = ["pd_na", "settle_i2_ns", "settle_i1_ns", "i2_ua", "dc_vs_settled_pct", "beta_first", "beta_settled",
@@ -85,32 +85,39 @@ def i2(i0, step, code):
     return i0 + step * code
 
 
-@pytest.mark.parametrize("i0, step, expected", [
-    (150.0, 2.7, 16),    # codes 15 and 16 give 190.5 and 193.2 uA: 16 lies 1.2 uA off, 15 lies 1.5 uA off
-    (150.6, 2.7, 15),    # 191.1 and 193.8 uA: 15 lies 0.9 uA off, 16 lies 1.8 uA off
-    (100.0, 4.0, 23),    # steps 1.7 times the bench's estimate (I2(16) / 71): from code 28 the walk goes down to 23
-    (171.0, 1.0, 21),    # steps of 0.38 times the estimate: from code 18 the walk goes up to 21 (192.0 uA)
-    (148.8, 2.7, 16),    # code 16 gives 192.0 uA: held at once (within 0.4 %)
-    (149.5, 2.7, 16),    # code 16 gives 192.7 uA, 0.36 % off: held at once (15 gives 190.0 uA, farther)
-    (175.3, 1.0, 16),    # steps of 0.52 %, under the rule's assumption: 16 (191.3 uA, -0.36 %) is held at
-                         # once though 17 (192.3 uA, +0.16 %) lies nearer; the trim error stays under 0.4 %
+# the trim's DC solutions by hand: code 16, the estimate 16 + (192 - I2(16)) / (I2(16) / 71) rounded, then
+# one a step of the walk; a walk back onto code 16 reuses the first solution
+@pytest.mark.parametrize("i0, step, expected, solutions", [
+    (150.0, 2.7, 16, 2),    # codes 15 and 16 give 190.5 and 193.2 uA: 16 lies 1.2 uA off, 15 lies 1.5 uA off
+    (150.6, 2.7, 15, 2),    # 191.1 and 193.8 uA: 15 lies 0.9 uA off, 16 lies 1.8 uA off; the walk from the
+                            # estimate (15) up onto 16 reuses its first solution
+    (129.5, 4.0, 16, 2),    # from the estimate 15 (189.5 uA) up onto 16 (193.5 uA, the nearer one): the
+                            # held current is the first solution's
+    (100.0, 4.0, 23, 7),    # steps 1.7 times the bench's estimate (I2(16) / 71): from code 28 the walk goes down to 23
+    (171.0, 1.0, 21, 5),    # steps of 0.38 times the estimate: from code 18 the walk goes up to 21 (192.0 uA)
+    (148.8, 2.7, 16, 1),    # code 16 gives 192.0 uA: held at once (within 0.4 %)
+    (149.5, 2.7, 16, 1),    # code 16 gives 192.7 uA, 0.36 % off: held at once (15 gives 190.0 uA, farther)
+    (175.3, 1.0, 16, 1),    # steps of 0.52 %, under the rule's assumption: 16 (191.3 uA, -0.36 %) is held at
+                            # once though 17 (192.3 uA, +0.16 %) lies nearer; the trim error stays under 0.4 %
 ])
-def test_trim_takes_the_nearer_code(i0, step, expected):
-    out = run_ratio(f"near_{expected}", stand_in(i0, step))
+def test_trim_takes_the_nearer_code(i0, step, expected, solutions):
+    out = run_ratio(f"near_{i0}_{step}", stand_in(i0, step))
     assert out["trim_code"] == expected
     assert out["i2_27_ua"] == pytest.approx(i2(i0, step, expected), rel=1e-4)
     assert out["trim_error_pct"] == pytest.approx((i2(i0, step, expected) / 192 - 1) * 100, abs=1e-3)
+    assert out["trim_solutions"] == solutions
 
 
-@pytest.mark.parametrize("i0, step, expected, sign", [
-    (200.0, 1.0, 0, +1),     # every code above the target: code 0, +4.2 %
-    (100.0, 1.0, 31, -1),    # every code below: code 31, 131 uA, -31.8 %
+@pytest.mark.parametrize("i0, step, expected, sign, solutions", [
+    (200.0, 1.0, 0, +1, 10),    # every code above the target: code 0, +4.2 %, from the estimate 8 down to 0
+    (100.0, 1.0, 31, -1, 2),    # every code below: code 31, 131 uA, -31.8 %, the estimate held at the range's end
 ])
-def test_no_code_in_reach_reports_a_failing_trim_error(i0, step, expected, sign):
+def test_no_code_in_reach_reports_a_failing_trim_error(i0, step, expected, sign, solutions):
     out = run_ratio(f"out_of_reach_{expected}", stand_in(i0, step))
     assert out["trim_code"] == expected
     assert out["trim_error_pct"] == pytest.approx((i2(i0, step, expected) / 192 - 1) * 100, abs=1e-3)
     assert sign * out["trim_error_pct"] > 1.0   # past the row rcs_trim_error (+/-1 %)
+    assert out["trim_solutions"] == solutions
 
 
 D = (0.3, -0.2, 0.5, -0.4)   # each code's beta off its design value by its own amount, in %
