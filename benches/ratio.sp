@@ -21,12 +21,10 @@
 .include $ROOT/benches/rcs_dc.inc
 
 .control
-* the corner's own supply and temperature: I2 (Q = 0), then I1 (Q = K + 1) with the code K of its band
+* the corner's own supply and temperature: I2 (Q = 0), then I1 (Q = K + 1) with the code K of its band, as
+* one sweep, so that I1 starts from I2's solution rather than from the .nodeset's logic
 alter vdd dc = $vc
 option temp=$tc
-op
-let i2c = i(vm)
-set i2cv = $&i2c
 let kc = 0
 if $tc >= 40
   let kc = 1
@@ -50,9 +48,8 @@ end
 set kcv = $&kc
 set mkv = $&mk
 let q1 = kc + 1
-alter vq dc = $&q1
-op
-let i1c = i(vm)
+set q1v = $&q1
+dc vq 0 $q1v $q1v
 let corner_temp_c = $tc
 let corner_vdd_v = $vc
 let trim_code = $best
@@ -60,8 +57,8 @@ let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
 let trim_solutions = $nsol
 let bsel_code = $kcv
-let i1_ua = i1c * 1e6
-let i2_ua = $i2cv * 1e6
+let i1_ua = i(vm)[1] * 1e6
+let i2_ua = i(vm)[0] * 1e6
 let beta = i2_ua / i1_ua
 let beta_design = 28 / (13 + $mkv / 16)
 let beta_error_pct = (beta / beta_design - 1) * 100

@@ -7,6 +7,8 @@ high, K read from BSEL<1:0>, beta_K = 28 / (13 + m_K / 16) with m = 6, 8, 9, 10.
 return the code nearest 192 uA (the nearer neighbour above in one case, below in the other), a failing
 trim error when no code reaches the target, the code of the corner's band; betaedge each band edge's beta error at its own temperature; rcsstart's settling, first-read, switching and capacitance figures must follow
 the stand-in's time constants and capacitor. The trim's count of DC solutions is held against a hand count.
+On the real cell (the schematic with the kit's tt models), each bench's figures, which come from DC sweeps
+that continue from one solution to the next, are held against fresh operating points at the same points.
 One ngspice run per case, each in its own folder under build/test/rcs/."""
 
 import math
@@ -225,6 +227,54 @@ def test_a_slow_switch_fails_its_row():
     # a switch of 0.9 ns settles to 0.1 % in about 6.3 ns, past the row rcs_rd2_settle (3 ns)
     out = run_start("slow_switch", taus=0.9e-9)
     assert out["rd2_settle_ns"] > 3.0
+
+
+# The benches on the real cell: the schematic (cells/rcs/rcs.spice with cells/iref/iref.spice) and the kit's tt
+# models. Every figure a sweep continues to from another solution is held against a fresh operating point at the
+# same supply, temperature and state, solved after the same trim.
+
+def on_schematic(bench, temp, vdd, deck, control=None):
+    """The bench on the schematic as signoff writes a corner; `control` takes the place of the bench's own
+    control block (the shared network's trim runs before it either way)."""
+    text = bench
+    if control is not None:
+        text = sub_once(r"(?s)^\.control\n.*?^\.endc\n", lambda m: control, text, "the bench's control block", deck)
+    for cell in ("iref", "rcs"):
+        path = ROOT / "cells" / cell / f"{cell}.spice"
+        text = sub_once(rf"^\.include \.\./cells/{cell}/{cell}\.spice$", lambda m: f".include {path}", text,
+                        f"{cell}'s include", deck)
+    text = sub_once(r"^\.include \$ROOT/benches/rcs_dc\.inc$", lambda m: SHARED, text, "the shared network's include", deck)
+    text = sub_once(r"^\.end\s*\Z", lambda m: f".param vdd={vdd}\n.end\n", text, "the closing .end", deck)
+    return f"* rcs bench on the schematic\n.temp {temp}\n.lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n" + text
+
+
+def fresh_points(points):
+    """A control block that solves each point (name, Q, temperature, supply) by an op of its own and prints the
+    current into BL as name = value, and the trim's code."""
+    lines = [".control", "set numdgt=10"]
+    for name, q, temp, vdd in points:
+        lines += [f"alter vdd dc = {vdd}", f"option temp={temp}", f"alter vq dc = {q}", "op", f"let {name} = i(vm)",
+                  f"print {name}"]
+    return "\n".join(lines + ['echo "trim_code = $best"', ".endc"]) + "\n"
+
+
+def run_real(name, bench, deck, temp, vdd, names, points):
+    """The bench and its fresh points on the schematic: the bench's figures, and the points' currents in uA
+    with the trim's code."""
+    out = run(on_schematic(bench, temp, vdd, deck), RUNS / name, names, kit=True)
+    ref = run(on_schematic(bench, temp, vdd, deck, fresh_points(points)), RUNS / f"{name}_fresh",
+              ["trim_code"] + [p[0] for p in points], kit=True)
+    return out, {name: value if name == "trim_code" else value * 1e6 for name, value in ref.items()}
+
+
+# The figures print six digits: 0.001 uA of I2 (5e-6 of it) and 0.0001 uA of I1, within the rows' 0.001 %.
+
+def test_ratio_i1_continues_to_the_fresh_solution():
+    # 125 C, 3.0 V: the band of code 3 (Q = 4), the largest step of the sweep from I2's state
+    out, ref = run_real("real_ratio", RATIO, "ratio.sp", 125, 3.0, RATIO_NAMES, [("i2", 0, 125, 3.0), ("i1", 4, 125, 3.0)])
+    assert (out["trim_code"], out["bsel_code"]) == (ref["trim_code"], 3)
+    assert out["i2_ua"] == pytest.approx(ref["i2"], abs=1e-3)
+    assert out["i1_ua"] == pytest.approx(ref["i1"], abs=2e-4)
 
 
 # Missing and garbled lines: the benches' lines are read by kulref.sweep.parse, whose refusals
