@@ -15,34 +15,21 @@
 .include $ROOT/benches/rcs_dc.inc
 
 .control
-* the four extremes, I2, one DC solution each
-alter vdd dc = 3.0
+* the four extremes, I2, as one sweep: 3.0 and 3.6 V at -40 C, then at 125 C, each 3.6 V point starting
+* from the 3.0 V solution before it
 option temp=-40
-op
+dc vdd 3.0 3.6 0.6 temp -40 125 165
 let iext = i(vm) * 1e6
-set i_cold_3v0 = $&iext
-alter vdd dc = 3.6
-op
-let iext = i(vm) * 1e6
-set i_cold_3v6 = $&iext
-option temp=125
-op
-let iext = i(vm) * 1e6
-set i_hot_3v6 = $&iext
-alter vdd dc = 3.0
-op
-let iext = i(vm) * 1e6
-set i_hot_3v0 = $&iext
 let corner_temp_c = $tc
 let corner_vdd_v = $vc
 let trim_code = $best
 let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
 let trim_solutions = $nsol
-let i2_cold_3v0_ua = $i_cold_3v0
-let i2_cold_3v6_ua = $i_cold_3v6
-let i2_hot_3v0_ua = $i_hot_3v0
-let i2_hot_3v6_ua = $i_hot_3v6
+let i2_cold_3v0_ua = iext[0]
+let i2_cold_3v6_ua = iext[1]
+let i2_hot_3v0_ua = iext[2]
+let i2_hot_3v6_ua = iext[3]
 echo "corner_temp_c = $&corner_temp_c"
 echo "corner_vdd_v = $&corner_vdd_v"
 echo "trim_code = $&trim_code"

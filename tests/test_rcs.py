@@ -277,6 +277,14 @@ def test_ratio_i1_continues_to_the_fresh_solution():
     assert out["i1_ua"] == pytest.approx(ref["i1"], abs=2e-4)
 
 
+def test_window_sweep_matches_fresh_solutions():
+    points = [("cold_3v0", 0, -40, 3.0), ("cold_3v6", 0, -40, 3.6), ("hot_3v0", 0, 125, 3.0), ("hot_3v6", 0, 125, 3.6)]
+    out, ref = run_real("real_window", WINDOW, "i2window.sp", 27, 3.3, WINDOW_NAMES, points)
+    assert out["trim_code"] == ref["trim_code"]
+    for name, *_ in points:
+        assert out[f"i2_{name}_ua"] == pytest.approx(ref[name], abs=1e-3), name
+
+
 # Missing and garbled lines: the benches' lines are read by kulref.sweep.parse, whose refusals
 # tests/test_iref.py (test_missing_and_garbled_lines_fail) holds; scripts/rcs_op.py's own reader is
 # held below (test_rcs_op_refuses_a_garbled_row).
