@@ -19,68 +19,35 @@
 
 .control
 alter vdd dc = $vc
-* -40 C: I2, I1 of code 0
+* each code at the edges of its band as one sweep: I2 (Q = 0) at both temperatures, then I1 (Q = K + 1)
+* at both; the second temperature starts from the first one's solution in each state
+* code 0, -40 and 40 C
 option temp=-40
-op
-let i2 = i(vm)
-set i2v = $&i2
-alter vq dc = 1
-op
-let b = ($i2v / i(vm) / (28 / (13 + 6 / 16)) - 1) * 100
+dc temp -40 40 80 vq 0 1 1
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 6 / 16)) - 1) * 100
 set bc0m40 = $&b
-* 40 C: I1 of codes 0 and 1, then I2
-option temp=40
-op
-let i1 = i(vm)
-set i10v = $&i1
-alter vq dc = 2
-op
-let i1 = i(vm)
-set i11v = $&i1
-alter vq dc = 0
-op
-let i2 = i(vm)
-let b = (i2 / $i10v / (28 / (13 + 6 / 16)) - 1) * 100
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 6 / 16)) - 1) * 100
 set bc040 = $&b
-let b = (i2 / $i11v / (28 / (13 + 8 / 16)) - 1) * 100
+* code 1, 40 and 85 C
+option temp=40
+dc temp 40 85 45 vq 0 2 2
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 8 / 16)) - 1) * 100
 set bc140 = $&b
-* 85 C: I2, I1 of codes 1 and 2
-option temp=85
-op
-let i2 = i(vm)
-set i2v = $&i2
-alter vq dc = 2
-op
-let b = ($i2v / i(vm) / (28 / (13 + 8 / 16)) - 1) * 100
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 8 / 16)) - 1) * 100
 set bc185 = $&b
-alter vq dc = 3
-op
-let b = ($i2v / i(vm) / (28 / (13 + 9 / 16)) - 1) * 100
+* code 2, 85 and 110 C
+option temp=85
+dc temp 85 110 25 vq 0 3 3
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 9 / 16)) - 1) * 100
 set bc285 = $&b
-* 110 C: I1 of codes 2 and 3, then I2
-option temp=110
-op
-let i1 = i(vm)
-set i12v = $&i1
-alter vq dc = 4
-op
-let i1 = i(vm)
-set i13v = $&i1
-alter vq dc = 0
-op
-let i2 = i(vm)
-let b = (i2 / $i12v / (28 / (13 + 9 / 16)) - 1) * 100
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 9 / 16)) - 1) * 100
 set bc2110 = $&b
-let b = (i2 / $i13v / (28 / (13 + 10 / 16)) - 1) * 100
+* code 3, 110 and 125 C
+option temp=110
+dc temp 110 125 15 vq 0 4 4
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 10 / 16)) - 1) * 100
 set bc3110 = $&b
-* 125 C: I2, I1 of code 3
-option temp=125
-op
-let i2 = i(vm)
-set i2v = $&i2
-alter vq dc = 4
-op
-let b = ($i2v / i(vm) / (28 / (13 + 10 / 16)) - 1) * 100
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 10 / 16)) - 1) * 100
 set bc3125 = $&b
 let corner_vdd_v = $vc
 let beta_c0_m40_pct = $bc0m40

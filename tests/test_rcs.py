@@ -285,6 +285,17 @@ def test_window_sweep_matches_fresh_solutions():
         assert out[f"i2_{name}_ua"] == pytest.approx(ref[name], abs=1e-3), name
 
 
+def test_edge_sweeps_match_fresh_solutions():
+    # beta errors near 0.01 % against rows of +/-0.1 %: held to 0.00002 % (2e-7 of beta)
+    edges = [("c0_m40", 0, -40), ("c0_40", 0, 40), ("c1_40", 1, 40), ("c1_85", 1, 85), ("c2_85", 2, 85),
+             ("c2_110", 2, 110), ("c3_110", 3, 110), ("c3_125", 3, 125)]
+    points = [p for name, k, t in edges for p in ((f"i2_{name}", 0, t, 3.0), (f"i1_{name}", k + 1, t, 3.0))]
+    out, ref = run_real("real_edge", EDGE, "betaedge.sp", 27, 3.0, EDGE_NAMES, points)
+    for name, k, t in edges:
+        expected = (ref[f"i2_{name}"] / ref[f"i1_{name}"] / BETA[k] - 1) * 100
+        assert out[f"beta_{name}_pct"] == pytest.approx(expected, abs=2e-5), name
+
+
 # Missing and garbled lines: the benches' lines are read by kulref.sweep.parse, whose refusals
 # tests/test_iref.py (test_missing_and_garbled_lines_fail) holds; scripts/rcs_op.py's own reader is
 # held below (test_rcs_op_refuses_a_garbled_row).
