@@ -15,10 +15,11 @@
 .include $ROOT/benches/rcs_dc.inc
 
 .control
-* the four extremes, I2, as one sweep: 3.0 and 3.6 V at -40 C, then at 125 C, each 3.6 V point starting
-* from the 3.0 V solution before it
-option temp=-40
-dc vdd 3.0 3.6 0.6 temp -40 125 165
+* the four extremes, I2, as one sweep: 125 C, then -40 C from its solution, at 3.0 V and then at 3.6 V. The
+* sweep starts hot because a solution from the .nodeset at -40 C can take hundreds of Newton iterations
+* (ss, 3.0 V), while the step down from 125 C takes a few.
+option temp=125
+dc temp 125 -40 -165 vdd 3.0 3.6 0.6
 let iext = i(vm) * 1e6
 let corner_temp_c = $tc
 let corner_vdd_v = $vc
@@ -26,10 +27,10 @@ let trim_code = $best
 let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
 let trim_solutions = $nsol
-let i2_cold_3v0_ua = iext[0]
-let i2_cold_3v6_ua = iext[1]
-let i2_hot_3v0_ua = iext[2]
-let i2_hot_3v6_ua = iext[3]
+let i2_cold_3v0_ua = iext[1]
+let i2_cold_3v6_ua = iext[3]
+let i2_hot_3v0_ua = iext[0]
+let i2_hot_3v6_ua = iext[2]
 echo "corner_temp_c = $&corner_temp_c"
 echo "corner_vdd_v = $&corner_vdd_v"
 echo "trim_code = $&trim_code"
