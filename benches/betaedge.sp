@@ -19,35 +19,37 @@
 
 .control
 alter vdd dc = $vc
-* each code at the edges of its band as one sweep: I2 (Q = 0) at both temperatures, then I1 (Q = K + 1)
-* at both; the second temperature starts from the first one's solution in each state
-* code 0, -40 and 40 C
-option temp=-40
-dc temp -40 40 80 vq 0 1 1
-let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 6 / 16)) - 1) * 100
-set bc0m40 = $&b
-let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 6 / 16)) - 1) * 100
-set bc040 = $&b
-* code 1, 40 and 85 C
+* each code at the edges of its band as one sweep: I2 (Q = 0) at the band's upper edge and then its lower
+* one, then I1 (Q = K + 1) at both. Each sweep runs down in temperature, because a solution from the
+* .nodeset in the cold can take hundreds of Newton iterations (ss, -40 C), while a step down from a warmer
+* solution takes a few.
+* code 0, 40 and -40 C
 option temp=40
-dc temp 40 85 45 vq 0 2 2
-let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 8 / 16)) - 1) * 100
-set bc140 = $&b
-let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 8 / 16)) - 1) * 100
-set bc185 = $&b
-* code 2, 85 and 110 C
+dc temp 40 -40 -80 vq 0 1 1
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 6 / 16)) - 1) * 100
+set bc0m40 = $&b
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 6 / 16)) - 1) * 100
+set bc040 = $&b
+* code 1, 85 and 40 C
 option temp=85
-dc temp 85 110 25 vq 0 3 3
-let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 9 / 16)) - 1) * 100
-set bc285 = $&b
-let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 9 / 16)) - 1) * 100
-set bc2110 = $&b
-* code 3, 110 and 125 C
+dc temp 85 40 -45 vq 0 2 2
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 8 / 16)) - 1) * 100
+set bc140 = $&b
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 8 / 16)) - 1) * 100
+set bc185 = $&b
+* code 2, 110 and 85 C
 option temp=110
-dc temp 110 125 15 vq 0 4 4
-let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 10 / 16)) - 1) * 100
-set bc3110 = $&b
+dc temp 110 85 -25 vq 0 3 3
+let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 9 / 16)) - 1) * 100
+set bc285 = $&b
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 9 / 16)) - 1) * 100
+set bc2110 = $&b
+* code 3, 125 and 110 C
+option temp=125
+dc temp 125 110 -15 vq 0 4 4
 let b = (i(vm)[1] / i(vm)[3] / (28 / (13 + 10 / 16)) - 1) * 100
+set bc3110 = $&b
+let b = (i(vm)[0] / i(vm)[2] / (28 / (13 + 10 / 16)) - 1) * 100
 set bc3125 = $&b
 let corner_vdd_v = $vc
 let beta_c0_m40_pct = $bc0m40
