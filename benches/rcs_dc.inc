@@ -28,10 +28,9 @@ X1 bl pd rd1 rd2 bsel0 bsel1 trim0 trim1 trim2 trim3 trim4 vdd 0 rcs
 Vm bl blv 0
 Bbl blv 0 V = v(q) > 0.5 ? 0.30 : 0.55
 
-* The tolerance is 1e-6 because at 1e-4 a solution can stop 4e-6 of a current short, near the rows' 0.001 %.
 * A sweep's point gets as many Newton iterations as an op (itl2), because a point that runs out is solved
 * again from the .nodeset.
-.options method=gear reltol=1e-6 itl1=300 itl2=300
+.options method=gear reltol=1e-4 itl1=300 itl2=300
 * a starting point for the DC solver near the operating point (tt, 27 C, 3.3 V): the analog nodes, and the
 * logic as most steps leave it (RD2 high, RD1 low, BSEL 0); the trim bits' logic, which changes from step
 * to step, gets no guess (a wrong one costs more iterations than none). On the extracted netlist a solution

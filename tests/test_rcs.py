@@ -249,9 +249,9 @@ def on_schematic(bench, temp, vdd, deck, control=None):
 
 
 def fresh_points(points):
-    """A control block that solves each point (name, Q, temperature, supply) by an op of its own and prints the
-    current into BL as name = value, and the trim's code."""
-    lines = [".control", "set numdgt=10"]
+    """A control block that solves each point (name, Q, temperature, supply) by an op of its own, at a tolerance
+    of 1e-6, and prints the current into BL as name = value, and the trim's code."""
+    lines = [".control", "set numdgt=10", "option reltol=1e-6"]
     for name, q, temp, vdd in points:
         lines += [f"alter vdd dc = {vdd}", f"option temp={temp}", f"alter vq dc = {q}", "op", f"let {name} = i(vm)",
                   f"print {name}"]
@@ -267,14 +267,15 @@ def run_real(name, bench, deck, temp, vdd, names, points):
     return out, {name: value if name == "trim_code" else value * 1e6 for name, value in ref.items()}
 
 
-# The figures print six digits: 0.001 uA of I2 (5e-6 of it) and 0.0001 uA of I1, within the rows' 0.001 %.
+# ratio and i2window solve at a tolerance of 1e-4, where a solution can stop about 4e-6 of a current short: their
+# currents are held to 5e-6 (half the rows' 0.001 %), which also covers the six digits they print.
 
 def test_ratio_i1_continues_to_the_fresh_solution():
     # 125 C, 3.0 V: the band of code 3 (Q = 4), the largest step of the sweep from I2's state
     out, ref = run_real("real_ratio", RATIO, "ratio.sp", 125, 3.0, RATIO_NAMES, [("i2", 0, 125, 3.0), ("i1", 4, 125, 3.0)])
     assert (out["trim_code"], out["bsel_code"]) == (ref["trim_code"], 3)
-    assert out["i2_ua"] == pytest.approx(ref["i2"], abs=1e-3)
-    assert out["i1_ua"] == pytest.approx(ref["i1"], abs=2e-4)
+    assert out["i2_ua"] == pytest.approx(ref["i2"], rel=5e-6)
+    assert out["i1_ua"] == pytest.approx(ref["i1"], rel=5e-6)
 
 
 def test_window_sweep_matches_fresh_solutions():
@@ -282,11 +283,11 @@ def test_window_sweep_matches_fresh_solutions():
     out, ref = run_real("real_window", WINDOW, "i2window.sp", 27, 3.3, WINDOW_NAMES, points)
     assert out["trim_code"] == ref["trim_code"]
     for name, *_ in points:
-        assert out[f"i2_{name}_ua"] == pytest.approx(ref[name], abs=1e-3), name
+        assert out[f"i2_{name}_ua"] == pytest.approx(ref[name], rel=5e-6), name
 
 
 def test_edge_sweeps_match_fresh_solutions():
-    # beta errors near 0.01 % against rows of +/-0.1 %: held to 0.00002 % (2e-7 of beta)
+    # beta errors near 0.01 % against rows of +/-0.1 %, solved at 1e-6: held to 0.00002 % (2e-7 of beta)
     edges = [("c0_m40", 0, -40), ("c0_40", 0, 40), ("c1_40", 1, 40), ("c1_85", 1, 85), ("c2_85", 2, 85),
              ("c2_110", 2, 110), ("c3_110", 3, 110), ("c3_125", 3, 125)]
     points = [p for name, k, t in edges for p in ((f"i2_{name}", 0, t, 3.0), (f"i1_{name}", k + 1, t, 3.0))]
