@@ -7,46 +7,36 @@
 * I2 flows); this bench then holds the code and solves I2 at each extreme. Every step is a DC solution
 * with PD low (row rcs_dc_state); the mismatch sample is the same in every step.
 *
-* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, i2_cold_3v0_ua, i2_cold_3v6_ua,
-* i2_hot_3v0_ua, i2_hot_3v6_ua.
+* Prints: corner_temp_c, corner_vdd_v, trim_code, i2_27_ua, trim_error_pct, trim_solutions, i2_cold_3v0_ua,
+* i2_cold_3v6_ua, i2_hot_3v0_ua, i2_hot_3v6_ua.
 
 .include ../cells/iref/iref.spice
 .include ../cells/rcs/rcs.spice
 .include $ROOT/benches/rcs_dc.inc
 
 .control
-* the four extremes, I2, one DC solution each
-alter vdd dc = 3.0
-option temp=-40
-op
-let iext = i(vm) * 1e6
-set i_cold_3v0 = $&iext
-alter vdd dc = 3.6
-op
-let iext = i(vm) * 1e6
-set i_cold_3v6 = $&iext
+* the four extremes, I2, as one sweep: 125 C, then -40 C from its solution, at 3.0 V and then at 3.6 V. The
+* sweep starts hot because a solution from the .nodeset at -40 C can take hundreds of Newton iterations
+* (ss, 3.0 V), while the step down from 125 C takes a few.
 option temp=125
-op
+dc temp 125 -40 -165 vdd 3.0 3.6 0.6
 let iext = i(vm) * 1e6
-set i_hot_3v6 = $&iext
-alter vdd dc = 3.0
-op
-let iext = i(vm) * 1e6
-set i_hot_3v0 = $&iext
 let corner_temp_c = $tc
 let corner_vdd_v = $vc
 let trim_code = $best
 let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
-let i2_cold_3v0_ua = $i_cold_3v0
-let i2_cold_3v6_ua = $i_cold_3v6
-let i2_hot_3v0_ua = $i_hot_3v0
-let i2_hot_3v6_ua = $i_hot_3v6
+let trim_solutions = $nsol
+let i2_cold_3v0_ua = iext[1]
+let i2_cold_3v6_ua = iext[3]
+let i2_hot_3v0_ua = iext[0]
+let i2_hot_3v6_ua = iext[2]
 echo "corner_temp_c = $&corner_temp_c"
 echo "corner_vdd_v = $&corner_vdd_v"
 echo "trim_code = $&trim_code"
 echo "i2_27_ua = $&i2_27_ua"
 echo "trim_error_pct = $&trim_error_pct"
+echo "trim_solutions = $&trim_solutions"
 echo "i2_cold_3v0_ua = $&i2_cold_3v0_ua"
 echo "i2_cold_3v6_ua = $&i2_cold_3v6_ua"
 echo "i2_hot_3v0_ua = $&i2_hot_3v0_ua"

@@ -1,13 +1,15 @@
-"""The read source's benches (benches/ratio.sp, betaedge.sp, rcsstart.sp) run against stand-ins of the cell
-whose currents are known, so that each figure the benches compute is held against a hand value.
+"""The read source's benches (benches/ratio.sp, i2window.sp, betaedge.sp, rcsstart.sp) run against stand-ins
+of the cell whose currents are known, so that each figure the benches compute is held against a hand value.
 
 A stand-in replaces the cell `rcs` with behavioural sources: I2 = (I0 + STEP x code) x f, the code read
 from TRIM<4:0> at VDD / 2, into BL while RD2 is high; I1 = I2 / (beta_K x (1 + d_K / 100)) while RD1 is
 high, K read from BSEL<1:0>, beta_K = 28 / (13 + m_K / 16) with m = 6, 8, 9, 10. The ratio bench must
 return the code nearest 192 uA (the nearer neighbour above in one case, below in the other), a failing
 trim error when no code reaches the target, the code of the corner's band; betaedge each band edge's beta error at its own temperature; rcsstart's settling, first-read, switching and capacitance figures must follow
-the stand-in's time constants and capacitor. One ngspice run per case, each in its own folder under
-build/test/rcs/."""
+the stand-in's time constants and capacitor. The trim's count of DC solutions is held against a hand count.
+On the real cell (the schematic with the kit's tt models), each bench's figures, which come from DC sweeps
+that continue from one solution to the next, are held against fresh operating points at the same points.
+One ngspice run per case, each in its own folder under build/test/rcs/."""
 
 import math
 
@@ -19,11 +21,11 @@ RUNS = ROOT / "build" / "test" / "rcs"
 RATIO = (ROOT / "benches" / "ratio.sp").read_text()
 EDGE = (ROOT / "benches" / "betaedge.sp").read_text()
 START = (ROOT / "benches" / "rcsstart.sp").read_text()
-RATIO_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "bsel_code", "i1_ua",
-               "i2_ua", "beta", "beta_design", "beta_error_pct"]
+RATIO_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "trim_solutions",
+               "bsel_code", "i1_ua", "i2_ua", "beta", "beta_design", "beta_error_pct"]
 WINDOW = (ROOT / "benches" / "i2window.sp").read_text()
-WINDOW_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "i2_cold_3v0_ua",
-                "i2_cold_3v6_ua", "i2_hot_3v0_ua", "i2_hot_3v6_ua"]
+WINDOW_NAMES = ["corner_temp_c", "corner_vdd_v", "trim_code", "i2_27_ua", "trim_error_pct", "trim_solutions",
+                "i2_cold_3v0_ua", "i2_cold_3v6_ua", "i2_hot_3v0_ua", "i2_hot_3v6_ua"]
 EDGE_NAMES = ["corner_vdd_v", "beta_c0_m40_pct", "beta_c0_40_pct", "beta_c1_40_pct", "beta_c1_85_pct", "beta_c2_85_pct",
               "beta_c2_110_pct", "beta_c3_110_pct", "beta_c3_125_pct"]
 START_NAMES = ["pd_na", "settle_i2_ns", "settle_i1_ns", "i2_ua", "dc_vs_settled_pct", "beta_first", "beta_settled",
@@ -85,32 +87,39 @@ def i2(i0, step, code):
     return i0 + step * code
 
 
-@pytest.mark.parametrize("i0, step, expected", [
-    (150.0, 2.7, 16),    # codes 15 and 16 give 190.5 and 193.2 uA: 16 lies 1.2 uA off, 15 lies 1.5 uA off
-    (150.6, 2.7, 15),    # 191.1 and 193.8 uA: 15 lies 0.9 uA off, 16 lies 1.8 uA off
-    (100.0, 4.0, 23),    # steps 1.7 times the bench's estimate (I2(16) / 71): from code 28 the walk goes down to 23
-    (171.0, 1.0, 21),    # steps of 0.38 times the estimate: from code 18 the walk goes up to 21 (192.0 uA)
-    (148.8, 2.7, 16),    # code 16 gives 192.0 uA: held at once (within 0.4 %)
-    (149.5, 2.7, 16),    # code 16 gives 192.7 uA, 0.36 % off: held at once (15 gives 190.0 uA, farther)
-    (175.3, 1.0, 16),    # steps of 0.52 %, under the rule's assumption: 16 (191.3 uA, -0.36 %) is held at
-                         # once though 17 (192.3 uA, +0.16 %) lies nearer; the trim error stays under 0.4 %
+# the trim's DC solutions by hand: code 16, the estimate 16 + (192 - I2(16)) / (I2(16) / 71) rounded, then
+# one a step of the walk; a walk back onto code 16 reuses the first solution
+@pytest.mark.parametrize("i0, step, expected, solutions", [
+    (150.0, 2.7, 16, 2),    # codes 15 and 16 give 190.5 and 193.2 uA: 16 lies 1.2 uA off, 15 lies 1.5 uA off
+    (150.6, 2.7, 15, 2),    # 191.1 and 193.8 uA: 15 lies 0.9 uA off, 16 lies 1.8 uA off; the walk from the
+                            # estimate (15) up onto 16 reuses its first solution
+    (129.5, 4.0, 16, 2),    # from the estimate 15 (189.5 uA) up onto 16 (193.5 uA, the nearer one): the
+                            # held current is the first solution's
+    (100.0, 4.0, 23, 7),    # steps 1.7 times the bench's estimate (I2(16) / 71): from code 28 the walk goes down to 23
+    (171.0, 1.0, 21, 5),    # steps of 0.38 times the estimate: from code 18 the walk goes up to 21 (192.0 uA)
+    (148.8, 2.7, 16, 1),    # code 16 gives 192.0 uA: held at once (within 0.4 %)
+    (149.5, 2.7, 16, 1),    # code 16 gives 192.7 uA, 0.36 % off: held at once (15 gives 190.0 uA, farther)
+    (175.3, 1.0, 16, 1),    # steps of 0.52 %, under the rule's assumption: 16 (191.3 uA, -0.36 %) is held at
+                            # once though 17 (192.3 uA, +0.16 %) lies nearer; the trim error stays under 0.4 %
 ])
-def test_trim_takes_the_nearer_code(i0, step, expected):
-    out = run_ratio(f"near_{expected}", stand_in(i0, step))
+def test_trim_takes_the_nearer_code(i0, step, expected, solutions):
+    out = run_ratio(f"near_{i0}_{step}", stand_in(i0, step))
     assert out["trim_code"] == expected
     assert out["i2_27_ua"] == pytest.approx(i2(i0, step, expected), rel=1e-4)
     assert out["trim_error_pct"] == pytest.approx((i2(i0, step, expected) / 192 - 1) * 100, abs=1e-3)
+    assert out["trim_solutions"] == solutions
 
 
-@pytest.mark.parametrize("i0, step, expected, sign", [
-    (200.0, 1.0, 0, +1),     # every code above the target: code 0, +4.2 %
-    (100.0, 1.0, 31, -1),    # every code below: code 31, 131 uA, -31.8 %
+@pytest.mark.parametrize("i0, step, expected, sign, solutions", [
+    (200.0, 1.0, 0, +1, 10),    # every code above the target: code 0, +4.2 %, from the estimate 8 down to 0
+    (100.0, 1.0, 31, -1, 2),    # every code below: code 31, 131 uA, -31.8 %, the estimate held at the range's end
 ])
-def test_no_code_in_reach_reports_a_failing_trim_error(i0, step, expected, sign):
+def test_no_code_in_reach_reports_a_failing_trim_error(i0, step, expected, sign, solutions):
     out = run_ratio(f"out_of_reach_{expected}", stand_in(i0, step))
     assert out["trim_code"] == expected
     assert out["trim_error_pct"] == pytest.approx((i2(i0, step, expected) / 192 - 1) * 100, abs=1e-3)
     assert sign * out["trim_error_pct"] > 1.0   # past the row rcs_trim_error (+/-1 %)
+    assert out["trim_solutions"] == solutions
 
 
 D = (0.3, -0.2, 0.5, -0.4)   # each code's beta off its design value by its own amount, in %
@@ -240,6 +249,74 @@ def test_a_slow_switch_fails_its_row():
     # a switch of 0.9 ns settles to 0.1 % in about 6.3 ns, past the row rcs_rd2_settle (3 ns)
     out = run_start("slow_switch", taus=0.9e-9)
     assert out["rd2_settle_ns"] > 3.0
+
+
+# The benches on the real cell: the schematic (cells/rcs/rcs.spice with cells/iref/iref.spice) and the kit's tt
+# models. Every figure a sweep continues to from another solution is held against a fresh operating point at the
+# same supply, temperature and state, solved after the same trim.
+
+def on_schematic(bench, temp, vdd, deck, control=None):
+    """The bench on the schematic as signoff writes a corner; `control` takes the place of the bench's own
+    control block (the shared network's trim runs before it either way)."""
+    text = bench
+    if control is not None:
+        text = sub_once(r"(?s)^\.control\n.*?^\.endc\n", lambda m: control, text, "the bench's control block", deck)
+    for cell in ("iref", "rcs"):
+        path = ROOT / "cells" / cell / f"{cell}.spice"
+        text = sub_once(rf"^\.include \.\./cells/{cell}/{cell}\.spice$", lambda m: f".include {path}", text,
+                        f"{cell}'s include", deck)
+    text = sub_once(r"^\.include \$ROOT/benches/rcs_dc\.inc$", lambda m: SHARED, text, "the shared network's include", deck)
+    text = sub_once(r"^\.end\s*\Z", lambda m: f".param vdd={vdd}\n.end\n", text, "the closing .end", deck)
+    return f"* rcs bench on the schematic\n.temp {temp}\n.lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n" + text
+
+
+def fresh_points(points):
+    """A control block that solves each point (name, Q, temperature, supply) by an op of its own, at a tolerance
+    of 1e-6, and prints the current into BL as name = value, and the trim's code."""
+    lines = [".control", "set numdgt=10", "option reltol=1e-6"]
+    for name, q, temp, vdd in points:
+        lines += [f"alter vdd dc = {vdd}", f"option temp={temp}", f"alter vq dc = {q}", "op", f"let {name} = i(vm)",
+                  f"print {name}"]
+    return "\n".join(lines + ['echo "trim_code = $best"', ".endc"]) + "\n"
+
+
+def run_real(name, bench, deck, temp, vdd, names, points):
+    """The bench and its fresh points on the schematic: the bench's figures, and the points' currents in uA
+    with the trim's code."""
+    out = run(on_schematic(bench, temp, vdd, deck), RUNS / name, names, kit=True)
+    ref = run(on_schematic(bench, temp, vdd, deck, fresh_points(points)), RUNS / f"{name}_fresh",
+              ["trim_code"] + [p[0] for p in points], kit=True)
+    return out, {name: value if name == "trim_code" else value * 1e6 for name, value in ref.items()}
+
+
+# ratio and i2window solve at a tolerance of 1e-4, where a solution can stop about 4e-6 of a current short: their
+# currents are held to 5e-6 (half the rows' 0.001 %), which also covers the six digits they print.
+
+def test_ratio_i1_continues_to_the_fresh_solution():
+    # 125 C, 3.0 V: the band of code 3 (Q = 4), the largest step of the sweep from I2's state
+    out, ref = run_real("real_ratio", RATIO, "ratio.sp", 125, 3.0, RATIO_NAMES, [("i2", 0, 125, 3.0), ("i1", 4, 125, 3.0)])
+    assert (out["trim_code"], out["bsel_code"]) == (ref["trim_code"], 3)
+    assert out["i2_ua"] == pytest.approx(ref["i2"], rel=5e-6)
+    assert out["i1_ua"] == pytest.approx(ref["i1"], rel=5e-6)
+
+
+def test_window_sweep_matches_fresh_solutions():
+    points = [("cold_3v0", 0, -40, 3.0), ("cold_3v6", 0, -40, 3.6), ("hot_3v0", 0, 125, 3.0), ("hot_3v6", 0, 125, 3.6)]
+    out, ref = run_real("real_window", WINDOW, "i2window.sp", 27, 3.3, WINDOW_NAMES, points)
+    assert out["trim_code"] == ref["trim_code"]
+    for name, *_ in points:
+        assert out[f"i2_{name}_ua"] == pytest.approx(ref[name], rel=5e-6), name
+
+
+def test_edge_sweeps_match_fresh_solutions():
+    # beta errors near 0.01 % against rows of +/-0.1 %, solved at 1e-6: held to 0.00002 % (2e-7 of beta)
+    edges = [("c0_m40", 0, -40), ("c0_40", 0, 40), ("c1_40", 1, 40), ("c1_85", 1, 85), ("c2_85", 2, 85),
+             ("c2_110", 2, 110), ("c3_110", 3, 110), ("c3_125", 3, 125)]
+    points = [p for name, k, t in edges for p in ((f"i2_{name}", 0, t, 3.0), (f"i1_{name}", k + 1, t, 3.0))]
+    out, ref = run_real("real_edge", EDGE, "betaedge.sp", 27, 3.0, EDGE_NAMES, points)
+    for name, k, t in edges:
+        expected = (ref[f"i2_{name}"] / ref[f"i1_{name}"] / BETA[k] - 1) * 100
+        assert out[f"beta_{name}_pct"] == pytest.approx(expected, abs=2e-5), name
 
 
 # Missing and garbled lines: the benches' lines are read by kulref.sweep.parse, whose refusals
