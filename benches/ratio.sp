@@ -21,8 +21,9 @@
 .include $ROOT/benches/rcs_dc.inc
 
 .control
-* the corner's own supply and temperature: I2 (Q = 0), then I1 (Q = K + 1) with the code K of its band, as
-* one sweep, so that I1 starts from I2's solution rather than from the .nodeset's logic
+* the corner's own supply and temperature: I2 (Q = 0), then I1 (Q = K + 1) with the code K of its band, two
+* fresh solutions. A sweep from I2's state to I1's took 33 + 68 iterations on the first layout but ran out
+* and fell back to gmin stepping on the logic rows' (1,760 iterations), where a fresh op takes 82.
 alter vdd dc = $vc
 option temp=$tc
 let kc = 0
@@ -49,7 +50,11 @@ set kcv = $&kc
 set mkv = $&mk
 let q1 = kc + 1
 set q1v = $&q1
-dc vq 0 $q1v $q1v
+op
+let i2c = i(vm)
+set i2plot = $curplot
+alter vq dc = $q1v
+op
 let corner_temp_c = $tc
 let corner_vdd_v = $vc
 let trim_code = $best
@@ -57,8 +62,8 @@ let i2_27_ua = $itrimv * 1e6
 let trim_error_pct = (i2_27_ua / 192 - 1) * 100
 let trim_solutions = $nsol
 let bsel_code = $kcv
-let i1_ua = i(vm)[1] * 1e6
-let i2_ua = i(vm)[0] * 1e6
+let i1_ua = i(vm) * 1e6
+let i2_ua = {$i2plot}.i2c * 1e6
 let beta = i2_ua / i1_ua
 let beta_design = 28 / (13 + $mkv / 16)
 let beta_error_pct = (beta / beta_design - 1) * 100

@@ -8,7 +8,8 @@ return the code nearest 192 uA (the nearer neighbour above in one case, below in
 trim error when no code reaches the target, the code of the corner's band; betaedge each band edge's beta error at its own temperature; rcsstart's settling, first-read, switching and capacitance figures must follow
 the stand-in's time constants and capacitor. The trim's count of DC solutions is held against a hand count.
 On the real cell (the schematic with the kit's tt models), each bench's figures, which come from DC sweeps
-that continue from one solution to the next, are held against fresh operating points at the same points.
+that continue from one solution to the next (i2window, betaedge) or from fresh operating points (ratio), are
+held against fresh operating points at the same points, solved at a tighter tolerance.
 One ngspice run per case, each in its own folder under build/test/rcs/."""
 
 import math
@@ -292,8 +293,8 @@ def run_real(name, bench, deck, temp, vdd, names, points):
 # ratio and i2window solve at a tolerance of 1e-4, where a solution can stop about 4e-6 of a current short: their
 # currents are held to 5e-6 (half the rows' 0.001 %), which also covers the six digits they print.
 
-def test_ratio_i1_continues_to_the_fresh_solution():
-    # 125 C, 3.0 V: the band of code 3 (Q = 4), the largest step of the sweep from I2's state
+def test_ratio_matches_fresh_solutions():
+    # 125 C, 3.0 V: the band of code 3 (Q = 4)
     out, ref = run_real("real_ratio", RATIO, "ratio.sp", 125, 3.0, RATIO_NAMES, [("i2", 0, 125, 3.0), ("i1", 4, 125, 3.0)])
     assert (out["trim_code"], out["bsel_code"]) == (ref["trim_code"], 3)
     assert out["i2_ua"] == pytest.approx(ref["i2"], rel=5e-6)
