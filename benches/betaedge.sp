@@ -18,8 +18,8 @@
 .include $ROOT/benches/rcs_dc.inc
 
 .control
-* The tolerance is tightened for these small figures: at 1e-4 a solution can stop 4e-6 of a current short,
-* 0.0004 % of beta against rows of +/-0.1 %.
+* The tolerance is tightened for these small figures: at 1e-4 a solution on the extracted netlist can stop
+* 4e-5 of a current short (0.004 % of beta at fs) against rows of +/-0.1 %.
 option reltol=1e-6
 alter vdd dc = $vc
 * each code at the edges of its band as one sweep: I2 (Q = 0) at the band's upper edge and then its lower

@@ -264,11 +264,11 @@ def run_real(name, bench, deck, temp, vdd, names, points):
     out = run(on_schematic(bench, temp, vdd, deck), RUNS / name, names, kit=True)
     ref = run(on_schematic(bench, temp, vdd, deck, fresh_points(points)), RUNS / f"{name}_fresh",
               ["trim_code"] + [p[0] for p in points], kit=True)
-    return out, {name: value if name == "trim_code" else value * 1e6 for name, value in ref.items()}
+    return out, {key: value if key == "trim_code" else value * 1e6 for key, value in ref.items()}
 
 
-# ratio and i2window solve at a tolerance of 1e-4, where a solution can stop about 4e-6 of a current short: their
-# currents are held to 5e-6 (half the rows' 0.001 %), which also covers the six digits they print.
+# ratio and i2window solve at a tolerance of 1e-4, where a solution on the schematic stops within about 4e-6 of
+# a current: their currents are held to 5e-6 (half the rows' 0.001 %), which also covers the six digits they print.
 
 def test_ratio_i1_continues_to_the_fresh_solution():
     # 125 C, 3.0 V: the band of code 3 (Q = 4), the largest step of the sweep from I2's state
