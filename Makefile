@@ -32,7 +32,10 @@ $(OSDI): models/mtj.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-gds: $(GDS)
+# the cells in parallel: a planted fault's copy runs `make gds` too, and kulref/tech.py loads the kit's
+# PCells through a folder of its own, so parallel draws do not race
+gds: | $(VENV)/.installed
+	@$(MAKE) --no-print-directory -j$(JOBS) $(GDS)
 # PYTHONPATH: a copy of the project (a planted fault) draws with its own kulref, not the installed one.
 build/gds/%.gds: cells/%/layout.py $(wildcard kulref/*.py) | $(VENV)/.installed
 	mkdir -p build/gds
@@ -55,7 +58,7 @@ demo: venv osdi gds
 test: venv osdi gds rules
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff-readpath > build/test-readpath.log 2>&1 & readpath=$$!; \
-	nice -n 10 $(MAKE) --no-print-directory pytest signoff-primitives > build/test-side.log 2>&1; side=$$?; \
+	nice -n 19 $(MAKE) --no-print-directory pytest signoff-primitives > build/test-side.log 2>&1; side=$$?; \
 	wait $$readpath; ours=$$?; \
 	cat build/test-side.log build/test-readpath.log; \
 	$(MAKE) --no-print-directory pending; \

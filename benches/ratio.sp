@@ -50,9 +50,21 @@ set kcv = $&kc
 set mkv = $&mk
 let q1 = kc + 1
 set q1v = $&q1
-op
-let i2c = i(vm)
-set i2plot = $curplot
+* at 27 C, 3.3 V (tt) the held code's own trim solution is the corner's I2
+set i2plot = $trimplot
+set i2vec = ik
+set attrim = 0
+if $tc = 27
+  if abs($vc - 3.3) < 1e-9
+    set attrim = 1
+  end
+end
+if $attrim = 0
+  op
+  let i2c = i(vm)
+  set i2plot = $curplot
+  set i2vec = i2c
+end
 alter vq dc = $q1v
 op
 let corner_temp_c = $tc
@@ -63,7 +75,7 @@ let trim_error_pct = (i2_27_ua / 192 - 1) * 100
 let trim_solutions = $nsol
 let bsel_code = $kcv
 let i1_ua = i(vm) * 1e6
-let i2_ua = {$i2plot}.i2c * 1e6
+let i2_ua = {$i2plot}.{$i2vec} * 1e6
 let beta = i2_ua / i1_ua
 let beta_design = 28 / (13 + $mkv / 16)
 let beta_error_pct = (beta / beta_design - 1) * 100

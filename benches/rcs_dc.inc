@@ -57,6 +57,8 @@ op
 let ik = i(vm)
 set ikv = $&ik
 set i16v = $ikv
+set kplot = $curplot
+set p16 = $curplot
 set nsol = 1
 let e = 31
 if ik > 0
@@ -74,10 +76,12 @@ if $kv <> 16
   op
   let ik = i(vm)
   set ikv = $&ik
+  set kplot = $curplot
   set nsol = 2
 end
 set best = $kv
 set itrimv = $ikv
+set trimplot = $kplot
 set dir = 1
 if $ikv > 192e-6
   set dir = -1
@@ -96,11 +100,13 @@ while $nv < 32
   end
   set knv = $&kn
   set iknv = $i16v
+  set knplot = $p16
   if $knv <> 16
     alter vcode dc = $knv
     op
-    let ikn = i(vm)
-    set iknv = $&ikn
+    let ik = i(vm)
+    set iknv = $&ik
+    set knplot = $curplot
     let ns = $nsol + 1
     set nsol = $&ns
   end
@@ -108,13 +114,16 @@ while $nv < 32
     if abs($iknv / 192e-6 - 1) < abs($ikv / 192e-6 - 1)
       set best = $knv
       set itrimv = $iknv
+      set trimplot = $knplot
     end
     break
   end
   set kv = $knv
   set ikv = $iknv
+  set kplot = $knplot
   set best = $knv
   set itrimv = $iknv
+  set trimplot = $knplot
   let nn = $nv + 1
   set nv = $&nn
 end

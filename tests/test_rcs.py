@@ -109,6 +109,8 @@ def test_trim_takes_the_nearer_code(i0, step, expected, solutions):
     assert out["i2_27_ua"] == pytest.approx(i2(i0, step, expected), rel=1e-4)
     assert out["trim_error_pct"] == pytest.approx((i2(i0, step, expected) / 192 - 1) * 100, abs=1e-3)
     assert out["trim_solutions"] == solutions
+    # at 27 C, 3.3 V the corner's I2 is the held code's own trim solution, whichever step of the walk made it
+    assert out["i2_ua"] == pytest.approx(i2(i0, step, expected), rel=1e-6)
 
 
 @pytest.mark.parametrize("i0, step, expected, sign, solutions", [

@@ -127,11 +127,24 @@ Rows 1 to 10 were single ngspice runs of the schematic at five MOS corners (tt, 
 The three DC benches share benches/rcs_dc.inc: the network, the .nodeset, and a first control block that
 reads the corner and trims at 27 C, 3.3 V: code 16, then the code estimated from it (a code is about
 I2(16) / 71), held if within 0.4 % of 192 uA (less than half the reference's least step, 0.83 %), else a
-walk one code at a time to the two codes that bracket 192 uA, the nearer held. The planted fault runs
-the ratio bench alone, one run at a time (signoff runs a fault's row with one job), so the ratio bench
-holds only the trim and the corner; the extremes are i2window's. Each step is a DC solution; on the
-extracted netlist (984 MOS devices, 597 of them dummies) a solution from the .nodeset, which also covers
-the logic in the state most steps leave it, takes about 35 Newton iterations (review F20).
+walk one code at a time to the two codes that bracket 192 uA, the nearer held (a walk onto code 16 reuses
+its first solution). ratio and i2window print the trim's count of DC solutions (trim_solutions). The
+planted fault runs the ratio bench alone, one run at a time (signoff runs a fault's row with one job), so
+the ratio bench holds only the trim and the corner, and the extremes are i2window's.
+
+Each bench after the trim takes as few solutions as it can (design review B2):
+
+| bench | after the trim | why so |
+|---|---|---|
+| ratio | I2 and I1 at the corner, two fresh solutions | a sweep from I2's state to I1's continued in 33 + 68 iterations on the first layout, but on the logic rows' netlist it ran out and fell back to gmin stepping (1,760 iterations), where a fresh solution in I1's state takes 82 |
+| i2window | the four extremes as one sweep, `dc temp 125 -40 -165 vdd 3.0 3.6 0.6` | a fresh solution at -40 C can take hundreds of iterations (ss, 3.0 V), the step down from 125 C a few |
+| betaedge | each band as one sweep over its edges and Q (I2, then I1 of the band's code), from the upper edge down, at reltol 1e-6 | its rows resolve 0.001 %; at 1e-4 a solution can stop 4e-6 of a current short |
+
+On the extracted netlist (668 MOS devices, 247 of them dummies) a fresh solution from the .nodeset,
+which also covers the logic in the state most steps leave it, takes about 33 Newton iterations, and
+parsing the netlist takes about 2 ms a MOS device before any analysis (the kit's sg13_hv subcircuit
+expands some 600 parameter lines an instance), about 1.4 s a run. tests/test_rcs.py holds every swept
+figure on the schematic against fresh solutions at the same points solved at 1e-6.
 
 Tests (tests/test_rcs.py): each bench run against behavioural stand-ins of the cell whose currents, time
 constants and capacitance are known (the nearer code with the nearer neighbour above and below, a walk
