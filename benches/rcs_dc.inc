@@ -46,7 +46,7 @@ let vcorner = @vdd[dc]
 set vc = $&vcorner
 * the trim at 27 C, 3.3 V, I2 (Q = 0): code 16 first; one code is about I2(16) / 71 (IOUT = I_R x
 * (10/16 + code / 88) in iref), so the code is estimated from it and solved; if that code lies within 0.4 %
-* of 192 uA (less than half the least step of the reference's trim, 0.83 % in 200 extracted samples) it is
+* of 192 uA (less than half the least step of the reference's trim, 0.94 % in the 200 samples of the .ci/run of 2531fd0) it is
 * held; else the walk goes on towards 192 uA one code at a time until two neighbouring codes bracket it, or
 * the range ends, and the nearer of the two is held. A walk onto code 16 takes its current from the first
 * solution instead of solving it again.

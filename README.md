@@ -42,7 +42,7 @@ row.
 | R_T(I) of the access device over five MOS corners, -40 to 125 C, 3.0 to 3.6 V | benches/own/rt_access.sp, kulref/analysis/access.py | done |
 | BSEL table: four temperature bands, beta of each over its whole band, in the mirror's units | `python3 -m kulref.analysis.bsel`, kulref/analysis/bsel_table.txt (generated, committed) | done |
 | bitline capacitance, settling, read-time budget; error budget of each band | kulref/analysis/bitline.py, budget.py, docs/analysis.md sections 4 and 5 | done |
-| CI budget of the specification, column stand-in timed | benches/own/column_standin.sp, docs/ci-time.md | projection |
+| CI count of the specification; the column stand-in timed with ideal blocks and with the extracted read source | benches/own/column_standin.sp, column_standin_rcs.sp, docs/ci-time.md, docs/column-standin-rcs.md | `.ci/run` 690 s on 8 cores, 1,294 s on 2 (2531fd0); projected 52 minutes on 2 cores with the column at its budget, which the real source's stand-in misses 8 times |
 | MTJ compact model (Verilog-A) | models/mtj.va | done |
 | independent ngspice sweep of beta and margins | benches/own/beta_sweep*.sp, kulref/sweep.py | done |
 | matched MOS array (end dummies, dummy rows, tap strips, ring, trunks) | kulref/array.py | shared by the mirror and the pair |
@@ -50,12 +50,12 @@ row.
 | ABBA matched pair, three NMOS gate areas and one PMOS | kulref/pair.py, cells/pair_n1, pair_n8, pair_n64, pair_p8 | SIGNOFF PASS (primitives) |
 | guard rings (ntap, ptap), one cell each | kulref/guardring.py, cells/ring_ntap_20x10, ring_ptap_20x10 | SIGNOFF PASS (primitives) |
 | layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
-| logic row: devices abutted where a source or drain net allows, one tap strip, no dummies; the rule check treats it as logic | kulref/logic.py, cells/logic_n4, logic_p6 | DRC and LVS clean in the primitives' sign-off; rcs and iref draw their logic in it |
+| logic row: devices abutted where a source or drain net allows, one tap strip, no dummies; the rule check treats it as logic | kulref/logic.py, cells/logic_n4, logic_p6 | SIGNOFF PASS (primitives: DRC, LVS, pex); rcs and iref draw their logic in it |
 | resistor string (rhigh, rppd), end dummies, taps on Metal2, optional paired cap_cmim units | kulref/resstring.py, cells/rstring_rhigh16, rstring_rppd16, rstring_rhigh16c | SIGNOFF PASS (primitives); the paired string's 12 ns ratio is unmet (stretch row; signoff/pending) |
 | cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
 | block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref and rcs |
 | the read current's reference `iref`: Vgs/R with an rhigh/rppd mix, cascoded mirror, 5-bit trim, start-up, power-down | cells/iref, benches/iref.sp, benches/irefstart.sp, docs/iref.md | its rows met on the extracted layout in `signoff run signoff/readpath.toml` (SIGNOFF OPEN for the blocks not built); the trim's range and largest step are unmet (signoff/pending) |
-| the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | its rows and the planted fault mirror_unit_missized met on the extracted layout in `signoff run signoff/readpath.toml` (the `.ci/run` of 6c15b19; SIGNOFF OPEN for the blocks not built; docs/rcs.md); the trim's range and largest step stay unmet (signoff/pending) |
+| the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | its rows and the planted fault mirror_unit_missized met on the extracted layout in `signoff run signoff/readpath.toml` (the `.ci/run` of 2531fd0; SIGNOFF OPEN for the blocks not built; docs/rcs.md); the trim's range and largest step stay unmet, printed by stretch rows (signoff/pending) |
 | the other read path blocks and the macro | | not built: see signoff/pending |
 
 ## Results

@@ -1,16 +1,86 @@
-# CI time: the budget, and what the column bench may cost (issue 9, review D4)
+# CI time: the count of the whole specification
 
-Budget: `.ci/run` within **7,200 core-seconds** (60 minutes on 2 cores; architecture section 10). CI's
-own limit is 120 minutes of wall time on the submitting machine. The last recorded CI: `.ci/run` took
-93 s on 8 cores and 199 s on 2 cores for `make test` at c1ffbc6 (the project's last closing note).
+Budget: `.ci/run` within **7,200 core-seconds** (60 minutes on 2 cores; architecture section 10). The
+repair of the hour (issue 17) set `.ci/run` at most 1,500 s on 2 cores and 700 s on 8. Every figure
+below names the run that made it; "2 cores" is `taskset -c 0,1` on an 8-core machine whose other cores
+were idle or nearly so, "a run" is one ngspice run of one sample.
 
-Measured here: the column bench's stand-in (`benches/own/column_standin.sp`, written by
-`scripts/column_standin.py`) and the project's own steps at c1ffbc6, both by `scripts/time_standin.sh`.
-Every timed run was pinned with `taskset -c 0,1` on this 8-core machine; the cores were **pinned, not
-reserved**: other work ran on the machine (load average 1.3 to 1.6 during the recorded runs), so the
-figures below are medians of repeats with their range.
+## `.ci/run`
 
-## 1. How CI counts runs
+| commit | cores | make test (s) | read path: spec check / faults (s) | the planted fault mirror_unit_missized | verdicts |
+|---|---|---|---|---|---|
+| 6c15b19 | 2 | 3,501 | | 942 s | primitives PASS, readpath OPEN |
+| 6c15b19 | 8 | 1,973 | 784 / 942 | 942 s | the same |
+| 2531fd0 | 8 | **690** | 239 / 408 | 10 s build, 398 s for its 120 runs | the same |
+| 2531fd0 | 2 | **1,294** | 850 / 397 | 10 s build, 387 s for its 120 runs | the same |
+
+Both runs of 2531fd0 were on clean clones with an empty HOME. make test runs `make rules`, then the read
+path's sign-off beside pytest and the primitives' sign-off at nice 19 (the Makefile's test target). On 2
+cores the side jobs ended 28 s before the read path, inside its fault phase, whose one job leaves the
+other core free. The spec check's 531 runs: iref 200, i2window 200, ratio 120, betaedge 5, rcsstart 3,
+irefstart 3.
+
+## Seconds a run, before and after
+
+tt, extracted layout, two runs at once on cores 0 and 1, each run folder of `signoff sim ... --corner tt`
+run twice by hand (`ngspice -b run.sp`, wall time; signoff's own work, about 0.45 s a run, not in it);
+before is ae43ed1 (every device in a matched array, 1,178 MOS in rcs), after is the layout with logic
+rows (668 MOS) and the benches of 2531fd0 (ratio), 99cc868 (i2window, betaedge, rcsstart, irefstart) and
+009a735 (iref), whose decks are those of 2531fd0.
+
+| bench | runs in CI | before, s a run | after, s a run | what changed |
+|---|---|---|---|---|
+| ratio | 120 + 120 (fault) | 5.4 to 7.1 | 2.0 to 2.5 | logic rows; two fresh solutions at the corner; at tt the trim's own solution is the corner's I2 |
+| i2window | 200 | 5.6 to 6.7 | 2.2 to 2.6 | logic rows; the four extremes as one sweep, hot first |
+| iref | 200 | 6.7 to 8.6 | 1.6 to 1.9 | logic rows; every code from six solutions, the extremes as sweeps |
+| betaedge | 5 | 18.5 to 19.4 | 4.9 to 5.1 | logic rows; each band as one sweep |
+| irefstart | 3 | 17.7 to 18.2 | 13.8 to 14.0 | logic rows |
+| rcsstart | 3 | 269 to 278 | 37.8 to 38.2 | logic rows; fine time steps only where a settle is measured, the settled read at 360 ns, one parse |
+
+In the fault phase of the 2-core run a ratio run took 3.2 s with signoff's work, over the three corners
+(slow_hot and fast_cold trim in 2.4 and 2.6 solutions, tt in 2.0). Parsing the extracted rcs costs about
+2 ms a MOS device (the kit's sg13_hv subcircuit expands some 600 parameter lines an instance), about
+1.4 s of every run of the read source; a fresh DC solution about 33 Newton iterations.
+
+## The count
+
+Wall time on 2 cores is the parallel core-seconds over 2 plus the serial fault runs at their own wall
+time (architecture section 10), less what the side jobs take from a fault phase's idle core.
+
+| line | runs | core-s a run | core-s | measured or budgeted | run that made it |
+|---|---|---|---|---|---|
+| read path spec check, built benches (iref, i2window, ratio, betaedge, rcsstart, irefstart) | 531 | 3.2 on average | 1,700 (850 s wall) | measured | `.ci/run` of 2531fd0, 2 cores |
+| fault mirror_unit_missized (ratio) | 120 serial | 3.2 | 397 s wall | measured | the same |
+| read path drawn checks (drc, lvs, pex of iref and rcs) | | | 36 (18 s wall) | measured | the same |
+| setup (venv, osdi, gds, `make rules`) | | | 40 (29 s wall) | measured | the same |
+| primitives' sign-off and pytest, beside the fault phase | | | about 370 | measured (ended inside the fault phase) | the same |
+| divider (alpha_error) | 120 | 2 | 240 | budgeted (section 10) | not built |
+| fault divider_unit_shorted | 120 serial | 2 | 250 s wall with its build | budgeted | not built |
+| offset (sa_offset) | 120 | 2 | 240 | budgeted | not built |
+| fault autozero_cap_open | 120 serial | 2 | 250 s wall with its build | budgeted | not built |
+| read (read_time, energy_per_read) | 123 | 4 | 492 | budgeted | not built |
+| startup | 120 | 4 | 480 | budgeted | not built |
+| pd | 40 | 2 | 80 | budgeted | not built |
+| column | 123 | 8 | 984 | budgeted; the stand-in with the extracted rcs takes 112 to 152 s a run on 2 cores at 1 ns (docs/column-standin-rcs.md), about 15,900 core-s | stand-in: column-rcs branch, b17457e |
+| macro drawn checks, views, the sequencer's build and own checks | | | about 180 | budgeted | not built |
+
+Projected with every line at its measure or budget: parallel 4,842 core-s, of which the 370 beside the
+fault phases fill the idle core, so (4,842 - 370) / 2 = 2,236 s, plus the three faults' 897 s of wall
+time: **3,133 s, 52.2 minutes on 2 cores**, inside the hour. With the column bench as the stand-in
+measures it today the projection is about 10,600 s, near three hours.
+
+So the column bench must get cheaper: the hour leaves it 3,600 - (3,133 - 492) = 959 s of wall time on 2
+cores, 1,918 core-s, **15.6 core-s a run at most, about 8 times cheaper than the stand-in's 120 s** with the
+extracted read source (the plan's 8 s a run needs 15 times). Most of its timepoints come from the source's
+switching and the sixteen 150 ns power-ups, not from the maximum step (a 2 ns step saves 13 % of the
+iterations and moves the high cells' margins by 0.5 mV). The other fault rows must hold their 2 s a run:
+each second more is 240 s of wall time on any machine, since a fault runs with one job.
+
+## Earlier measurements
+
+The sections below were written as each step landed; their figures belong to the runs they name.
+
+### 1. How CI counts runs
 
 From `signoff help spec` and the locked `signoff/readpath.limits.toml`:
 
@@ -33,7 +103,7 @@ From `signoff help spec` and the locked `signoff/readpath.limits.toml`:
 Core-seconds: a bench's runs x seconds a run (one ngspice thread a run, one core a run). A measured
 `make` step: user + system CPU of the whole step and its children (`/usr/bin/time`).
 
-## 2. One line a bench
+### 2. One line a bench
 
 | bench / step | runs in CI | seconds a run | core-s | measured or estimated | run that made it |
 |---|---|---|---|---|---|
@@ -61,7 +131,7 @@ own work, the floor of any run. pytest grows with this issue's tests (BSEL table
 All but the column: **6,280 core-s**. The column may therefore cost (7,200 - 6,280) / 123 =
 **7.5 s a run** (920 core-s), with the other benches at their plan targets.
 
-## 3. The stand-in (benches/own/column_standin.sp)
+### 3. The stand-in (benches/own/column_standin.sp)
 
 The customer's 128-cell bitline as the column bench will hold it (architecture sections 6.8, 8.3): 16
 explicit cells, each an MTJ (`mtj`, build/osdi/mtj.osdi; R_H 2500, R_L 1220, dR_Hmax 600, dR_Lmax 10 ohm,
@@ -101,7 +171,7 @@ The margins are what the band's beta leaves each cell at the corner's supply and
 `hold_error_mv` 0.0004 to 0.004). They lie above the BSEL table's worst (6.87 to 6.93 mV), which is
 taken over all five MOS corners, the whole supply range and I2 down to 184 uA.
 
-## 4. Seconds a run: the stand-in
+### 4. Seconds a run: the stand-in
 
 Pairs of runs at once on cores 0,1 (CI's two workers on two cores), repeated three times
 (`TAG=rep1`, `rep2`, `rep3`; build/standin/repN/summary.md). Wall median [range] of the runs; user +
@@ -123,7 +193,7 @@ Two earlier rounds of the same pairs (before the clock cases were added; their f
 overwritten) gave tt 4.3 to 7.3 s (8 runs, median 5.5 s), with wall up to 2 s above CPU time in some
 runs: the cores were shared then. At 5.5 s the column line would be 680 core-s, the total 6,960.
 
-## 5. With the macro the column does not fit at 100 ps
+### 5. With the macro the column does not fit at 100 ps
 
 The stand-in has 17 access devices and no macro. Each more MOS device costs a run about **0.22 s**
 (tt, 100 ps, 2.3 us): the 112 unselected cells drawn explicitly (`tt_explicit`) take 28.92 s [28.12 to
@@ -148,7 +218,7 @@ own instance in the extracted netlist. So the column bench, at 100 ps:
 Review D4's 8,600 to 9,200 core-s (*hand*) is borne out: at 100 ps the projection is over the budget,
 by about 2,600 core-s.
 
-## 6. The levers, timed on the stand-in
+### 6. The levers, timed on the stand-in
 
 Same pairs on cores 0,1, three repeats, tt unless named:
 
@@ -192,7 +262,7 @@ the stored nodes still reach their power-down values between reads (case C1). Th
 the other transient benches (offset, divider, read, startup; 5,061 core-s at their 7 s targets) is the
 larger reserve.
 
-## 7. What was run and what was not
+### 7. What was run and what was not
 
 Run: the stand-in at tt, slow_hot and fast_cold at 100 ps, and at tt at 50 ps, 200 ps, 1 ns and with
 the levers, each in pairs at once on cores 0,1, three times (build/standin/rep1..rep3, each run's
@@ -206,7 +276,7 @@ Not run: anything on 8 cores; the stand-in with mismatch models or under `signof
 device count and every estimate line above are the plan's, and each is replaced by a measurement as
 its bench lands. The seconds a run hold for this machine with other work beside the pinned cores.
 
-## 8. `.ci/run` with this issue's tests
+### 8. `.ci/run` with this issue's tests
 
 `.ci/run` on a clean clone with an empty HOME, the whole run (setup, pytest, `make rules`, both
 signoff runs), wall time of `make test` as `.ci/run` prints it:
@@ -224,7 +294,7 @@ signoff runs), wall time of `make test` as `.ci/run` prints it:
 
 All eight green: primitives SIGNOFF PASS, readpath SIGNOFF OPEN with every failure on signoff/pending.
 
-## 9. The reference iref (issue 10)
+### 9. The reference iref (issue 10)
 
 The read path's signoff run now simulates one drawn block, iref, on its extracted netlist: 200 runs of
 the iref bench (40 samples at each of five corners; each run trims, solves all 32 codes, then the four
@@ -245,7 +315,7 @@ block (the read-current source) is to hold the real I2 at the same twenty extrem
 should read the extremes in the run that trims, as iref's does, and share its runs with the iref bench
 where signoff allows (one deck for both), so that the twenty extremes are simulated once.
 
-## 10. The read source rcs (issue 11)
+### 10. The read source rcs (issue 11)
 
 The read path's sign-off now also simulates rcs on its extracted netlist: 984 MOS devices, 597 of them
 dummies (review F20). Its DC benches share benches/rcs_dc.inc; a DC solution takes about 35 Newton

@@ -68,12 +68,12 @@ feeds I_R / 2 into the 44-unit diode MDD).
 
 The largest nominal step is the first one, 1.82 % by hand and 1.89 % in ngspice (tt). With the kit's
 mismatch the step from code 15 to 16 (the 16 units of bit 4 against the 15 of bits 0 to 3) grows: in
-the extracted runs of fd313f3 (below) the largest step is 1.81 % to 2.36 % over 40 samples at each of
-five corners, and over 2 % in 81 of the 200 samples (84 in the run of c21181e, whose bench solved every
-code): the largest step is **unmet**, and printed by the stretch row
+the `.ci/run` of 2531fd0 (Results below) the largest step is 1.78 % to 2.24 % over 40 samples at each of
+five corners, and over 2 % in 96 of the 200 samples (81 on the first layout, runs of fd313f3): the
+largest step is **unmet**, and printed by the stretch row
 iref_trim_step_max. Units that match better are longer and slower: the bits' line NGD must settle within
 the start-up's 100 ns, and its time constant grows as the unit's length squared, while the mismatch falls
-only as the length. The code never steps the wrong way (least step 0.81 % in those 200 samples; row
+only as the length. The code never steps the wrong way (least step 0.94 % in those 200 samples; row
 iref_trim_monotonic). What the step is for, the error left after the trim, is gated by iref_trim_error
 (+/-1 %).
 
@@ -146,20 +146,22 @@ row needs a row of its own on signoff/pending, which the locked list does not ho
 stands under brief:block:read_current_source there. A die whose code 16 is 4 % low at its worst point needs 8 % of range above
 code 16, for example.
 
-The design misses it. In the run below the range is 20.6 % to 22.8 % up and 22.6 % to 24.3 % down, but
-with mismatch the untrimmed output spreads much further than the nominal -7.3 % / +8.2 %:
+The design misses it. In the `.ci/run` of 2531fd0 (the layout with logic rows, Results below) the range
+is 21.1 % to 22.7 % up and 22.4 % to 24.3 % down, but with mismatch the untrimmed output spreads much
+further than the nominal -7.3 % / +8.2 %:
 
 | corner | untrimmed d_k, least / greatest | trim_room_pct, least / greatest | samples below 0 (side) |
 |---|---|---|---|
-| tt | -8.55 / +3.12 % | 5.67 / 20.62 % | 0 |
-| slow_hot | -15.71 / -4.53 % | -8.60 / 8.84 % | 11 (up) |
-| fast_cold | +0.75 / +12.95 % | -3.18 / 18.31 % | 6 (down) |
-| sf | -5.39 / +6.66 % | 9.42 / 19.34 % | 0 |
-| fs | -11.86 / -0.59 % | -0.91 / 17.52 % | 1 (up) |
+| tt | -6.79 / +3.01 % | 8.64 / 20.58 % | 0 |
+| slow_hot | -14.02 / -4.56 % | -5.80 / 8.11 % | 12 (up) |
+| fast_cold | +2.59 / +12.97 % | -3.55 / 14.94 % | 4 (down) |
+| sf | -3.55 / +6.64 % | 9.14 / 19.61 % | 0 |
+| fs | -10.18 / -0.67 % | 1.88 / 17.05 % | 0 |
 
 Every one of those 200 dice still trims within +/-1 % (row iref_trim_error), so the miss is in the
-margin the plan asks for, not in the trim itself. The worst die at slow_hot needs 31.4 % of range up
-(twice 15.71 %), against at most 22.8 % in this design.
+margin the plan asks for, not in the trim itself. The worst die at slow_hot needs 28.0 % of range up
+(twice 14.02 %), against at most 22.7 % in this design. On the first layout (signoff sim of fd313f3) the
+room was -8.60 % at slow_hot, -3.18 % at fast_cold and -0.91 % at fs.
 
 ## Design record: what was tried and why it changed
 
@@ -194,35 +196,43 @@ the tt drift was -0.5 % / -2.1 % at -40 / 125 C, with 2 um x 1 um +1.0 % / -4.1 
 
 ## Results
 
-`signoff run signoff/readpath.toml` of commit c21181e, 2026-12-22 (the working tree of that commit, run
-with `--out` beside it; SIGNOFF OPEN for the blocks not built, every iref row met): the extracted layout
-(signoff's Magic extraction, wiring capacitance), kit mismatch models, 40 fixed-seed samples a corner
-where a row says samples. Corners: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, res and cap wcs),
-fast_cold (ff, 3.6 V, -40 C, res and cap bcs), sf and fs (3.3 V, 27 C, res and cap typical). The four
-extremes are set inside each run after the trim. Table of the extremes: `make iref-extremes` (scripts/
-iref_extremes.py, generated from that run's values.csv).
+`.ci/run` on a clean clone of commit 2531fd0, 2026-12-23 (8 cores; the readpath sign-off SIGNOFF OPEN for
+the blocks not built, every gated iref row met): the layout with logic rows, extracted (signoff's Magic
+extraction, wiring capacitance), kit mismatch models, 40 fixed-seed samples a corner where a row says
+samples. Corners: tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C, res and cap wcs), fast_cold (ff, 3.6 V,
+-40 C, res and cap bcs), sf and fs (3.3 V, 27 C, res and cap typical). The four extremes are set inside
+each run after the trim. Table of the extremes: `make iref-extremes` (scripts/iref_extremes.py, from a
+run's values.csv). The first layout's figures are in this file's history at commit 3416acd.
 
 | row | limit | tt | slow_hot | fast_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| iref_i2eq (the corner's own supply and temperature), least / greatest | 184 to 200 uA | 190.3 / 193.4 | 190.6 / 194.4 | 187.5 / 191.0 | | |
-| iref_i2eq_cold_3v0 (-40 C, 3.0 V) | 184 to 200 uA | 186.84 / 190.06 | 186.25 / 189.89 | 187.33 / 190.78 | 186.07 / 190.04 | 187.01 / 190.97 |
-| iref_i2eq_cold_3v6 (-40 C, 3.6 V) | 184 to 200 uA | 187.04 / 190.27 | 186.46 / 190.10 | 187.54 / 191.00 | 186.27 / 190.25 | 187.21 / 191.17 |
-| iref_i2eq_hot_3v0 (125 C, 3.0 V) | 184 to 200 uA | 189.78 / 194.21 | 190.60 / 194.38 | 189.03 / 192.81 | 191.12 / 193.95 | 188.83 / 192.90 |
-| iref_i2eq_hot_3v6 (125 C, 3.6 V) | 184 to 200 uA | 190.06 / 194.48 | 190.89 / 194.67 | 189.31 / 193.08 | 191.42 / 194.24 | 189.10 / 193.16 |
-| iref_trim_error, least / greatest | +/-1 % | -0.90 / +0.71 % | -0.68 / +0.70 % | -0.61 / +0.76 % | | |
-| iref_trim_monotonic, least step | at least 0 | 0.85 % | 0.84 % | 0.86 % | 0.87 % | 0.83 % |
-| iref_trim_step_max (stretch, unmet), greatest; samples over 2 % | 2 % | 2.34 %; 17 | 2.35 %; 18 | 2.33 %; 15 | 2.32 %; 15 | 2.36 %; 19 |
-| iref_startup, PD falling to 0.05 %, code 16 | 100 ns | 90.5 ns | 88.8 ns | 80.8 ns | | |
-| iref_ramp_startup, after a 10 us VDD ramp | 100 ns | 15.5 ns | 22.2 ns | 11.9 ns | | |
+| iref_i2eq (the corner's own supply and temperature), least / greatest | 184 to 200 uA | 190.67 / 193.34 | 191.19 / 194.58 | 187.35 / 191.46 | | |
+| iref_i2eq_cold_3v0 (-40 C, 3.0 V) | 184 to 200 uA | 186.15 / 190.55 | 186.20 / 189.57 | 187.14 / 191.24 | 186.29 / 189.97 | 187.22 / 190.56 |
+| iref_i2eq_cold_3v6 (-40 C, 3.6 V) | 184 to 200 uA | 186.35 / 190.76 | 186.40 / 189.78 | 187.35 / 191.46 | 186.50 / 190.19 | 187.42 / 190.77 |
+| iref_i2eq_hot_3v0 (125 C, 3.0 V) | 184 to 200 uA | 190.34 / 193.64 | 191.19 / 194.58 | 188.49 / 193.27 | 190.56 / 194.62 | 189.12 / 192.63 |
+| iref_i2eq_hot_3v6 (125 C, 3.6 V) | 184 to 200 uA | 190.62 / 193.91 | 191.48 / 194.86 | 188.76 / 193.54 | 190.86 / 194.91 | 189.38 / 192.90 |
+| iref_trim_error, least / greatest | +/-1 % | -0.69 / +0.70 % | -0.62 / +0.81 % | -0.76 / +0.80 % | | |
+| iref_trim_monotonic, least step | at least 0 | 0.96 % | 0.95 % | 0.96 % | 0.96 % | 0.94 % |
+| iref_trim_step_max (stretch, unmet), greatest; samples over 2 % | 2 % | 2.23 %; 19 | 2.23 %; 21 | 2.22 %; 17 | 2.21 %; 17 | 2.24 %; 22 |
+| iref_trim_range (stretch, unmet), trim_room_pct least / greatest; samples below 0 | at least 0 | 8.64 / 20.58 %; 0 | -5.80 / 8.11 %; 12 | -3.55 / 14.94 %; 4 | 9.14 / 19.61 %; 0 | 1.88 / 17.05 %; 0 |
+| iref_startup, PD falling to 0.05 %, code 16 | 100 ns | 76.2 ns | 95.9 ns | 67.7 ns | | |
+| iref_ramp_startup, after a 10 us VDD ramp | 100 ns | 11.4 ns | 16.4 ns | 8.9 ns | | |
 | iref_ramp_state, ramp against PD start | +/-0.05 % | -0.00004 % | -0.00016 % | 0 | | |
-| iref_dc_state, DC solution (from the iref bench's .nodeset) against the settled current; run of 5d78160 | +/-0.05 % | -0.00006 % | -0.00014 % | -0.00001 % | | |
+| iref_dc_state, DC solution (from the iref bench's .nodeset) against the settled current | +/-0.05 % | -0.00006 % | -0.00014 % | -0.00001 % | | |
 | iref_pd_current, PD high | 5 nA | 0.0020 nA | | | | |
-| iref_trim_range, trim_room_pct, least / greatest; run of fd313f3 | at least 0 | 5.67 / 20.62 % | -8.60 / 8.84 % (11 below 0) | -3.18 / 18.31 % (6 below 0) | 9.42 / 19.34 % | -0.91 / 17.52 % (1 below 0) |
 
-The row iref_trim_range is from `signoff sim signoff/readpath.toml iref` of fd313f3 at each of the five
-corners, 40 samples, extracted layout. It is **unmet** at slow_hot, fast_cold and fs (the trim section
-above). The same runs hold the bench's six-solution trim against the bench that solved every code, which
-was rerun by hand under the same run decks (signoff's headers, seeds 1 to 40) at the three locked corners:
+The logic rows moved the trim's steps: the largest is now 1.78 % to 2.24 % (over 2 % in 96 of 200 samples
+against 81 on the first layout), the least 0.94 % or more. The trim's room at slow_hot is -5.80 % at worst
+(-8.60 % on the first layout). The start-up moved too, from 88.8 to 95.9 ns at slow_hot and from 90.5 to
+76.2 ns at tt: the start-up node ST coupled 35 fF to KX, which rises as PD falls, in the first layout's
+channel, and now couples 14 fF to PB, which falls as the mirror starts, and 20 fF to G1. The kick ends
+about 10 ns sooner at slow_hot, NG overshoots by 0.45 % and the current comes back from +0.68 % at 80 ns.
+With every coupling of ST moved to VSS (the extracted netlist edited, slow_hot) the start-up takes
+104.9 ns, past the row: the start-up's length is set in part by routing coupling (review F24), and the
+row has 4.1 ns of room.
+
+The six-solution trim against the bench that solved every code (runs of fd313f3 on the first layout,
+signoff's run decks at seeds 1 to 40, three locked corners; the old bench rerun by hand):
 
 | figure, 120 samples | new against old |
 |---|---|
@@ -233,24 +243,16 @@ was rerun by hand under the same run decks (signoff's headers, seeds 1 to 40) at
 | span_hi_pct | 0 to 0.067 points higher |
 | span_lo_pct | equal |
 
-Seconds a run were measured in turns, old and new, on a shared and busy machine: `taskset -c 5 signoff
-sim signoff/readpath.toml iref --corner tt --samples 2 -j 1` (wall time over its 2 runs, extraction
-included, 3 turns) and the folder of tt sample 1 by hand (`ngspice -b run.sp` on core 5, 5 turns):
-
-| bench | signoff sim, a run | by hand, a run |
-|---|---|---|
-| every code solved (ae43ed1) | 9.4 to 14.6 s | 8.6 to 12.0 s |
-| six solutions and the neighbour (fd313f3) | 4.7 to 5.2 s | 2.8 to 3.6 s |
-
-Earlier, on a quieter machine, the same folder took 6.4 to 7.8 s by hand with the old bench and 2.1 to
-2.2 s with the six solutions before the neighbour was added. About 1.1 s of each run is parsing the
-extracted netlist.
+Seconds a run, tt, extracted, two runs at once on cores 0 and 1 (ngspice alone, each run folder twice by
+hand): 6.7 to 8.6 s with the bench that solved every code on the first layout (ae43ed1), 1.6 to 1.9 s with
+six solutions and the neighbour on the logic rows' layout (009a735). About 0.6 s of a run is parsing the
+extracted netlist (310 MOS devices).
 
 Worst I2-equivalent of the twenty extremes: 186.07 uA (sf, -40 C, 3.0 V) and 194.67 uA (slow_hot, 125 C,
 3.6 V); the window's room is 2.07 uA below and 5.33 uA above. The cold extremes sit lowest: the drift
 is concave, the current peaking near 27 C (the drift table above).
 
-Area 26,193 um^2 (signoff's figure iref.area_um2). Supply current at code 16, tt, 27 C, 3.3 V (one DC
+Area 22,096 um^2 (signoff's figure iref.area_um2; 26,193 um^2 before the logic rows). Supply current at code 16, tt, 27 C, 3.3 V (one DC
 solution of the schematic): 96.8 uA in all, of which 27.5 uA is IOUT, I_R (R and MN2) about 35 uA, MN1
 about 9 uA (I_R / 4), the bit diode about 17.5 uA (I_R / 2), and the 8 uA left mostly the start-up's pull-up
 MPS against MNS. MPS could be weaker now that ST is held high through power-down; it still lifts ST when

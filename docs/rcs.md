@@ -126,7 +126,7 @@ Rows 1 to 10 were single ngspice runs of the schematic at five MOS corners (tt, 
 
 The three DC benches share benches/rcs_dc.inc: the network, the .nodeset, and a first control block that
 reads the corner and trims at 27 C, 3.3 V: code 16, then the code estimated from it (a code is about
-I2(16) / 71), held if within 0.4 % of 192 uA (less than half the reference's least step, 0.83 %), else a
+I2(16) / 71), held if within 0.4 % of 192 uA (less than half the reference's least step, 0.94 % in the .ci/run of 2531fd0), else a
 walk one code at a time to the two codes that bracket 192 uA, the nearer held (a walk onto code 16 reuses
 its first solution). ratio and i2window print the trim's count of DC solutions (trim_solutions). The
 planted fault runs the ratio bench alone, one run at a time (signoff runs a fault's row with one job), so
@@ -157,73 +157,86 @@ missing and garbled lines.
 
 ## Results
 
-All figures below are from the readpath sign-off in `.ci/run` on a clean clone of commit 6c15b19 (8 cores,
-2026-12-23), extracted layout, unless a line says otherwise. Samples are signoff's fixed-seed mismatch
-samples.
+All figures below are from the readpath sign-off in `.ci/run` on a clean clone of commit 2531fd0 (8 cores,
+2026-12-23), the layout with logic rows, extracted, unless a line says otherwise. Samples are signoff's
+fixed-seed mismatch samples. The figures of the first layout (every device in a matched array) are in
+this file's history at commit 3416acd.
 
 ### The specification's row: beta error (ratio bench, 40 samples a corner)
 
 | corner | BSEL code | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit |
 |---|---|---|---|---|---|---|
-| tt | 0 | -0.003 % | 0.105 % | -0.317 % | +0.311 % | +/-2 % |
-| slow_hot | 3 | +0.003 % | 0.086 % | -0.255 % | +0.261 % | +/-2 % |
-| fast_cold | 0 | -0.005 % | 0.120 % | -0.364 % | +0.353 % | +/-2 % |
+| tt | 0 | +0.018 % | 0.124 % | -0.353 % | +0.390 % | +/-2 % |
+| slow_hot | 3 | +0.019 % | 0.102 % | -0.288 % | +0.327 % | +/-2 % |
+| fast_cold | 0 | +0.017 % | 0.142 % | -0.409 % | +0.444 % | +/-2 % |
 
 The design target of architecture section 7 (0.7 % 3 sigma) is met with room; the hand estimate was
-0.42 % (signoff/readpath.toml). Trim codes used: 13 to 20 (tt), 19 to 26 (slow_hot), 7 to 14 (fast_cold).
-Planted fault mirror_unit_missized (one I2 unit drawn 1 um wide): caught by beta_error: beta error -2.85 % to -2.37 % in all 120 runs (three corners, 40 samples; signoff runs a fault's row with one job: 942 s).
+0.42 % (signoff/readpath.toml). Against the first layout the spread grew from 0.36 to 0.44 % at
+fast_cold and the mean moved by +0.02 %: the mirror array is unchanged, but the X1 and X2 nets now run to
+the logic row rcs_SW. Trim codes used: 12 to 20 (tt), 18 to 25 (slow_hot), 6 to 13 (fast_cold), in 2.03,
+2.43 and 2.55 DC solutions a run on average (trim_solutions).
+Planted fault mirror_unit_missized (one I2 unit drawn 1 um wide): caught by beta_error, -2.97 % to -2.22 %
+(mean -/+ 3 sigma at the three corners; signoff runs a fault's row with one job: 408 s for the fault in
+all, of which 398 s for its 120 runs).
 
 ### Each BSEL code at its band's edges (betaedge, no mismatch), beta error
 
 | row | tt | slow_hot | fast_cold | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| code 0 at -40 C | 0.0072 % | 0.0082 % | 0.0067 % | 0.0072 % | 0.0074 % | +/-0.1 % |
-| code 0 at 40 C | 0.0075 % | 0.0088 % | 0.0065 % | 0.0072 % | 0.0092 % | +/-0.1 % |
-| code 1 at 40 C | 0.0080 % | 0.0097 % | 0.0070 % | 0.0078 % | 0.0098 % | +/-0.1 % |
-| code 1 at 85 C | 0.0081 % | 0.0101 % | 0.0069 % | 0.0081 % | 0.0126 % | +/-0.1 % |
-| code 2 at 85 C | 0.0081 % | 0.0101 % | 0.0068 % | 0.0081 % | 0.0126 % | +/-0.1 % |
-| code 2 at 110 C | 0.0085 % | 0.0106 % | 0.0070 % | 0.0080 % | 0.0085 % | +/-0.1 % |
-| code 3 at 110 C | 0.0083 % | 0.0106 % | 0.0067 % | 0.0077 % | 0.0082 % | +/-0.1 % |
-| code 3 at 125 C | 0.0082 % | 0.0107 % | 0.0065 % | 0.0076 % | 0.0081 % | +/-0.1 % |
+| code 0 at -40 C | 0.0072 % | 0.0083 % | 0.0065 % | 0.0071 % | 0.0074 % | +/-0.1 % |
+| code 0 at 40 C | 0.0074 % | 0.0089 % | 0.0065 % | 0.0072 % | 0.0076 % | +/-0.1 % |
+| code 1 at 40 C | 0.0080 % | 0.0097 % | 0.0070 % | 0.0078 % | 0.0082 % | +/-0.1 % |
+| code 1 at 85 C | 0.0082 % | 0.0103 % | 0.0070 % | 0.0080 % | 0.0084 % | +/-0.1 % |
+| code 2 at 85 C | 0.0082 % | 0.0103 % | 0.0070 % | 0.0080 % | 0.0084 % | +/-0.1 % |
+| code 2 at 110 C | 0.0083 % | 0.0107 % | 0.0070 % | 0.0080 % | 0.0085 % | +/-0.1 % |
+| code 3 at 110 C | 0.0080 % | 0.0105 % | 0.0067 % | 0.0078 % | 0.0083 % | +/-0.1 % |
+| code 3 at 125 C | 0.0080 % | 0.0107 % | 0.0066 % | 0.0077 % | 0.0082 % | +/-0.1 % |
+
+The fs column of the first layout's run read up to 0.0126 %: its fresh solutions had gone to gmin
+stepping and stopped up to 4e-5 of a current short; the sweeps at reltol 1e-6 read 0.0084 % there.
 
 ### I2 after one trim at 27 C, 3.3 V (ratio and i2window, 40 samples a corner), least / greatest in uA
 
 | corner | at the corner | -40 C, 3.0 V | -40 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.6 V |
 |---|---|---|---|---|---|
-| tt | 190.46 / 193.39 | 186.49 / 190.23 | 186.72 / 190.46 | 189.55 / 193.34 | 189.87 / 193.67 |
-| slow_hot | 190.94 / 194.64 | 186.16 / 189.81 | 186.39 / 190.05 | 190.94 / 194.64 | 191.25 / 194.96 |
-| fast_cold | 187.21 / 191.51 | 186.97 / 191.27 | 187.21 / 191.51 | 188.58 / 193.00 | 189.01 / 193.41 |
-| sf | | 185.55 / 189.83 | 185.78 / 190.06 | 190.61 / 194.81 | 191.00 / 195.19 |
-| fs | | 187.16 / 190.41 | 187.38 / 190.65 | 189.24 / 193.08 | 189.52 / 193.38 |
+| tt | 190.63 / 193.36 | 186.85 / 189.87 | 187.08 / 190.10 | 189.50 / 194.34 | 189.82 / 194.66 |
+| slow_hot | 191.21 / 194.56 | 185.70 / 189.98 | 185.93 / 190.22 | 191.21 / 194.56 | 191.54 / 194.86 |
+| fast_cold | 186.91 / 190.89 | 186.68 / 190.65 | 186.91 / 190.89 | 188.19 / 192.94 | 188.62 / 193.36 |
+| sf | | 185.91 / 189.99 | 186.14 / 190.22 | 190.72 / 194.98 | 191.12 / 195.36 |
+| fs | | 187.05 / 191.43 | 187.27 / 191.66 | 189.40 / 192.68 | 189.70 / 192.97 |
 
-Window 184 to 200 uA (rows rcs_i2, rcs_i2_cold_*, rcs_i2_hot_*): worst of the twenty extremes 185.55 uA
-(sf, -40 C, 3.0 V) and 195.19 uA (sf, 125 C, 3.6 V). Trim error at 27 C, 3.3 V: -0.80 % to +0.79 % over
-200 samples (row rcs_trim_error).
+Window 184 to 200 uA (rows rcs_i2, rcs_i2_cold_*, rcs_i2_hot_*): worst of the twenty extremes 185.70 uA
+(slow_hot, -40 C, 3.0 V) and 195.36 uA (sf, 125 C, 3.6 V). Trim error at 27 C, 3.3 V: -0.87 % to +0.78 %
+over 200 samples (row rcs_trim_error).
 
 ### Start-up, switching, power-down (rcsstart, no mismatch)
 
 | row | tt | slow_hot | fast_cold | limit |
 |---|---|---|---|---|
-| I2 within 0.05 % after PD falls | 86.8 ns | 119.9 ns | 83.9 ns | 150 ns |
-| I1 within 0.05 % after PD falls | 87.2 ns | 120.5 ns | 84.6 ns | 150 ns |
-| first read's I2 / I1 against a settled read's | +0.0001 % | +0.0014 % | 0.0000 % | +/-0.05 % |
-| first read's I1 | -0.0001 % | -0.0023 % | 0.0000 % | +/-0.05 % |
-| first read's I2 | 0.0000 % | -0.0009 % | 0.0000 % | +/-0.05 % |
-| I2 within 0.1 % after RD2 rises, BL held | 2.00 ns | 2.53 ns | 1.66 ns | 3 ns |
-| the source's capacitance on BL, RD2 high | 24.7 fF | 25.9 fF | 24.1 fF | 47.6 fF |
-| after a 10 us VDD ramp, I2 within 0.05 % | 31.0 ns | 46.7 ns | 24.3 ns | 150 ns |
-| I2 after the ramp against after PD | 0.0000 % | +0.0003 % | +0.0001 % | +/-0.05 % |
-| DC solution against the settled state | -0.0001 % | +0.0003 % | +0.0001 % | +/-0.05 % |
-| supply current with PD high | 0.0097 nA | | | 10 nA (tt) |
+| I2 within 0.05 % after PD falls | 71.2 ns | 97.2 ns | 79.0 ns | 150 ns |
+| I1 within 0.05 % after PD falls | 72.2 ns | 98.3 ns | 79.0 ns | 150 ns |
+| first read's I2 / I1 against a settled read's | -0.0003 % | -0.0006 % | 0.0000 % | +/-0.05 % |
+| first read's I1 | +0.0001 % | +0.0004 % | 0.0000 % | +/-0.05 % |
+| first read's I2 | -0.0002 % | -0.0002 % | 0.0000 % | +/-0.05 % |
+| I2 within 0.1 % after RD2 rises, BL held | 1.80 ns | 2.32 ns | 1.47 ns | 3 ns |
+| the source's capacitance on BL, RD2 high | 17.6 fF | 18.7 fF | 17.0 fF | 47.6 fF |
+| after a 10 us VDD ramp, I2 within 0.05 % | 25.0 ns | 35.4 ns | 20.2 ns | 150 ns |
+| I2 after the ramp against after PD | 0 | 0 | 0 | +/-0.05 % |
+| DC solution against the settled state | -0.000006 % | -0.000004 % | +0.000013 % | +/-0.05 % |
+| supply current with PD high | 0.0101 nA | | | 10 nA (tt) |
 
-The start-up is set by the reference: the extracted iref alone takes 81 to 91 ns at these corners
-(docs/iref.md); RD1 of the first read comes 150 ns after PD falls.
+The start-up is set by the reference: iref inside rcs settles faster than iref alone with its bench's
+load (docs/iref.md), and RD1 of the first read comes 150 ns after PD falls. The bench itself now takes
+fine time steps only where a settle is measured, and the old 5 ns step of the ramp read ramp_settle_ns
+2.3 to 2.8 ns short (a fixed 0.5 ns step agrees with the new deck within 0.06 ns, runs of the first
+layout).
 
 ### Layout
 
-Area 145,798 um^2 (iref 26,193 um^2 of it; the first layout, before the shielded channel, was 72,502 um^2). DRC and LVS clean in signoff; `make rules` no finding; `make klvs` "netlists match" for rcs (iref
-inside). The routing channel keeps the quiet analog nets (PG, PC, D, A, the units' and cascodes' drains)
-in rows of their own between VSS shield rows, away from the nets that switch in a read (review F21).
+Area 105,740 um^2 (iref 22,096 um^2 of it; 145,798 um^2 before the logic rows). DRC and LVS clean in
+signoff; `make rules` no finding; `make klvs` "netlists match" for rcs (iref inside). The routing channel
+keeps the quiet analog nets in rows of their own between VSS shield rows, away from the nets that switch
+in a read (review F21).
 
 ### Operating points, no mismatch (`make rcs-op`: the schematic with an ideal 27.4286 uA reference, BL at 0.55 V, RD2 high)
 

@@ -1,7 +1,7 @@
 # Review table
 
 The project's answer to each finding of the design review of the plan (rows R1 to R10, *Design review
-of the plan*, its table), to each case of the second review of the plan (cases C1 to C5, filed as
+of the plan*, its table; rows P1 to P3 and B1 to B5, its sections on the reference and the read source), to each case of the second review of the plan (cases C1 to C5, filed as
 an issue by a person; entered here, in the project's one review table, in our own words), and to each
 finding of the later review (rows D1 to D5, *Design review of the plan*, its later section). Each row
 names the test or run that answers it and its state: **open** (nothing answers it yet), **answered**
@@ -70,7 +70,23 @@ when the part is built.
 | F17 | The start-up of the extracted reference is slower than the schematic's (81 to 90 ns against 44 to 73 ns at three corners): the routing channel adds 66 fF to ST, 98 fF to ND and 210 fF to NGD. Three start-up designs were tried on the extracted netlist before one met 100 ns (docs/iref.md, design record) | row iref_startup, extracted | met, with 10 ns of room at slow_hot |
 | F18 | PD and TRIM<4:0> reach only gates inside iref, through long Metal3 to Metal5 routes; signoff does not run antenna rules | nothing yet | open: a driver at the level above (the macro) ties them; the macro's layout check must look at antennas |
 | F19 | A DC sweep in ngspice at its default reltol (1e-3) carries up to 0.055 % of error at points after the first: a stand-in's beta at 40 C read -5.770 % against -5.822 % by hand (tests/test_rcs.py, while the band-edge bench was a temperature sweep) | the read source's DC benches run at reltol 1e-4 and solve each step afresh (no continued sweep); the stand-in tests hold the band-edge figures to 0.005 % | answered |
-| F20 | The extracted rcs has 984 MOS devices, 597 of them dummies (every array's end dummies and dummy rows, the one-row logic arrays included). A DC solution from a .nodeset of the analog nodes took 87 to 129 Newton iterations (about 1.3 s), at 27 C often with gmin stepping (4 to 5 s); a trim sweep with the code changed continuously took 20,464 iterations (136 s). Signoff runs a planted fault's row with one job (`--only =spec -j 1`), so the mirror fault runs the ratio bench 120 times in a row | a .nodeset that also covers the logic in the state most steps leave it (about 35 iterations a solution); the trim from code 16 and an estimate (two or three solutions); the ratio bench kept to the trim and the corner, the extremes in their own bench (i2window); docs/ci-time.md section 10 | answered for the benches; open: the logic arrays' dummy rows cost a third of the devices and guard nothing that matches (kulref's rule check asks every array for them); not changed |
+| F20 | The extracted rcs has 984 MOS devices, 597 of them dummies (every array's end dummies and dummy rows, the one-row logic arrays included). A DC solution from a .nodeset of the analog nodes took 87 to 129 Newton iterations (about 1.3 s), at 27 C often with gmin stepping (4 to 5 s); a trim sweep with the code changed continuously took 20,464 iterations (136 s). Signoff runs a planted fault's row with one job (`--only =spec -j 1`), so the mirror fault runs the ratio bench 120 times in a row | a .nodeset that also covers the logic in the state most steps leave it (about 35 iterations a solution); the trim from code 16 and an estimate (two or three solutions); the ratio bench kept to the trim and the corner, the extremes in their own bench (i2window); docs/ci-time.md section 10 | answered: the logic is drawn in logic rows without dummies (row P3 below), and the rule check tells a logic row from a matched array |
 | F21 | The first rcs layout ran logic and analog tracks side by side in one routing channel: DK2B, which swings at every RD2 edge, coupled 40.6 fF into the gate line PG, and I2 took 33 ns to settle to 0.1 % after RD2 (extracted, three corners) | kulref/block.py channel(): groups of nets with rows of their own and VSS shield rows between groups and beside each quiet track (tests/test_block.py); the output logic rebuilt with RD straight into its first gate, placed beside the steering array and BL's port (docs/rcs.md, design record 11 to 13) | see docs/rcs.md, Results, rows rcs_rd2_settle and rcs_c_out |
 | F22 | iref's output (a cascoded sink) needs about 1.1 V: its current falls 0.05 % below about 1.2 V and 0.27 % at 0.9 V (125 C). A first cut of the read source held that node (D) at 0.88 V at ss, 3.0 V | the gate-line loop's level shifts (MA wide, MF in its own n-well) hold D at 1.49 to 2.58 V over five MOS corners, 3.0 to 3.6 V, -40 to 125 C (`make rcs-op`; tests/test_rcs.py holds D above 1.2 V at tt) | answered |
 | F23 | Inside iref, the channel tracks of IOUT and PD lie side by side: 7.15 fF between rcs's D and PD in the extraction | nothing: iref is signed off and PD moves only at power-up, before the start-up rows' window closes | stated |
+| F24 | iref's start-up at slow_hot moved from 88.8 to 95.9 ns when its logic went into logic rows (row iref_startup, limit 100 ns): the start-up node ST coupled 35 fF to KX, which rises as PD falls, in the first channel, and now 14 fF to PB and 20 fF to G1; the kick ends sooner and NG overshoots. With every coupling of ST moved to VSS (extracted netlist edited, slow_hot) it takes 104.9 ns | irefstart on the extracted layout in the `.ci/run` of 2531fd0; the edited netlist, one run by hand | open: the row is met with 4.1 ns of room, but the start-up's length is set in part by routing coupling; a kick of a designed length (a capacitor from KX to ST, or a weaker MNS) is not tried. Inside rcs the same reference settles in 97 ns against 150 ns |
+| F25 | With the extracted read source in place of the column stand-in's ideal one, every cell's peak current comes as RD2 falls: about 230 uA into BL for about 0.1 ns, BL up 16 mV, 200.29 uA through the cell at tt with I2 at 192.36 uA (four of sixteen cells over 200 uA at a 100 ps step) | the column stand-in with the extracted rcs (docs/column-standin-rcs.md) | open: `readpath:spec:column_peak_current*` will fail for any die with I2 above about 192 uA until the edge is cut (the BL switch's gate edge, a dummy switch, or the word line's timing), a job for the column issue; stated in that row's reason on signoff/pending |
+
+## Findings from the build: the reference, the read source and the hour of CI (P1 to P3, B1 to B5)
+
+| id | finding, in short | answered by | state |
+|---|---|---|---|
+| P1 | The trim's -30 % / +40 % in 5 bits with steps of 2 % or less is out of reach by arithmetic; the plan now asks for a range that covers twice the untrimmed spread (corners, extremes, mismatch) on each side | benches/iref.sp prints the untrimmed spread at code 16 (27 C, 3.3 V and the four extremes) and the die's range about code 16; row iref_trim_range (docs/iref.md, the trim's range) | unmet: least room -5.80 % at slow_hot (12 of 40 samples below 0) and -3.55 % at fast_cold (4), met at tt, sf and fs (`.ci/run` of 2531fd0); a linear 5-bit trim with steps of 2 % or less spans at most about -24 % / +23 %, so the reference's spread (-14.0 % to +13.0 %) must shrink. The row is a stretch row: the locked pending list holds no row for a failing new row, so the shortfall stands under brief:block:read_current_source |
+| P2 | Each simulated fault re-runs its row with one job: mirror_unit_missized took 942 s of wall time, `.ci/run` 3,501 s on 2 cores | the ratio bench cut to the trim and two fresh solutions at the corner (docs/rcs.md, Benches), the extracted rcs cut to 668 MOS (P3); docs/ci-time.md counts the fault as wall time | answered for the read source: the fault took 408 s in all (398 s for its 120 runs) and `.ci/run` 690 s on 8 cores (`.ci/run` of 2531fd0); 2 cores in docs/ci-time.md |
+| P3 | 757 of the 1,178 MOS devices of the extracted rcs were dummies, logic included | kulref/logic.py (logic rows, cells logic_n4 and logic_p6 in the primitives' sign-off), kulref/rules.py's logic rule (tests/test_rules.py, tests/test_logic.py); rcs and iref draw their logic, drivers, decoders, switches and the unmatched analog devices in logic rows | answered: 1,178 to 668 MOS (757 to 247 dummies) in `signoff extract signoff/readpath.toml rcs`, area 145,798 to 105,740 um^2, wiring on BL 16.4 to 12.7 fF, RD1 49.7 to 34.3 fF, RD2 39.9 to 28.1 fF; every rcs and iref row still met (F24 for iref_startup's room). Listed miss: a one-row mirror drawn with neither its dummies nor its ring reads as a logic row (tests/test_rules.py, xfail) |
+| B1 | The column bench cannot hold 8 s a run with the read source as drawn | the column stand-in with the extracted rcs at a 1 ns step, RD1 at PD + 150 ns, on 2 cores (docs/column-standin-rcs.md) | measured, open: 112 to 152 s a run (medians at three corners, a shared machine), about 15,900 core-s for 123 runs against 984 budgeted; a 2 ns step moves the high cells' margins by up to 0.5 mV, so 1 ns stays. The column bench must get about 16 times cheaper (docs/ci-time.md); also F25 |
+| B2 | The ratio bench's 2 s budget is out of reach with the levers named | ratio: the trim from code 16 in 2.0 to 2.6 solutions, two fresh solutions at the corner (a sweep from I2's state to I1's fell back to gmin stepping on this netlist), the trim's own solution as the corner's I2 at tt | measured: 2.5 to 3.2 s a run against 5.4 to 7.1 s (tt, extracted, two at once on cores 0 and 1), about 3.3 s a run with signoff's own work in the fault phase; the measured figure is the line's budget |
+| B3 | A bisection trim would delete the figures of three rows; the iref bench would still cost 2.2 s | benches/iref.sp: every code from six solutions, the chosen code and its neighbour solved, the extremes as 2-D sweeps; tests/test_iref.py holds the sum against a full 32-code solve in one sample at each of five corners (worst 0.053 % against a bound of 0.109 %) | answered: 1.6 to 1.9 s a run against 6.7 to 8.6 s; trim codes identical in 120 of 120 samples against the bench that solved every code. iref's and i2window's extremes are not the same solutions (different netlists and held codes), so each bench solves its own |
+| B4 | Counted whole, the specification would take about 94 minutes on 2 cores | docs/ci-time.md, the count | see docs/ci-time.md: the projected total and the benches that must get cheaper |
+| B5 | rcs would be 57,000 to 97,000 um^2 after its dummies go; 59 pJ a read before the sense amplifier, 261 pJ a power-up | signoff's rcs.area_um2; the datasheet (not built) | partly answered: rcs is 105,740 um^2 with the logic rows (the channel and its shields, not the dummies, hold most of it); the energy is unchanged (the source's currents are the same); the datasheet with the power-up energy comes with brief:view:datasheet |
+
