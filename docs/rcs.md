@@ -146,6 +146,28 @@ parsing the netlist takes about 2 ms a MOS device before any analysis (the kit's
 expands some 600 parameter lines an instance), about 1.4 s a run. tests/test_rcs.py holds every swept
 figure on the schematic against fresh solutions at the same points solved at 1e-6.
 
+rcsstart took about 4.5 minutes a run. It now sets each part's stimulus by `alter` on its sources (one
+parse; `reset` had also dropped the alters made before it, so part 2's I1 ran with BL at 0.55 V, not
+0.30 V), takes fine time steps only where a settle is measured (zero-amplitude pulses whose corners are
+breakpoints, tmax 2 ns elsewhere), reads the settled read at 360 ns instead of 560 ns, and starts the 10 us
+ramp with `uic`. On the first layout's extraction, same netlist, old deck against new (fixed fine steps
+as the reference):
+
+| figure | tt, old / new | slow_hot, old / new | fast_cold, old / new | reference, fine step (tt / slow_hot / fast_cold) |
+|---|---|---|---|---|
+| settle_i2_ns | 86.815 / 86.899 | 119.892 / 120.017 | 83.853 / 83.947 | 86.892 / 119.925 / 83.846 (0.05 ns) |
+| settle_i1_ns | 87.189 / 87.258 | 120.549 / 120.670 | 84.561 / 84.655 | |
+| rd2_settle_ns | 1.9979 / 2.0303 | 2.5343 / 2.5610 | 1.6557 / 1.6945 | 2.029 / 2.5619 / 1.6952 (0.05 ns) |
+| c_out_ff | 24.69 / 24.70 | 25.90 / 25.92 | 24.11 / 24.11 | |
+| ramp_settle_ns | 30.99 / 33.78 | 46.65 / 48.96 | 24.29 / 26.58 | 33.72 / 48.91 / 26.53 (0.5 ns) |
+| the percentage figures | within 0.0003 % | within 0.0003 % | within 0.0001 % | |
+| seconds a run (one core each) | 289 to 311 / 75 to 76 | 270 to 291 / 70 to 72 | 270 to 285 / 87 | |
+
+The settling times move by at most 0.13 ns (always later), rd2_settle_ns now agrees with the fine step
+within 0.002 ns, and ramp_settle_ns by 2.3 to 2.8 ns because the old 5 ns step read it short. A uniform
+tmax does not serve: at 1, 2 and 5 ns settle_i2_ns at tt reads 0.5, 1.7 and 7.9 ns short (Gear's
+damping), which is why the fine windows stay.
+
 Tests (tests/test_rcs.py): each bench run against behavioural stand-ins of the cell whose currents, time
 constants and capacitance are known (the nearer code with the nearer neighbour above and below, a walk
 longer than the estimate in both directions, a code held at once within 0.4 % (also where a neighbour
