@@ -13,6 +13,7 @@ were idle or nearly so, "a run" is one ngspice run of one sample.
 | 6c15b19 | 8 | 1,973 | 784 / 942 | 942 s | the same |
 | 2531fd0 | 8 | **690** | 239 / 408 | 10 s build, 398 s for its 120 runs | the same |
 | 2531fd0 | 2 | **1,294** | 850 / 397 | 10 s build, 387 s for its 120 runs | the same |
+| 0c810b1 | 8 | **681** | 232 / 406 | | the same (the decks and cells of 2531fd0; documents and one deck comment since) |
 
 Both runs of 2531fd0 were on clean clones with an empty HOME. make test runs `make rules`, then the read
 path's sign-off beside pytest and the primitives' sign-off at nice 19 (the Makefile's test target). On 2
