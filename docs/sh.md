@@ -1,0 +1,99 @@
+# sh: the sample switch and hold capacitor
+
+Cell `sh` (cells/sh/sh.spice, cells/sh/layout.py) samples the bitline at the end of read 1 onto C1 and
+holds it for the sense amplifier while read 2 runs (architecture section 6.2). C1 is a cap_cmim array
+from kulref, and the switch SLT1 is sampled on its bottom plate.
+
+| pin | direction | what |
+|---|---|---|
+| BL | analog | the bitline |
+| C1 | analog out | the hold node, C1's top plate, to the sense amplifier's V_C1 input |
+| S1 | in, 3.3 V logic | high: SLT1 closed, C1 follows BL; falling: C1 holds |
+| RD2 | in, 3.3 V logic | the read-2 enable of the read source; here it closes the bottom-plate switch again (below) |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+
+RD2 is the same pin as the read source's, so the macro adds no pin for it: the bottom-plate switch must
+close again after the top switch has opened and before the latch, and the sequencer already raises RD2
+at least half a clock after S1 falls (architecture section 6.5).
+
+## Topology
+
+| part | devices | why |
+|---|---|---|
+| C1 | 4 cap_cmim units of 7 um x 7 um (298.5 fF at tt), 2 x 2 in a ring of dummies; top plates on C1, bottom plates on BP | the hold error's varying part scales with 1 / C1; 200 fF leaves 0.37 mV 3 sigma at fast_cold (table below) |
+| top switch MT | sg13_hv_nmos W 4 um (2 fingers), L 0.45 um, BL to C1 | R_on 636 ohm at slow_hot (docs/analysis.md section 4.3) |
+| bottom-plate switch MB | sg13_hv_nmos W 1 um, L 0.45 um, BP to VSS | opens first, so that MT's charge finds C1 floating and goes to BL |
+| MT's gate GT | S1 through two inverters; the second pulls down through W 0.3 um, L 2 um | GT falls in about 1 ns, so most of MT's channel charge leaves through BL; below 1.2 V 1.11 ns after S1 at slow_hot |
+| MB's gate GB | S1 or RD2 (a NOR and an inverter) | MB opens at S1, closes again at RD2 |
+| sense amplifier input stand-in | sg13_hv_pmos W 2 um, L 1 um, gate on C1, source, drain and body on VDD | the load the amplifier will put on C1 until it is built |
+
+A read runs as follows. While S1 is high both switches conduct and C1 follows BL through MT and MB
+in series. When S1 falls, GB falls within 0.2 to 0.35 ns and MB opens, so C1's bottom plate floats and
+its charge is fixed. GT falls about 0.5 ns later, slowly, and MT opens. With the bottom plate floating,
+the hold node has only its own parasitic capacitance (and the series C1 and BP's), so nearly all of MT's
+channel charge goes back to BL, and the little that lands on C1 moves both plates together. When RD2
+rises, MB closes and BP returns to VSS. C1 then holds V_BL at the instant MB opened, less MB's own
+charge injection, which is what is left in the hold error.
+
+The plain bottom-plate form, with BP left floating up to the latch, does not work here. The sense
+amplifier reads C1's top plate against VSS, and with BP floating the top plate has almost no
+capacitance to VSS, so MT's injection moves it by hundreds of mV (candidate c below). Closing MB again
+restores C1 as a capacitor to VSS.
+
+## Candidates
+
+One bitline each (the slowest cell's 4.07 kohm in read 1, 196 fF), C1 200 fF, ideal gate drives with
+0.1 ns edges, tt, no mismatch. Hold error = V_C1 11 ns after S1 falls less V_BL as S1 falls. From
+benches/own/sh_candidates.sp (ngspice, tt, V_BL 0.382 V).
+
+| candidate | hold error (mV), no mismatch | mean (mV), 24 samples | 3 sigma (mV), 24 samples |
+|---|---|---|---|
+| a: one 4 um switch | -55.40 | -55.457 | 0.720 |
+| b: a 4 um switch and a 2 um dummy on C1 | +3.44 | +3.360 | 1.316 |
+| c: a 1 um bottom-plate switch opening first, BP left floating | -310.25 | -310.174 | 6.474 |
+| d: as c, MB closing again 1 ns after MT opens | -13.85 | -13.821 | 0.548 |
+| e: one 1 um switch | -14.79 | -14.746 | 0.232 |
+
+The samples columns come from `python3 scripts/sh_mismatch.py --samples 24 --jobs 3 --candidates` (the
+same deck with the kit's mismatch libraries, seeds 1 to 24). The half-size dummy (b) removes most of the
+mean, but the main switch's and the dummy's injections vary independently, so the varying part adds
+up. The small switch alone (e) varies least, but its 2.7 kohm at slow_hot slows read 1 by about 4 ns
+and its charge depends on V_BL, so it differs from cell to cell. The hold error's varying part must
+stay under 0.3 mV 3 sigma (architecture section 7), so d it is, with the slow edge on MT and the larger
+C1 of the next table.
+
+## Mismatch
+
+`python3 scripts/sh_mismatch.py --samples 24 --jobs 3` (benches/own/sh_hold.sp: cells/sh on the ideal
+bitline above with the drawn drivers and the amplifier stand-in, the kit's mismatch libraries, seeds 1 to
+24, schematic). The 3 sigma here is about the mean, the figure the project row gates.
+
+| variant | corner | hold error mean (mV) | 3 sigma (mV) | MB off after S1 (ns) | MT's gate below 1.2 V (ns) | MB on after S1 (ns) |
+|---|---|---|---|---|---|---|
+| as drawn | tt | +0.786 | 0.200 | 0.25 | 0.76 | 2.20 |
+| as drawn | slow_hot | -0.368 | 0.154 | 0.34 | 1.11 | 2.26 |
+| as drawn | fast_cold | +1.440 | 0.255 | 0.19 | 0.54 | 2.16 |
+| C1 of 200 fF | tt | +1.175 | 0.295 | | | |
+| C1 of 200 fF | slow_hot | +0.586 | 0.235 | | | |
+| C1 of 200 fF | fast_cold | +1.739 | 0.370 | | | |
+| MT without mismatch | tt / slow_hot / fast_cold | | 0.192 / 0.143 / 0.246 | | | |
+| MB without mismatch | tt / slow_hot / fast_cold | | 0.140 / 0.118 / 0.180 | | | |
+
+MB's injection is the larger part of what varies, MT's the smaller. A weaker pull-down for GT (L 3 um)
+did not lower the 3 sigma at fast_cold (0.270 mV in 24 samples) and moved the mean up by 1.4 mV, so L
+2 um stays.
+
+## What C1 costs
+
+C1 loads the bitline through read 1, so it sets read 1's length: the settling ODE gives 17.42 ns to
+0.1 % at slow_hot for 300 fF against 12.96 ns for 200 fF (docs/analysis.md section 4.4, the slowest
+cell, MT 4 um, MB 1 um). The divider bench, with the cell as a plain 4.07 kohm resistor (the MTJ's
+differential resistance is lower), needs 20 ns: -0.095 % at 20 ns, -0.134 % at 19 ns (slow_hot,
+schematic). The bench therefore runs read 1 for 20 ns. By the phase count of docs/analysis.md section
+4.5 the read then takes about 37 ns of the 40 ns allowed, so the sequencer's issue will recount the
+phases from the macro's own settling.
+
+## Results
+
+The divider bench (benches/divider.sp) drives sh as in a read and prints its figures beside the
+divider's; docs/div.md has the bench and the rows' figures.
