@@ -1,6 +1,6 @@
 """The sections of docs/analysis.md that need ngspice: R_T of the access device over corners, the
 BSEL table of both cells in beta and in the mirror's units, the bitline and the read-time budget,
-and the error budget of each band. Called by `python3 -m kulref.analysis --report FILE`.
+the error budget of each band and the divider study. Called by `python3 -m kulref.analysis --report FILE`.
 """
 
 from . import access, bsel, budget
@@ -202,9 +202,10 @@ def budget_figures(rows):
 
 
 def spice_sections():
-    """(sections 2 to 5 of docs/analysis.md as one string, {name: value} of the bitline and the
-    budget as `python3 -m kulref.analysis` prints them). Runs the R_T sweep and the bitline's decks."""
-    from . import bitline
+    """(sections 2 to 6 of docs/analysis.md as one string, {name: value} of the bitline, the budget
+    and the divider study as `python3 -m kulref.analysis` prints them). Runs the R_T sweep, the
+    bitline's decks and the divider's."""
+    from . import bitline, divider
     tables = access.sweep_corners()
     out = rt_section(tables)
     text, (bands, grid, plan), figures = bsel_section(tables)
@@ -213,6 +214,9 @@ def spice_sections():
     out += bl_text
     rows = budget_rows(bsel.DESIGN, grid, bands, plan, residue)
     out += budget_section(rows)
+    div_text, divf = divider.report_section(rt_tables=tables, budget_rows=rows)
+    out += div_text
     figures.update({f"bl_{k}" if not k.startswith("bl_") else k: v for k, v in blf.items()})
     figures.update(budget_figures(rows))
+    figures.update({f"div_{k}": v for k, v in divf.items()})
     return "\n".join(out) + "\n", figures
