@@ -1248,7 +1248,7 @@ def report(st, f, budget_rows=None, number=6, command="kulref.analysis.divider.r
     if meets:
         u = meets[0]
         op = st["options"][u]
-        out += ["", f"{u} units a group are the fewest that meet the {ALPHA_TARGET_PCT:g} % target. They need read 2 at "
+        out += ["", f"Groups of {u} units are the fewest that meet the {ALPHA_TARGET_PCT:g} % target. They need read 2 at "
                 f"{ns(op['study']['slow_hot']['read2_seq_s'])} ns, "
                 f"{(op['study']['slow_hot']['read2_seq_s'] - READ2) * 1e9:.1f} ns more than the planned timing, "
                 f"and {op['area'] - o['area']:.0f} um^2 more than {div.units} units."]
