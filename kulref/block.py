@@ -24,6 +24,14 @@ kept apart (apart=) has an empty row on both sides of its track, for less capaci
 neighbours. place(flip=True) mirrors a block above the channel top to bottom, so that an array's
 pins (at its trunks' top ends) face the channel.
 
+A cap array draws on Metal5 (its bottom plane lies under its buses too) and the top metals, so no
+riser may cross it: place_caparray() drops each of its ports, at an x the caller chooses, from the
+port's own shape straight out past the array's edge that faces the channel, on the first of Metal5,
+Metal4 and TopMetal1 that holds the port's net there and stays clear of the array's other nets, and
+ends the drop in a tap (Metal5 above the channel, where the riser starts without a stack; Metal3
+below). A drop that would come too close to another net, or that finds no shape of its net, is
+refused, so that a bus on the array's far side must be turned to the channel (flip=True).
+
 flatten() then makes the block one cell: the primitives' own labels and pin shapes go, so that after
 Magic flattens the layout no net is named or joined by a label other than the block's ports.
 Coordinates in nm.
@@ -34,7 +42,7 @@ import dataclasses
 import klayout.db as db
 
 from . import route, tech
-from .devices import ParameterError
+from .devices import ParameterError, nm
 
 RISER_W = 400        # Metal3 and Metal5 risers, Metal4 tracks (as array.TRUNK_W)
 RISER_PITCH = 800    # least distance in x between two risers of one side (as array.TRUNK_PITCH)
@@ -178,6 +186,193 @@ def place_block(top, cell, x, y, side, nets=None, order=None):
     return Block(inst, db.Box(x, cell_box.bottom, cell_box.right, cell_box.top), cell_box, placed, [part])
 
 
+# a cap array's drops
+DROP_METALS = ("Metal5", "Metal4", "TopMetal1")   # tried in this order at a drop's x
+DROP_W = {"Metal4": RISER_W, "Metal5": RISER_W, "TopMetal1": nm(tech.rule("TM1_a"))}
+# from a drop to the array's other nets: on Metal4 and Metal5 the wide-metal space (Mn.f), since the
+# array's plane is wider than 10 um; between two drops, whose shapes are narrow, Mn.b and TM1.b
+ARRAY_SPACE = {"Metal3": nm(tech.rule("Mn_f")), "Metal4": nm(tech.rule("Mn_f")), "Metal5": nm(tech.rule("Mn_f")),
+               "TopMetal1": nm(tech.rule("TM1_b"))}
+DROP_SPACE = {"Metal3": nm(tech.rule("Mn_b")), "Metal4": nm(tech.rule("Mn_b")), "Metal5": nm(tech.rule("Mn_b")),
+              "TopMetal1": nm(tech.rule("TM1_b"))}
+MIM_TO_TM1 = nm(tech.rule("Mim_e"))
+TV1, TV1_IN_M5, TV1_IN_TM1 = nm(tech.rule("TV1_a")), nm(tech.rule("TV1_c")), nm(tech.rule("TV1_d"))
+LANDING = TV1 + 2 * TV1_IN_M5                      # the Metal5 pad under a drop's TopVia1
+DROP_DEPTH = ARRAY_SPACE["Metal5"] + LANDING // 2  # from the array's edge to its taps
+STACK_PAD = (int((route.MN_AREA ** 0.5) * 1000) // 10 + 1) * 10   # a lone via pad of the least area (Mn.d)
+CAP_CHAIN = ("Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+
+
+def _cap_ports(cell):
+    """{port: (metal, label point)} of the labels in `cell` itself; a label on a metal that no drop
+    starts from is refused."""
+    layout = cell.layout()
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        text = layout.find_layer(*tech.layer(f"{metal}.text"))
+        if text is None:
+            continue
+        for s in cell.shapes(text).each():
+            if not s.is_text():
+                continue
+            if metal not in DROP_METALS:
+                raise ParameterError(f"cell {cell.name}: pin {s.text.string} on {metal}; a cap array's ports "
+                                     f"are dropped from {', '.join(DROP_METALS)}")
+            found.setdefault(s.text.string, (metal, db.Point(s.text.x, s.text.y)))
+    if not found:
+        raise ParameterError(f"cell {cell.name}: no pin on {', '.join(DROP_METALS)} to drop")
+    return found
+
+
+def _cap_regions(cell, ports):
+    """({port: {metal: its net's shapes}}, {metal: every shape}, MIM) of the array in its own frame, by
+    KLayout's netlist extraction over Metal4 .. TopMetal2."""
+    layout = cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    chain = {}
+    for name in CAP_CHAIN:
+        index = layout.find_layer(*tech.layer(name))
+        chain[name] = l2n.make_layer(index, name) if index is not None else l2n.make_layer(name)
+    layers = list(chain.values())
+    for a, b in zip(layers, layers[1:]):
+        l2n.connect(a)
+        l2n.connect(a, b)
+    l2n.connect(layers[-1])
+    l2n.extract_netlist()
+    own = {}
+    for port, (metal, point) in ports.items():
+        net = l2n.probe_net(chain[metal], point)
+        if net is None:
+            raise ParameterError(f"cell {cell.name}: pin {port}'s label lies on no {metal} shape")
+        own[port] = {m: l2n.shapes_of_net(net, chain[m], True).merged() for m in DROP_METALS}
+    every = {}
+    for m in ("Metal3",) + DROP_METALS:
+        index = layout.find_layer(*tech.layer(m))
+        every[m] = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    index = layout.find_layer(*tech.layer("MIM"))
+    mim = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    return own, every, mim
+
+
+def _square(layer, x, y, side):
+    return (layer, db.Box(x - side // 2, y - side // 2, x + side - side // 2, y + side - side // 2))
+
+
+def _drop(port, px, own, foreign, mim, box, side):
+    """One port's drop at x = px: ([(layer, box)], tap level, tap y). A tongue on the first metal of
+    DROP_METALS that holds the port's net at px, from that net's edge nearest the channel out to the
+    taps' line DROP_DEPTH beyond the array's edge, then vias to the channel's riser metal."""
+    out = -1 if side == "above" else 1
+    edge = box.bottom if side == "above" else box.top
+    y = edge + out * DROP_DEPTH
+    reasons = []
+    for metal in DROP_METALS:
+        half = DROP_W[metal] // 2
+        strip = own[metal] & db.Region(db.Box(px - half, box.bottom - 1, px + half, box.top + 1))
+        if strip.is_empty():
+            continue
+        yc = strip.bbox().bottom if side == "above" else strip.bbox().top
+        seam = db.Box(px - half, yc, px + half, yc - out * 10)
+        if not (db.Region(seam) - own[metal]).is_empty():
+            reasons.append(f"its {metal} at x = {px} is narrower than the {2 * half} nm drop")
+            continue
+        reach = y + out * (TV1 // 2 + TV1_IN_TM1 if metal == "TopMetal1" else half)
+        shapes = [(metal, db.Box(px - half, min(yc, reach), px + half, max(yc, reach)))]
+        if metal == "TopMetal1":
+            shapes += [_square("TopVia1", px, y, TV1), _square("Metal5", px, y, LANDING)]
+        if side == "below" and metal != "Metal4":
+            shapes += [_square("Via4", px, y, route.VIA), _square("Metal4", px, y, STACK_PAD)]
+        if side == "below":
+            shapes += [_square("Via3", px, y, route.VIA), _square("Metal3", px, y, STACK_PAD)]
+        elif metal == "Metal4":
+            shapes += [_square("Via4", px, y, route.VIA), _square("Metal5", px, y, STACK_PAD)]
+        near = [m for m, b in shapes if m in ARRAY_SPACE
+                and not (db.Region(b).sized(ARRAY_SPACE[m] - 1) & foreign[m]).is_empty()]
+        if near:
+            reasons.append(f"its {metal} drop at x = {px} comes within {ARRAY_SPACE[near[0]]} nm of another "
+                           f"net's {near[0]}")
+            continue
+        tongue = db.Region(shapes[0][1])
+        if metal == "TopMetal1" and not (tongue.sized(MIM_TO_TM1 - 1) & (mim - own[metal])).is_empty():
+            reasons.append(f"its TopMetal1 drop at x = {px} comes within {MIM_TO_TM1} nm of a MIM it does not cover")
+            continue
+        return shapes, (5 if side == "above" else 3), y
+    raise ParameterError(f"port {port}: no drop to the channel at x = {px}: "
+                         + ("; ".join(reasons) if reasons else f"no shape of it on {', '.join(DROP_METALS)} there"))
+
+
+def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
+    """Insert a cap array `cell` (kulref.caparray: its ports pinned on TopMetal1, BOT's net its Metal5
+    plane) into `top` to stand `side` ('below' or 'above') the channel, the lower-left corner of its
+    box at (x, y) (nm); returns a Block whose taps lie DROP_DEPTH beyond the array's edge that faces
+    the channel.
+
+    Each port is dropped at its own x (at: {net: x in nm}, the nets as renamed; default the x of the
+    port's label): a tongue, RISER_W wide on Metal5 or Metal4, TM1.a wide on TopMetal1, leaves the
+    port's net at its edge nearest the channel, on the first of DROP_METALS that the net has at that x,
+    and runs straight out past the array; a TopMetal1 tongue ends in a TopVia1 on a Metal5 landing.
+    Above the channel the tap is on that Metal5 (the riser starts there); below, a Via4 and a Via3 take
+    it down to Metal3. A drop is refused where it would come within the layer's space of another net
+    of the array (on Metal4 and Metal5 the wide-metal space Mn.f) or of another drop, or within MIM.e
+    of a MIM that it does not cover, and where the port's net has no shape at its x. So a bus on the
+    array's far side cannot be dropped: place the array with the buses to be dropped facing the
+    channel (flip=True mirrors it top to bottom, as place() does). nets: the ports renamed to the nets
+    they join ({"BOT": "BP"})."""
+    if side not in ("below", "above"):
+        raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
+    if cell.cell_index() == top.cell_index():
+        raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
+    box = cell.bbox()
+    if box.empty():
+        raise ParameterError(f"cell {cell.name}: nothing drawn to place")
+    ports, nets = _cap_ports(cell), dict(nets or {})
+    for pin in nets:
+        if pin not in ports:
+            raise ParameterError(f"cell {cell.name}: no pin {pin!r} to rename (pins: {', '.join(ports)})")
+    named = {nets.get(p, p): p for p in ports}
+    if len(named) != len(ports):
+        raise ParameterError(f"nets {nets!r}: two ports of {cell.name} renamed to one net")
+    at = dict(at or {})
+    for net, px in at.items():
+        if net not in named:
+            raise ParameterError(f"at: {net!r} is no port of {cell.name} (as renamed: {', '.join(named)})")
+        if not isinstance(px, int) or isinstance(px, bool):
+            raise ParameterError(f"at[{net!r}] = {px!r}: an x in nm")
+
+    t = db.Trans(db.Trans.M0, x - box.left, y + box.top) if flip else db.Trans(x - box.left, y - box.bottom)
+    placed = box.transformed(t)
+    own, every, mim = _cap_regions(cell, ports)
+    every = {m: r.transformed(t) for m, r in every.items()}
+    mim = mim.transformed(t)
+    drops = {}
+    for net, port in named.items():
+        mine = {m: r.transformed(t) for m, r in own[port].items()}
+        foreign = {m: every[m] - mine.get(m, db.Region()) for m in every}
+        px = at.get(net, (t * ports[port][1]).x)
+        drops[net] = (px,) + _drop(port, px, mine, foreign, mim, placed, side)
+    xs = sorted((d[0], net) for net, d in drops.items())
+    for (xa, a), (xb, b) in zip(xs, xs[1:]):
+        if xb - xa < RISER_PITCH:
+            raise ParameterError(f"drops of {a} and {b}: {xb - xa} nm apart (at least {RISER_PITCH})")
+    for a, (_, shapes_a, _, _) in drops.items():
+        for b, (_, shapes_b, _, _) in drops.items():
+            for layer, box_a in (s for s in shapes_a if a < b and s[0] in DROP_SPACE):
+                for _, box_b in (s for s in shapes_b if s[0] == layer):
+                    if not (db.Region(box_a).sized(DROP_SPACE[layer] - 1) & db.Region(box_b)).is_empty():
+                        raise ParameterError(f"drops of {a} and {b}: within {DROP_SPACE[layer]} nm on {layer}")
+
+    cut = top.layout().create_cell(f"{cell.name}_drops")   # its own cell, so that the drops move with the array
+    span, taps_at, half = db.Box(placed), {}, RISER_W // 2
+    for net, (px, shapes, level, ty) in drops.items():
+        for layer, b in shapes:
+            route.rect(cut, layer, b.left, b.bottom, b.right, b.top)
+            span += b
+        taps_at[net] = [(level, db.Box(px - half, ty - half, px + half, ty + half))]
+    inst = top.insert(db.CellInstArray(cell.cell_index(), t))
+    part = top.insert(db.CellInstArray(cut.cell_index(), db.Trans()))
+    return Block(inst, span, placed, taps_at, [part])
+
+
 def flatten(top):
     """Flatten the placed primitives into `top` (one level: the kit's device cells stay cells), less
     every label and pin shape of theirs; the labels of `top` itself (its ports) stay."""
@@ -192,8 +387,8 @@ def flatten(top):
 
 
 def taps(block, side):
-    """The block's pins as channel taps (net, metal level, x, y): every pin on Metal2 or Metal3 at its
-    centre; the ring's net (Metal1) at the ring's corner on the channel's side ('below' the channel:
+    """The block's pins as channel taps (net, metal level, x, y): every pin on Metal2, Metal3 or (a cap
+    array's drops above the channel) Metal5 at its centre; the ring's net (Metal1) at the ring's corner on the channel's side ('below' the channel:
     the top left corner; 'above': the bottom left)."""
     if side not in ("below", "above"):
         raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
@@ -210,12 +405,19 @@ def taps(block, side):
     return out
 
 
+TAP_LEVELS = {"below": (1, 2, 3), "above": (1, 2, 3, 5)}   # a Metal5 tap above is its riser's own top
+
+
 def _check_taps(side_taps):
     for side, ts in side_taps.items():
+        levels = TAP_LEVELS.get(side)
+        if levels is None:
+            raise ParameterError(f"taps {side!r}: 'below' or 'above' the channel")
         for t in ts:
             if (not isinstance(t, tuple) or len(t) != 4 or not isinstance(t[0], str) or not t[0]
-                    or t[1] not in (1, 2, 3) or not all(isinstance(v, int) for v in t[2:])):
-                raise ParameterError(f"tap {t!r}: a (net, metal level 1..3, x, y) tuple in nm")
+                    or t[1] not in levels or not all(isinstance(v, int) for v in t[2:])):
+                raise ParameterError(f"tap {t!r} {side} the channel: a (net, metal level "
+                                     f"{', '.join(map(str, levels))}, x, y) tuple in nm")
         mine = sorted(ts, key=lambda t: t[2])
         for a, b in zip(mine, mine[1:]):
             if b[2] - a[2] < RISER_PITCH and not (a[0] == b[0] and a[2] == b[2]):
@@ -377,7 +579,8 @@ def channel(cell, lower, upper, ports=(), internal=(), gap=1000, left=None, grou
         route.via(cell, 3, x, ty)
     for net, level, x, y in side_taps["above"]:   # up to Metal5, a Metal5 riser, a Via4 onto the track
         ty = track_y[net]
-        route.stack(cell, x, y, 5, bottom=level)
+        if level < 5:
+            route.stack(cell, x, y, 5, bottom=level)
         route.rect(cell, "Metal5", x - half, ty - half, x + half, y + half)
         route.via(cell, 4, x, ty)
     x0, x1 = min(lo for lo, _ in spans.values()), max(hi for _, hi in spans.values())

@@ -5,7 +5,7 @@ garbled or missing input."""
 import klayout.db as db
 import pytest
 
-from kulref import array, block, resstring, route, rules, tech
+from kulref import array, block, caparray, logic, resstring, route, rules, tech
 from kulref.devices import ParameterError
 
 
@@ -353,3 +353,145 @@ def test_flipped_block_pins_face_the_channel(tmp_path):
     route.write(layout, top, tmp_path / "top.gds")
     found, errors = rules.check_file(tmp_path / "top.gds")
     assert found == [] and errors == []
+
+
+# ---- place_caparray: a cap array's ports dropped from its buses and plane to taps outside it ----
+
+def nets_to_top(layout, top):
+    """As nets_of, through Via4, TopVia1 and TopMetal1 too: levels 1..5, and 6 for TopMetal1."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+    chain = [l2n.make_layer(layout.layer(*tech.layer(n)), n) for n in names]
+    for a, b in zip(chain, chain[1:]):
+        l2n.connect(a)
+        l2n.connect(a, b)
+    l2n.connect(chain[-1])
+    l2n.extract_netlist()
+
+    def net(level, point):
+        n = l2n.probe_net(chain[2 * (level - 1)], point)
+        return None if n is None else n.cluster_id
+    return net
+
+
+def small_array(layout, name="cap"):
+    return caparray.caparray(layout, name, [("C", 4)], unit_w=3.0, unit_l=3.0, rows=2, cols=2)
+
+
+def label(cell, text):
+    layout = cell.layout()
+    return next(s.text.position() for s in cell.shapes(layout.layer(*tech.layer("TopMetal1.text"))).each()
+                if s.text.string == text)
+
+
+def bus_x(cell):
+    """The x (in the cell's frame) of the middle of C's bus."""
+    return label(cell, "C").x
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_caparray_ports_reach_their_tracks(tmp_path, side):
+    layout = tech.new_layout()
+    cap = small_array(layout)
+    row = logic.row(layout, "row", "nmosHV", [("G", "C", "B", 1.0, 0.5)], tap_net="VSS", order=["C", "B", "G"])
+    top = layout.create_cell("top")
+    if side == "above":
+        lower = [block.place(top, row, 0, -row.bbox().height())]
+        trunk = {net: ps[0][1].center().x for net, ps in lower[0].pins.items()}
+        x = trunk["C"] - (bus_x(cap) - cap.bbox().left)
+        upper = [block.place_caparray(top, cap, x, 0, side, {"BOT": "B"}, at={"C": trunk["C"], "B": trunk["B"]},
+                                      flip=True)]
+        arrays = upper
+    else:
+        upper = [block.place(top, row, 0, 0, flip=True)]
+        trunk = {net: ps[0][1].center().x for net, ps in upper[0].pins.items()}
+        x = trunk["C"] - (bus_x(cap) - cap.bbox().left)
+        lower = [block.place_caparray(top, cap, x, -cap.bbox().height() - 5000, side, {"BOT": "B"},
+                                      at={"C": trunk["C"], "B": trunk["B"]})]
+        arrays = lower
+    placed = arrays[0]
+    assert sorted(placed.pins) == ["B", "C"]
+    assert {lv for ps in placed.pins.values() for lv, _ in ps} == ({5} if side == "above" else {3})
+    edge = placed.ring.bottom if side == "above" else placed.ring.top
+    for ps in placed.pins.values():     # every tap DROP_DEPTH outside the array's edge facing the channel
+        assert abs(ps[0][1].center().y - edge) == block.DROP_DEPTH
+    block.channel(top, lower, upper, ports=["G", "VSS"])
+    at_c, at_bot = (placed.inst.trans * label(cap, name) for name in ("C", "BOT"))
+    block.flatten(top)
+    net = nets_to_top(layout, top)
+    row_block = lower[0] if side == "above" else upper[0]
+    c, b = net(6, at_c), net(6, at_bot)
+    assert None not in (c, b) and c != b
+    assert c == net(3, row_block.pins["C"][0][1].center())
+    assert b == net(3, row_block.pins["B"][0][1].center())
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []
+
+
+def test_caparray_drops_at_the_pitch_pass_and_just_closer_fail():
+    layout = tech.new_layout()
+    cap = small_array(layout)
+    xc = bus_x(cap) - cap.bbox().left
+    placed = block.place_caparray(layout.create_cell("top"), cap, 0, 0, "above", at={"C": xc, "BOT": xc + block.RISER_PITCH},
+                                  flip=True)
+    assert placed.pins["BOT"][0][1].center().x - placed.pins["C"][0][1].center().x == block.RISER_PITCH
+    with pytest.raises(ParameterError, match="apart"):
+        block.place_caparray(layout.create_cell("top2"), cap, 0, 0, "above",
+                             at={"C": xc, "BOT": xc + block.RISER_PITCH - 10}, flip=True)
+
+
+def test_place_caparray_refuses():
+    layout = tech.new_layout()
+    cap = small_array(layout)
+    top = layout.create_cell("top")
+    xc = bus_x(cap) - cap.bbox().left
+    with pytest.raises(ParameterError, match="side"):
+        block.place_caparray(top, cap, 0, 0, "left")
+    with pytest.raises(ParameterError, match="itself"):
+        block.place_caparray(top, top, 0, 0, "above")
+    with pytest.raises(ParameterError, match="nothing drawn"):
+        block.place_caparray(top, layout.create_cell("empty"), 0, 0, "above")
+    with pytest.raises(ParameterError, match="no pin"):
+        block.place_caparray(top, cap, 0, 0, "above", {"MID": "X"})
+    with pytest.raises(ParameterError, match="one net"):
+        block.place_caparray(top, cap, 0, 0, "above", {"BOT": "C"})
+    with pytest.raises(ParameterError, match="no port"):
+        block.place_caparray(top, cap, 0, 0, "above", at={"X": 0}, flip=True)
+    with pytest.raises(ParameterError, match="an x in nm"):
+        block.place_caparray(top, cap, 0, 0, "above", at={"C": 1.5}, flip=True)
+    with pytest.raises(ParameterError, match="dropped from"):     # a logic row: pins on Metal3
+        block.place_caparray(top, logic.row(layout, "row", "nmosHV", [("G", "D", "S", 1.0, 0.5)], "VSS"), 0, 0, "above")
+    # C's bus faces away from the channel unless flipped: its drop would cross the dummy ring
+    with pytest.raises(ParameterError, match="port C: no drop.*another net's TopMetal1"):
+        block.place_caparray(top, cap, 0, 0, "above", at={"C": xc, "BOT": xc + 2000})
+    # off the bus: C has no shape there
+    with pytest.raises(ParameterError, match="port C: no drop.*no shape"):
+        block.place_caparray(top, cap, 0, 0, "above", at={"C": 100, "BOT": xc}, flip=True)
+    # half over the bus's end
+    bus = next(s.box for s in cap.shapes(layout.layer(*tech.layer("TopMetal1.pin"))).each()
+               if s.box.contains(label(cap, "C")))
+    with pytest.raises(ParameterError, match="narrower"):
+        block.place_caparray(top, cap, 0, 0, "above", at={"C": bus.right - cap.bbox().left, "BOT": xc}, flip=True)
+
+
+def test_caparray_far_bus_refused_near_bus_dropped():
+    """A two-group array: the first group's bus lies above it, the second's below; from above the
+    channel only the bus facing it drops."""
+    layout = tech.new_layout()
+    two = caparray.caparray(layout, "two", [("A", 2), ("B", 2)], unit_w=3.0, unit_l=3.0, rows=1, cols=4)
+    at = {name: label(two, name).x - two.bbox().left for name in ("A", "B", "BOT")}
+    at["A"] -= block.DROP_W["TopMetal1"]            # the two TopMetal1 drops a space apart
+    at["B"] += block.DROP_W["TopMetal1"]
+    with pytest.raises(ParameterError, match="port A: no drop.*another net's TopMetal1"):
+        block.place_caparray(layout.create_cell("top"), two, 0, 0, "above", at=at)
+    with pytest.raises(ParameterError, match="port B: no drop.*another net's TopMetal1"):
+        block.place_caparray(layout.create_cell("top2"), two, 0, 0, "above", at=at, flip=True)
+
+
+def test_tap_on_metal5_only_above():
+    block.plan({"below": [("A", 3, 0, -5000)], "above": [("A", 5, 0, 5000)]})
+    with pytest.raises(ParameterError, match="below"):
+        block.plan({"below": [("A", 5, 0, -5000)], "above": [("A", 3, 0, 5000)]})
+    with pytest.raises(ParameterError, match="above"):
+        block.plan({"below": [("A", 3, 0, -5000)], "above": [("A", 4, 0, 5000)]})
