@@ -19,6 +19,13 @@ Wiring (coordinates in nm, the PCell's MIM of unit_w x unit_l at its origin):
   group's bus, a TopMetal1 bar outside the ring: the first group's above, the second's below, further
   groups alternately further out (TopMetal2 crosses the nearer buses). Every bus spans all the active
   columns, so the buses are alike; each carries its group's pin (TopMetal1). BOT's pin is on the left tie.
+
+With common_top the plates swap roles: every active top plate hops up to one bus (the port common_top),
+and each active column's bottom plate is a Metal5 island of its own, widened on the right to a column
+of Via4 (MIM.c + M5.b off every MIM) onto a Metal4 strip. The first group's strips run up, the second's
+down, to a Metal4 feed in the margin between the dummy row's MIMs and the islands, under the dummies'
+Metal5; each feed leaves the array on the left to its group's pin (Metal4). The dummies' Metal5 is one
+plane round the islands, a Metal5 space from them, tied to the dummies' top plates as before (BOT).
 """
 
 import math
@@ -46,6 +53,16 @@ PAD = max(TM1_MIN, TV2 + 2 * TV2_IN_TM1)       # least TopMetal1 around a plate:
 HOP = max(TM2_MIN, TV2 + 2 * TV2_IN_TM2)       # TopMetal2 width
 BUS = PAD                                      # TopMetal1 bus width
 TIE = TV1_OFF_MIM + TV1 + TV1_IN_TM1           # the outer dummy columns' TopMetal1 past their MIM edge
+
+# common_top: Metal5 islands, Via4 and Metal4
+M5_SPACE, M5_SPACE_WIDE, M5_WIDE = nm(tech.rule("Mn_e")), nm(tech.rule("Mn_f")), nm(tech.rule("Mn_f_w"))
+M5_AROUND = nm(tech.rule("Mim_c"))
+V4, V4_SPACE, V4_END = nm(tech.rule("Vn_a")), nm(tech.rule("Vn_b")), nm(tech.rule("Vn_c1"))
+# Via4 off the MIM by MIM.c + M5.b: the kit's Magic rules keep Via4 0.81 um from a MIM (MIM.i).
+V4_OFF_MIM = nm(tech.rule("Mim_c")) + nm(tech.rule("Mn_b"))
+STRIP = V4_OFF_MIM + V4 + V4_END               # an island's Metal5 right of its MIM edge
+FEED = V4 + 2 * V4_END                         # Metal4 feed width, as the strips
+EXIT = 2000                                    # Metal4 feed past the dummy plane, the group's pin
 
 
 def snap_up(value):
@@ -111,13 +128,29 @@ def placement(groups, rows, cols, dummy_ring=1, separate=True):
     return [None] * dummy_ring + inner + [None] * dummy_ring
 
 
-def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, separate=True):
+def check_common_top(common_top, groups):
+    if common_top is None:
+        return
+    if not isinstance(common_top, str) or not common_top or any(ch.isspace() for ch in common_top):
+        raise ParameterError(f"common_top = {common_top!r}: a net name without spaces")
+    if len(groups) > 2:
+        raise ParameterError(f"common_top = {common_top!r}: one or two groups, one feed beside each dummy row "
+                             f"(given {len(groups)})")
+    taken = [BOT] + [g[0].upper() for g in groups]
+    if common_top.upper() in taken:
+        raise ParameterError(f"common_top = {common_top!r}: already the name of a group or of {BOT}")
+
+
+def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, separate=True, common_top=None):
     """Draw the array as a new top cell `name`; returns the cell. unit_w, unit_l: one unit's MIM in um
     (x and y), at least MIM.a a side and MIM.f in area, on the 5 nm grid. Ports: each group's name (its
     top plates) and BOT (every bottom plate). separate=False leaves out the dummy columns between
     neighbouring columns of one group (measured on cap_2x8: the ratio then carries +0.97 % from the
-    outer columns' wiring capacitance to the ring, against +0.01 % with them)."""
+    outer columns' wiring capacitance to the ring, against +0.01 % with them).
+    common_top: a port name for every active top plate; each group's port is then its bottom plates
+    and BOT holds the dummies alone."""
     columns = placement(groups, rows, cols, dummy_ring, separate)
+    check_common_top(common_top, groups)
     for key, value in (("unit_w", unit_w), ("unit_l", unit_l)):
         check_length(key, value, UNIT_MIN, tech.GRID)
     if unit_w * unit_l < AREA_MIN - 1e-9 or unit_w * unit_l > AREA_MAX + 1e-9:
@@ -139,6 +172,17 @@ def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, sep
                      pad.right + MIM_TO_TM1, HOP + TM2_SPACE))
     py = snap_up(max(l + MIM_SPACE, pad.height() + TM1_SPACE, l - pad.bottom + MIM_TO_TM1,
                      pad.top + MIM_TO_TM1))
+    if common_top is not None:
+        # islands and plane a Metal5 space apart; the wide-metal space where any band reaches M5.f's width
+        base_x, base_y = px, py
+        for gap in (M5_SPACE, M5_SPACE_WIDE):
+            px = snap_up(max(base_x, w + M5_AROUND + STRIP + gap))
+            py = snap_up(max(base_y, l + 2 * M5_AROUND + gap))
+            bands = (TIE + (dummy_ring - 1) * px + w + STRIP, 2 * px - w - STRIP - M5_AROUND - 2 * gap,
+                     (dummy_ring - 1) * px + w + M5_AROUND + TIE, dummy_ring * py - gap)
+            if max(bands) < M5_WIDE:
+                break
+        m5_gap = gap
 
     top = layout.create_cell(name)
     ring = dummy_ring
@@ -180,7 +224,11 @@ def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, sep
     first_up = max(ring_top + TM1_SPACE, (ny - 1) * py + l + MIM_TO_TM1)
     first_down = min(ring_bottom - TM1_SPACE, -MIM_TO_TM1)
     buses = {}
-    for k, gname in enumerate(names):
+    if common_top is not None:
+        buses[common_top] = db.Box(x_lo, first_up, x_hi, first_up + BUS)
+        route.rect(top, "TopMetal1", x_lo, first_up, x_hi, first_up + BUS)
+        route.pin(top, "TopMetal1", common_top, buses[common_top])
+    for k, gname in enumerate(names if common_top is None else []):
         level = k // 2
         if k % 2 == 0:
             b0 = first_up + level * (BUS + TM1_SPACE)
@@ -199,14 +247,20 @@ def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, sep
     for i, g in enumerate(columns):
         if g is None:
             continue
-        bus = buses[names[g]]
+        bus = buses[names[g] if common_top is None else common_top]
         cx = i * px + half
-        up = g % 2 == 0
+        up = g % 2 == 0 or common_top is not None
         end = pad_at(i, ring + rows - 1) if up else pad_at(i, ring)
         hop = db.Box(cx - HOP // 2, end.bottom if up else bus.bottom, cx + HOP - HOP // 2, bus.top if up else end.top)
         route.rect(top, "TopMetal2", hop.left, hop.bottom, hop.right, hop.top)
         vias2(db.Box(hop.left, end.bottom, hop.right, end.top) & end)
         vias2(db.Box(hop.left, bus.bottom, hop.right, bus.top))
+
+    if common_top is not None:
+        bottoms(top, columns, names, px, py, w, l, ring, rows, m5_gap, ties)
+        left = ties[0]
+        route.pin(top, "TopMetal1", BOT, db.Box(left.left, left.bottom, left.right, left.top))
+        return top
 
     # Metal5: one plane under all of it
     plane = db.Box(-nm(tech.rule("Mim_c")), -nm(tech.rule("Mim_c")),
@@ -217,3 +271,43 @@ def caparray(layout, name, groups, unit_w, unit_l, rows, cols, dummy_ring=1, sep
     left = ties[0]
     route.pin(top, "TopMetal1", BOT, db.Box(left.left, left.bottom, left.right, left.top))
     return top
+
+
+def bottoms(top, columns, names, px, py, w, l, ring, rows, gap, ties):
+    """common_top: each active column's Metal5 island, Via4 and Metal4 strip, the groups' feeds and
+    pins, and the dummies' plane."""
+    nx, ny = len(columns), rows + 2 * ring
+    island_lo, island_hi = ring * py - M5_AROUND, (ring + rows - 1) * py + l + M5_AROUND
+    plane = db.Region(db.Box(-TIE, -M5_AROUND, (nx - 1) * px + w + TIE, (ny - 1) * py + l + M5_AROUND))
+    for box in ties:
+        plane.insert(box)
+    plane.merge()
+    # Each feed runs in the dummy row's Metal5 margin, off its MIMs: Magic takes no shield from the Metal5
+    # under a MIM, and a feed under the top row's MIMs gave its group 0.08 fF more to the hops (+0.03 %).
+    feed_y = {0: (ring + rows) * py - M5_AROUND // 2, 1: (ring - 1) * py + l + M5_AROUND // 2}
+    strips = {}
+    for i, g in enumerate(columns):
+        if g is None:
+            continue
+        island = db.Box(i * px - M5_AROUND, island_lo, i * px + w + STRIP, island_hi)
+        route.rect(top, "Metal5", island.left, island.bottom, island.right, island.top)
+        plane -= db.Region(island.enlarged(gap, gap))
+
+        # Via4 column in the island's strip, on a Metal4 strip reaching the group's feed
+        x0 = i * px + w + V4_OFF_MIM
+        route.cut_array(top, "Via4", db.Box(x0 - V4_END, island.bottom, x0 + V4 + V4_END, island.top), V4, V4_SPACE, V4_END)
+        side = 0 if g == 0 else 1
+        y = feed_y[side]
+        lo, hi = (island.bottom, y + FEED // 2) if side == 0 else (y - FEED // 2, island.top)
+        route.rect(top, "Metal4", x0 - V4_END, lo, x0 + V4 + V4_END, hi)
+        strips.setdefault(g, []).append(x0 + V4 + V4_END)
+
+    for poly in plane.each():
+        top.shapes(top.layout().layer(*tech.layer("Metal5"))).insert(poly)
+
+    # feeds: Metal4 from the group's last strip out past the plane's left edge, the pin at the end
+    left = -TIE - EXIT
+    for g, name in enumerate(names):
+        y = feed_y[0 if g == 0 else 1]
+        route.rect(top, "Metal4", left, y - FEED // 2, max(strips[g]), y + FEED // 2)
+        route.pin(top, "Metal4", name, db.Box(left, y - FEED // 2, -TIE, y + FEED // 2))

@@ -157,3 +157,159 @@ def test_cells_have_their_ports(tmp_path, cell_name, ports, units):
     for name, pos in labels.items():
         assert any(p.contains(pos) for p in pins), f"{name}: label on no pin shape"
     assert len(boxes(top, "MIM")) == units
+
+
+# ---- common_top: one top-plate port, a bottom-plate port per group ----
+
+@pytest.mark.parametrize("groups, common_top", [
+    (TWO, "A"),                            # a group's name
+    (TWO, "b"),                            # the same in lower case
+    (TWO, "BOT"),                          # the dummies' port
+    (TWO, "bot"),
+    (TWO, "B O"),                          # a space
+    (TWO, ""),                             # empty
+    (TWO, 5),                              # not a string
+    (TWO, ("BO",)),
+    ([("A", 4), ("B", 8), ("C", 4)], "BO"),  # three groups: one feed beside each dummy row
+])
+def test_bad_common_top(layout, groups, common_top):
+    rows, cols = (4, 4) if len(groups) == 2 else (2, 8)
+    with pytest.raises(ParameterError, match="common_top"):
+        caparray.caparray(layout, "bad", groups, 7.0, 7.0, rows, cols, common_top=common_top)
+
+
+def test_common_top_keeps_the_placement(layout):
+    plain = caparray.caparray(layout, "plain", TWO, 7.0, 7.0, 4, 4)
+    common = caparray.caparray(layout, "common", TWO, 7.0, 7.0, 4, 4, common_top="BO")
+    for cell in (plain, common):
+        xs = sorted({b.left for b in boxes(cell, "MIM")})
+        assert len(xs) == len(caparray.placement(TWO, 4, 4)) and len(boxes(cell, "MIM")) == 7 * 6
+
+
+CONNECTED = ["Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+
+
+def traced(layout, cell):
+    """KLayout's netlist extraction of the cell: (probe(layer, point) -> net id, {label: net id})."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    lay = {name: l2n.make_layer(layout.layer(*tech.layer(name)), name) for name in CONNECTED + ["MIM", "Vmim"]}
+    for name in lay:
+        l2n.connect(lay[name])
+    for a, b in zip(CONNECTED, CONNECTED[1:]):
+        l2n.connect(lay[a], lay[b])
+    l2n.connect(lay["MIM"], lay["Vmim"])
+    l2n.connect(lay["Vmim"], lay["TopMetal1"])
+    l2n.extract_netlist()
+
+    def probe(name, point):
+        net = l2n.probe_net(lay[name], point)
+        assert net is not None, f"nothing on {name} at {point}"
+        return net.cluster_id
+
+    ports = {}
+    for metal in ("TopMetal1", "Metal4"):
+        for s in cell.shapes(layout.layer(*tech.layer(f"{metal}.text"))).each():
+            ports[s.text_string] = probe(metal, s.text_pos)
+    return probe, ports
+
+
+def plates(layout, cell, groups, rows, cols, dummy_ring=1, separate=True):
+    """[(group index, or None for a dummy, top plate net, bottom plate net)] of every unit, by its place."""
+    probe, ports = traced(layout, cell)
+    columns = caparray.placement(groups, rows, cols, dummy_ring, separate)
+    mims = boxes(cell, "MIM")
+    xs, ys = sorted({b.left for b in mims}), sorted({b.bottom for b in mims})
+    assert len(xs) == len(columns) and len(ys) == rows + 2 * dummy_ring
+
+    def group(b):
+        active_row = dummy_ring <= ys.index(b.bottom) < dummy_ring + rows
+        return columns[xs.index(b.left)] if active_row else None
+
+    units = [(group(b), probe("MIM", b.center()), probe("Metal5", b.center())) for b in mims]
+    return units, ports
+
+
+@pytest.mark.parametrize("groups, unit, rows, cols, ring, separate", [
+    (TWO, 7.0, 4, 4, 1, True),
+    ([("T", 4), ("B", 4)], 7.0, 2, 4, 1, True),
+    ([("A", 2), ("B", 2)], 2.0, 1, 4, 2, True),     # one row, two dummy rings (the wide Metal5 space)
+    ([("A", 4), ("B", 4)], 3.0, 2, 4, 1, False),    # no separating column
+    ([("C", 4)], 5.0, 2, 2, 1, True),               # one group
+])
+def test_common_top_nets(layout, groups, unit, rows, cols, ring, separate):
+    cell = caparray.caparray(layout, "nets", groups, unit, unit, rows, cols, dummy_ring=ring, separate=separate,
+                             common_top="BO")
+    units, ports = plates(layout, cell, groups, rows, cols, ring, separate)
+    names = [g[0] for g in groups]
+    assert set(ports) == set(names) | {"BO", "BOT"}
+    assert len(set(ports.values())) == len(ports)             # every port a net of its own
+    active = [u for u in units if u[0] is not None]
+    assert len(active) == sum(g[1] for g in groups)
+    assert {top for _, top, _ in active} == {ports["BO"]}
+    for g, name in enumerate(names):
+        assert {bottom for k, _, bottom in active if k == g} == {ports[name]}
+    dummies = [u for u in units if u[0] is None]
+    assert dummies and all(top == bottom == ports["BOT"] for _, top, bottom in dummies)
+
+
+def test_without_common_top_the_groups_are_top_plates(layout):
+    # the reverse, today's cells: each group's top plates on its port, every bottom plate on BOT
+    units, ports = plates(layout, caparray.caparray(layout, "old", TWO, 7.0, 7.0, 4, 4), TWO, 4, 4)
+    for g, name in enumerate(["A", "B"]):
+        assert {(top, bottom) for k, top, bottom in units if k == g} == {(ports[name], ports["BOT"])}
+
+
+def metal5_spaces(cell):
+    m5 = db.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layer("Metal5")))).merged()
+    return m5, m5.sized(-caparray.M5_WIDE // 2).sized(caparray.M5_WIDE // 2)
+
+
+@pytest.mark.parametrize("unit, wide", [(7.295, False), (7.3, True)])
+def test_metal5_space_at_the_wide_width(layout, unit, wide):
+    # the outer dummy band is TIE + unit + STRIP wide: 9.995 um, then 10.0 um, M5.f's width (the kit's
+    # deck finds 10.2 um with the narrow space and passes 10.0 um: we take the width itself as wide)
+    cell = caparray.caparray(layout, "wide", TWO, unit, 7.0, 4, 4, common_top="BO")
+    m5, _ = metal5_spaces(cell)
+    gap = caparray.M5_SPACE_WIDE if wide else caparray.M5_SPACE
+    assert m5.space_check(gap).is_empty()
+    assert m5.space_check(gap + 5).is_empty() is False    # the gap is exactly that space
+
+
+@pytest.mark.parametrize("groups, unit, rows, cols, ring", [(TWO, 7.0, 4, 4, 1), (TWO, 7.0, 4, 4, 2),
+                                                            ([("A", 2), ("B", 2)], 12.0, 1, 4, 1)])
+def test_metal5_spaces_hold_the_kit_rules(layout, groups, unit, rows, cols, ring):
+    # M5.e everywhere; M5.f (0.6 um) from any part wider than 10 um, as the kit's deck finds it
+    cell = caparray.caparray(layout, "spaces", groups, unit, unit, rows, cols, dummy_ring=ring, common_top="BO")
+    m5, wide = metal5_spaces(cell)
+    assert m5.space_check(caparray.M5_SPACE).is_empty()
+    if not wide.is_empty():
+        assert m5.space_check(caparray.M5_SPACE_WIDE).is_empty()
+
+
+def test_via4_off_every_mim(layout):
+    cell = caparray.caparray(layout, "v4", TWO, 7.0, 7.0, 4, 4, common_top="BO")
+    vias = db.Region(boxes(cell, "Via4"))
+    mims = db.Region(boxes(cell, "MIM"))
+    assert vias.count() > 0
+    assert vias.separation_check(mims, caparray.V4_OFF_MIM).is_empty()
+    assert vias.separation_check(mims, caparray.V4_OFF_MIM + 5).is_empty() is False
+
+
+def test_capdiv_has_its_ports(tmp_path):
+    gds = tmp_path / "capdiv_4x4.gds"
+    subprocess.run([sys.executable, str(ROOT / "cells" / "capdiv_4x4" / "layout.py"), str(gds)], cwd=ROOT,
+                   env={**os.environ, "PYTHONPATH": str(ROOT)}, check=True, capture_output=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("capdiv_4x4")
+    assert top is not None and layout.top_cells() == [top]
+    found = {}
+    for metal in ("TopMetal1", "Metal4"):
+        pins = [s.box for s in top.shapes(layout.layer(*tech.layer(f"{metal}.pin"))).each()]
+        for s in top.shapes(layout.layer(*tech.layer(f"{metal}.text"))).each():
+            assert any(p.contains(s.text_pos) for p in pins), f"{s.text_string}: label on no {metal} pin"
+            found[s.text_string] = metal
+    assert found == {"BO": "TopMetal1", "BOT": "TopMetal1", "T": "Metal4", "B": "Metal4"}
+    assert len(boxes(top, "MIM")) == 7 * 4
+    units, ports = plates(layout, top, [("T", 4), ("B", 4)], 2, 4)
+    assert sum(1 for u in units if u[0] is None) == 20

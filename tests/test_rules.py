@@ -291,6 +291,25 @@ def test_clean_cap_array_passes(tmp_path):
     assert findings(draw(tmp_path / "c.gds", small_caps)) == []
 
 
+def small_divider(layout):
+    from kulref import caparray
+    return caparray.caparray(layout, "cd", [("T", 4), ("B", 4)], 7.0, 7.0, rows=2, cols=4, common_top="BO")
+
+
+def test_common_top_cap_array_passes(tmp_path):
+    assert findings(draw(tmp_path / "cd.gds", small_divider)) == []
+
+
+def test_common_top_cap_array_without_its_top_dummy_row(tmp_path):
+    def build(layout):
+        cell = small_divider(layout)
+        for i in mim_rows(cell)[-1]:
+            i.delete()
+        return cell
+    found = findings(draw(tmp_path / "cd_norow.gds", build))
+    assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "top row" in f for f in found), found
+
+
 def test_cap_array_without_its_top_dummy_row(tmp_path):
     def build(layout):
         cell = small_caps(layout)
