@@ -182,6 +182,62 @@ the extracted wiring, 1 % / sqrt(W L) per unit for mismatch). Without the dummy 
 B columns the ratio carried +0.97 % at tt (one run at --samples 0): the outer active columns alone
 faced the ring.
 
+## Capacitive divider array (kulref/caparray.py, common_top)
+
+The read path's capacitive divider needs the plates the other way round: `caparray(..., common_top="BO")`
+puts every active top plate on one port, the tap, and gives each group's bottom plates a port of their
+own. The bottom plates' Metal5 capacitance to the substrate then hangs on the divider input and on VSS,
+not on the tap. The placement is the same as in the other arrays (whole columns, common centroid,
+separating dummy columns, a ring of dummies).
+
+Each active column has a Metal5 island of its own, one Metal5 space from the dummies' plane (M5.e, or
+M5.f once any band of Metal5 is 10 um wide). The island is widened on its right to a column of Via4,
+0.81 um off every MIM (the kit's Magic rule MIM.i), which lands on a Metal4 strip. T's strips run up and
+B's run down to a Metal4 feed under the dummies' Metal5, and each feed leaves the array on the left to
+its pin. The top plates hop over the top dummy row on TopMetal2 to one TopMetal1 bus. Every dummy has
+both plates on BOT, so netgen and KLayout drop them as shorted devices and the rule check sees them as
+dummies.
+
+| port | layer | net in the divider |
+|---|---|---|
+| T | Metal4 | C_t's bottom plates, the divider input |
+| B | Metal4 | C_b's bottom plates, VSS |
+| BO | TopMetal1 | every active top plate, the tap |
+| BOT | TopMetal1 | the dummies, tied to VSS |
+
+| cell | groups | unit | layout | area | tap's other load |
+|---|---|---|---|---|---|
+| capdiv_4x4 | T 4, B 4 units | 7 um x 7 um, 74.6 fF | columns D T B D B T D, 2 active rows, dummy ring, pitch 8.89 um x 8.44 um | 2370.3 um^2 | 19.01 fF |
+
+The feeds run in the narrow Metal5 margin between the dummy row's MIMs and the islands. Magic's
+extraction takes no shield from the Metal5 under a MIM, so a first cut with the top feed under the
+dummies' MIMs gave T 0.08 fF more to the hops than B (+0.03 % on the ratio at --samples 0). In the margin
+the two groups differ by 0.004 fF.
+
+Bench `capdiv` (benches/capdiv.sp): AC at 1 MHz, 1 V on BO, and T, B and BOT at 0 V on sources of their
+own. C(T) and C(B) are the currents into their sources, and the tap's other load is the rest of BO's
+current (capdiv_load_ff, printed without a row). Figures from `signoff run signoff/primitives.toml -j 2`
+on the tree of commit aeea224, 2026-12-23 (SIGNOFF PASS), 40 fixed-seed samples a corner:
+
+| row | limit | tt | slow_hot | fast_cold | hand |
+|---|---|---|---|---|---|
+| capdiv_ratio, mean -/+ 3 sigma | +/-0.41 % | -0.336 / +0.347 % | -0.336 / +0.347 % | -0.335 / +0.347 % | 3 sigma 0.300 %, mean +0.001 % |
+| capdiv_ct | 271 to 332 fF | 300.66 / 302.13 fF | 330.11 / 331.72 fF | 271.26 / 272.59 fF | 301.36 / 330.88 / 271.89 fF nominal |
+| capdiv_cb | 271 to 332 fF | 300.70 / 302.05 fF | 330.16 / 331.64 fF | 271.31 / 272.51 fF | 301.35 / 330.87 / 271.89 fF nominal |
+| capdiv_load_ff (no row) | | 19.01 fF | 19.01 fF | 19.01 fF | 14.63 fF to BOT + 4.38 fF to the substrate |
+
+The hand column is the derivation beside the rows in signoff/primitives.toml. The measured sigma of the
+ratio, 0.114 %, is 1.14 times the hand figure of 0.100 %, inside the 1.22 that a 40-sample estimate
+allows. With 4 units a group the ratio's 3.98 sigma is 0.40 %, over the 0.3 % that cap2_ratio holds. The
+divider's alpha moves by about half the ratio's error, 0.20 % against the alpha target of 0.3 %
+(architecture section 7), and the C_p terms must fit in the rest. The tap's other load is wiring only,
+so it is the same at every corner (the TopMetal1 and TopMetal2 of the tap beside and over the dummies,
+and the bus).
+
+The cell passes the kit's DRC and signoff's LVS in that run, `make rules` (no finding) and `make klvs`
+(netlists match). Without common_top the function draws what it drew before: cap_2x8 and cap_300f drawn
+at f63a21f and at aeea224 show no differences under `strmxor`.
+
 ## Layout rule check (kulref/rules.py, `make rules`)
 
 Over every GDS in build/gds, from the flattened geometry: every unit of a matched MOS array lies inside
