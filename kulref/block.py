@@ -30,7 +30,9 @@ port's own shape straight out past the array's edge that faces the channel, on t
 Metal4 and TopMetal1 that holds the port's net there and stays clear of the array's other nets, and
 ends the drop in a tap (Metal5 above the channel, where the riser starts without a stack; Metal3
 below). A drop that would come too close to another net, or that finds no shape of its net, is
-refused, so that a bus on the array's far side must be turned to the channel (flip=True).
+refused, so that a bus on the array's far side must be turned to the channel (flip=True). A feed
+that leaves the array on Metal4 at its side (a common top plate's groups) may be led out beside the
+array first and dropped there, so that the far side's feed passes the near one's end.
 
 flatten() then makes the block one cell: the primitives' own labels and pin shapes go, so that after
 Magic flattens the layout no net is named or joined by a label other than the block's ports.
@@ -261,7 +263,9 @@ def _square(layer, x, y, side):
 def _drop(port, px, own, foreign, mim, box, side):
     """One port's drop at x = px: ([(layer, box)], tap level, tap y). A tongue on the first metal of
     DROP_METALS that holds the port's net at px, from that net's edge nearest the channel out to the
-    taps' line DROP_DEPTH beyond the array's edge, then vias to the channel's riser metal."""
+    taps' line DROP_DEPTH beyond the array's edge, then vias to the channel's riser metal. Where px
+    lies beside the array and the net reaches that side of it on Metal4 (a feed), the feed is led out
+    to px on Metal4 first and the tongue starts from the lead."""
     out = -1 if side == "above" else 1
     edge = box.bottom if side == "above" else box.top
     y = edge + out * DROP_DEPTH
@@ -276,48 +280,89 @@ def _drop(port, px, own, foreign, mim, box, side):
         if not (db.Region(seam) - own[metal]).is_empty():
             reasons.append(f"its {metal} at x = {px} is narrower than the {2 * half} nm drop")
             continue
-        reach = y + out * (TV1 // 2 + TV1_IN_TM1 if metal == "TopMetal1" else half)
-        shapes = [(metal, db.Box(px - half, min(yc, reach), px + half, max(yc, reach)))]
-        if metal == "TopMetal1":
-            shapes += [_square("TopVia1", px, y, TV1), _square("Metal5", px, y, LANDING)]
-        if side == "below" and metal != "Metal4":
-            shapes += [_square("Via4", px, y, route.VIA), _square("Metal4", px, y, STACK_PAD)]
-        if side == "below":
-            shapes += [_square("Via3", px, y, route.VIA), _square("Metal3", px, y, STACK_PAD)]
-        elif metal == "Metal4":
-            shapes += [_square("Via4", px, y, route.VIA), _square("Metal5", px, y, STACK_PAD)]
-        near = [m for m, b in shapes if m in ARRAY_SPACE
-                and not (db.Region(b).sized(ARRAY_SPACE[m] - 1) & foreign[m]).is_empty()]
-        if near:
-            reasons.append(f"its {metal} drop at x = {px} comes within {ARRAY_SPACE[near[0]]} nm of another "
-                           f"net's {near[0]}")
-            continue
-        tongue = db.Region(shapes[0][1])
-        if metal == "TopMetal1" and not (tongue.sized(MIM_TO_TM1 - 1) & (mim - own[metal])).is_empty():
-            reasons.append(f"its TopMetal1 drop at x = {px} comes within {MIM_TO_TM1} nm of a MIM it does not cover")
-            continue
-        return shapes, (5 if side == "above" else 3), y
+        found = _tongue(metal, px, yc, y, side, [], own, foreign, mim, reasons)
+        if found:
+            return found, (5 if side == "above" else 3), y
+    lead = _lead(px, own, box, side, reasons)
+    if lead is not None:
+        yc = lead.top if side == "above" else lead.bottom
+        found = _tongue("Metal4", px, yc, y, side, [("Metal4", lead)], own, foreign, mim, reasons)
+        if found:
+            return found, (5 if side == "above" else 3), y
     raise ParameterError(f"port {port}: no drop to the channel at x = {px}: "
                          + ("; ".join(reasons) if reasons else f"no shape of it on {', '.join(DROP_METALS)} there"))
 
 
-def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
-    """Insert a cap array `cell` (kulref.caparray: its ports pinned on TopMetal1, BOT's net its Metal5
-    plane) into `top` to stand `side` ('below' or 'above') the channel, the lower-left corner of its
-    box at (x, y) (nm); returns a Block whose taps lie DROP_DEPTH beyond the array's edge that faces
-    the channel.
+def _lead(px, own, box, side, reasons):
+    """The Metal4 lead from the port's feed at the array's left or right edge out to a drop at px
+    beside the array, or None where px is over the array or no feed of the port ends at that edge."""
+    half = RISER_W // 2
+    if px + half <= box.left:
+        end, near = db.Box(box.left, box.bottom, box.left + 10, box.top), box.left + 10
+    elif px - half >= box.right:
+        end, near = db.Box(box.right - 10, box.bottom, box.right, box.top), box.right - 10
+    else:
+        return None
+    feed = own["Metal4"] & db.Region(end)
+    if feed.is_empty():
+        return None
+    if feed.count() != 1:
+        reasons.append(f"{feed.count()} of its Metal4 shapes end at the array's edge; one feed is led out")
+        return None
+    span = feed.bbox()
+    return db.Box(min(px - half, near), span.bottom, max(px + half, near), span.top)
 
-    Each port is dropped at its own x (at: {net: x in nm}, the nets as renamed; default the x of the
-    port's label): a tongue, RISER_W wide on Metal5 or Metal4, TM1.a wide on TopMetal1, leaves the
-    port's net at its edge nearest the channel, on the first of DROP_METALS that the net has at that x,
-    and runs straight out past the array; a TopMetal1 tongue ends in a TopVia1 on a Metal5 landing.
-    Above the channel the tap is on that Metal5 (the riser starts there); below, a Via4 and a Via3 take
-    it down to Metal3. A drop is refused where it would come within the layer's space of another net
-    of the array (on Metal4 and Metal5 the wide-metal space Mn.f) or of another drop, or within MIM.e
-    of a MIM that it does not cover, and where the port's net has no shape at its x. So a bus on the
-    array's far side cannot be dropped: place the array with the buses to be dropped facing the
-    channel (flip=True mirrors it top to bottom, as place() does). nets: the ports renamed to the nets
-    they join ({"BOT": "BP"})."""
+
+def _tongue(metal, px, yc, y, side, lead, own, foreign, mim, reasons):
+    """The tongue on `metal` at px from yc to the taps' line y and its vias, after `lead` (shapes that
+    come first); the shapes, or None (with the reason) where they come too close to another net."""
+    out = -1 if side == "above" else 1
+    half = DROP_W[metal] // 2
+    reach = y + out * (TV1 // 2 + TV1_IN_TM1 if metal == "TopMetal1" else half)
+    shapes = [(metal, db.Box(px - half, min(yc, reach), px + half, max(yc, reach)))] + lead
+    if metal == "TopMetal1":
+        shapes += [_square("TopVia1", px, y, TV1), _square("Metal5", px, y, LANDING)]
+    if side == "below" and metal != "Metal4":
+        shapes += [_square("Via4", px, y, route.VIA), _square("Metal4", px, y, STACK_PAD)]
+    if side == "below":
+        shapes += [_square("Via3", px, y, route.VIA), _square("Metal3", px, y, STACK_PAD)]
+    elif metal == "Metal4":
+        shapes += [_square("Via4", px, y, route.VIA), _square("Metal5", px, y, STACK_PAD)]
+    near = [m for m, b in shapes if m in ARRAY_SPACE
+            and not (db.Region(b).sized(ARRAY_SPACE[m] - 1) & foreign[m]).is_empty()]
+    if near:
+        reasons.append(f"its {metal} drop at x = {px} comes within {ARRAY_SPACE[near[0]]} nm of another "
+                       f"net's {near[0]}")
+        return None
+    tongue = db.Region(shapes[0][1])
+    if metal == "TopMetal1" and not (tongue.sized(MIM_TO_TM1 - 1) & (mim - own[metal])).is_empty():
+        reasons.append(f"its TopMetal1 drop at x = {px} comes within {MIM_TO_TM1} nm of a MIM it does not cover")
+        return None
+    return shapes
+
+
+def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
+    """Insert a cap array `cell` (kulref.caparray, or a cell labelled as one) into `top` to stand `side`
+    ('below' or 'above') the channel, the lower-left corner of its box at (x, y) (nm); returns a Block
+    whose taps lie DROP_DEPTH beyond the array's edge that faces the channel.
+
+    The ports are the cell's labels on Metal4, Metal5 and TopMetal1: buses and ties on TopMetal1 (BOT's
+    net its Metal5 plane), or, with a common top plate, the groups' Metal4 feeds that leave the array on
+    its left. Each port is dropped at its own x (at: {name: x in nm}, a name being a net as renamed that
+    one port holds, or a port's own name; default the x of the port's label): a tongue, RISER_W wide on
+    Metal5 or Metal4, TM1.a wide on TopMetal1, leaves the port's net at its edge nearest the channel, on
+    the first of DROP_METALS that the net has at that x, and runs straight out past the array; a
+    TopMetal1 tongue ends in a TopVia1 on a Metal5 landing. A drop beside the array (left of its box, or
+    right) is led out to its x on Metal4 from the port's feed at that edge, so that a feed on the far
+    side passes the nearer one's end. Above the channel the tap is on that Metal5 (the riser starts
+    there); below, a Via4 and a Via3 take it down to Metal3. A drop is refused where it would come
+    within the layer's space of another net of the array (on Metal4 and Metal5 the wide-metal space
+    Mn.f) or of another net's drop, or within MIM.e of a MIM that it does not cover, and where the
+    port's net has no shape at its x. So a bus on the array's far side cannot be dropped: place the
+    array with the buses to be dropped facing the channel (flip=True mirrors it top to bottom, as
+    place() does). nets: the ports renamed to the nets they join ({"BOT": "BP"}); two ports renamed
+    to one net are each dropped at the x that `at` gives it by the port's name, and the channel joins
+    their taps."""
     if side not in ("below", "above"):
         raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
     if cell.cell_index() == top.cell_index():
@@ -329,15 +374,30 @@ def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
     for pin in nets:
         if pin not in ports:
             raise ParameterError(f"cell {cell.name}: no pin {pin!r} to rename (pins: {', '.join(ports)})")
-    named = {nets.get(p, p): p for p in ports}
-    if len(named) != len(ports):
-        raise ParameterError(f"nets {nets!r}: two ports of {cell.name} renamed to one net")
-    at = dict(at or {})
-    for net, px in at.items():
-        if net not in named:
-            raise ParameterError(f"at: {net!r} is no port of {cell.name} (as renamed: {', '.join(named)})")
+    net_of = {p: nets.get(p, p) for p in ports}
+    held = {}
+    for port, net in net_of.items():
+        held.setdefault(net, []).append(port)
+    chosen = {}
+    for name, px in dict(at or {}).items():
+        if name in held and len(held[name]) == 1:
+            port = held[name][0]
+        elif name in held:
+            raise ParameterError(f"at: {name!r} is held by ports {', '.join(held[name])}; name the port")
+        elif name in ports:
+            port = name
+        else:
+            raise ParameterError(f"at: {name!r} is no port of {cell.name} (as renamed: {', '.join(held)}; "
+                                 f"ports: {', '.join(ports)})")
         if not isinstance(px, int) or isinstance(px, bool):
-            raise ParameterError(f"at[{net!r}] = {px!r}: an x in nm")
+            raise ParameterError(f"at[{name!r}] = {px!r}: an x in nm")
+        if port in chosen:
+            raise ParameterError(f"at: port {port} given twice")
+        chosen[port] = px
+    for net, shared in held.items():
+        if len(shared) > 1 and any(p not in chosen for p in shared):
+            raise ParameterError(f"nets {nets!r}: ports {', '.join(shared)} of {cell.name} renamed to one net "
+                                 f"{net}; give each its own x in at, by the port's name")
 
     t = db.Trans(db.Trans.M0, x - box.left, y + box.top) if flip else db.Trans(x - box.left, y - box.bottom)
     placed = box.transformed(t)
@@ -345,17 +405,17 @@ def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
     every = {m: r.transformed(t) for m, r in every.items()}
     mim = mim.transformed(t)
     drops = {}
-    for net, port in named.items():
+    for port, net in net_of.items():
         mine = {m: r.transformed(t) for m, r in own[port].items()}
         foreign = {m: every[m] - mine.get(m, db.Region()) for m in every}
-        px = at.get(net, (t * ports[port][1]).x)
-        drops[net] = (px,) + _drop(port, px, mine, foreign, mim, placed, side)
-    xs = sorted((d[0], net) for net, d in drops.items())
+        px = chosen.get(port, (t * ports[port][1]).x)
+        drops[port] = (net, px) + _drop(port, px, mine, foreign, mim, placed, side)
+    xs = sorted((d[1], d[0]) for d in drops.values())
     for (xa, a), (xb, b) in zip(xs, xs[1:]):
         if xb - xa < RISER_PITCH:
             raise ParameterError(f"drops of {a} and {b}: {xb - xa} nm apart (at least {RISER_PITCH})")
-    for a, (_, shapes_a, _, _) in drops.items():
-        for b, (_, shapes_b, _, _) in drops.items():
+    for a, _, shapes_a, _, _ in drops.values():
+        for b, _, shapes_b, _, _ in drops.values():
             for layer, box_a in (s for s in shapes_a if a < b and s[0] in DROP_SPACE):
                 for _, box_b in (s for s in shapes_b if s[0] == layer):
                     if not (db.Region(box_a).sized(DROP_SPACE[layer] - 1) & db.Region(box_b)).is_empty():
@@ -363,11 +423,11 @@ def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
 
     cut = top.layout().create_cell(f"{cell.name}_drops")   # its own cell, so that the drops move with the array
     span, taps_at, half = db.Box(placed), {}, RISER_W // 2
-    for net, (px, shapes, level, ty) in drops.items():
+    for net, px, shapes, level, ty in drops.values():
         for layer, b in shapes:
             route.rect(cut, layer, b.left, b.bottom, b.right, b.top)
             span += b
-        taps_at[net] = [(level, db.Box(px - half, ty - half, px + half, ty + half))]
+        taps_at.setdefault(net, []).append((level, db.Box(px - half, ty - half, px + half, ty + half)))
     inst = top.insert(db.CellInstArray(cell.cell_index(), t))
     part = top.insert(db.CellInstArray(cut.cell_index(), db.Trans()))
     return Block(inst, span, placed, taps_at, [part])

@@ -495,3 +495,107 @@ def test_tap_on_metal5_only_above():
         block.plan({"below": [("A", 5, 0, -5000)], "above": [("A", 3, 0, 5000)]})
     with pytest.raises(ParameterError, match="above"):
         block.plan({"below": [("A", 3, 0, -5000)], "above": [("A", 4, 0, 5000)]})
+
+
+# ---- place_caparray with a common top plate: Metal4 feeds on the left, the tap's bus, BOT onto a group ----
+
+def common_top_array(layout, name="cd"):
+    return caparray.caparray(layout, name, [("T", 2), ("B", 2)], unit_w=3.0, unit_l=3.0, rows=1, cols=4,
+                             common_top="BO")
+
+
+def pin_box(cell, metal, text):
+    layout = cell.layout()
+    point = next(s.text.position() for s in cell.shapes(layout.layer(*tech.layer(f"{metal}.text"))).each()
+                 if s.text.string == text)
+    return next(s.box for s in cell.shapes(layout.layer(*tech.layer(f"{metal}.pin"))).each() if s.box.contains(point))
+
+
+def common_top_at(cap, lead_gap=None):
+    """Drops at x = 0 for the array's box left: T where its feed leaves, BOT on the left tie, BO at the
+    bus's left end, B led out `lead_gap` (default the array space) left of T's feed end."""
+    shift = -cap.bbox().left
+    gap = block.ARRAY_SPACE["Metal4"] if lead_gap is None else lead_gap
+    return {"T": pin_box(cap, "Metal4", "T").center().x + shift,
+            "BOT": pin_box(cap, "TopMetal1", "BOT").center().x + shift,
+            "BO": pin_box(cap, "TopMetal1", "BO").left + shift + block.DROP_W["TopMetal1"] // 2,
+            "B": -gap - block.RISER_W // 2}
+
+
+def test_common_top_feeds_and_bus_reach_their_tracks(tmp_path):
+    """The far group's feed (B, above T's once flipped) is led out past T's end; T and BOT renamed to
+    one net D are dropped each and joined by the channel; B and BO stay apart."""
+    layout = tech.new_layout()
+    cap = common_top_array(layout)
+    feeds = {g: pin_box(cap, "Metal4", g) for g in ("T", "B")}
+    assert feeds["T"].left == feeds["B"].left == cap.bbox().left and feeds["T"].bottom > feeds["B"].top
+    top = layout.create_cell("top")
+    at = common_top_at(cap)
+    at["S"] = at.pop("B")
+    placed = block.place_caparray(top, cap, 0, 0, "above", nets={"T": "D", "BOT": "D", "B": "S"}, at=at,
+                                  flip=True)
+    assert sorted(placed.pins) == ["BO", "D", "S"] and len(placed.pins["D"]) == 2
+    assert placed.box.left == at["S"] - block.RISER_W // 2 < placed.ring.left == 0
+    row = logic.row(layout, "row", "nmosHV", [("G", "D", "S", 1.0, 0.5), ("G", "BO", "S", 1.0, 0.5)],
+                    tap_net="S")
+    lower = [block.place(top, row, placed.ring.right - row.bbox().width(), -row.bbox().height())]
+    block.channel(top, lower, [placed], ports=["G"])
+    at_pin = {name: placed.inst.trans * pin_box(cap, metal, name).center()
+              for name, metal in (("T", "Metal4"), ("B", "Metal4"), ("BO", "TopMetal1"), ("BOT", "TopMetal1"))}
+    block.flatten(top)
+    net = nets_to_top(layout, top)
+    t, b, bo, bot = net(4, at_pin["T"]), net(4, at_pin["B"]), net(6, at_pin["BO"]), net(6, at_pin["BOT"])
+    assert None not in (t, b, bo, bot) and t == bot and len({t, b, bo}) == 3
+    trunk = {n: ps[0][1].center() for n, ps in lower[0].pins.items()}
+    assert (net(3, trunk["D"]), net(3, trunk["S"]), net(3, trunk["BO"])) == (t, b, bo)
+    route.write(layout, top, tmp_path / "top.gds")
+    found, errors = rules.check_file(tmp_path / "top.gds")
+    assert found == [] and errors == []
+
+
+def test_feed_lead_at_the_space_passes_and_just_closer_fails():
+    layout = tech.new_layout()
+    cap = common_top_array(layout)
+    block.place_caparray(layout.create_cell("top"), cap, 0, 0, "above", at=common_top_at(cap), flip=True)
+    close = common_top_at(cap, block.ARRAY_SPACE["Metal4"] - 10)
+    with pytest.raises(ParameterError, match="port B: no drop.*another net's Metal4"):
+        block.place_caparray(layout.create_cell("top2"), cap, 0, 0, "above", at=close, flip=True)
+
+
+def test_far_feed_over_the_array_refused_and_no_feed_on_the_right():
+    layout = tech.new_layout()
+    cap = common_top_array(layout)
+    at = common_top_at(cap)
+    # B dropped where its feed leaves the array: it would cross T's feed
+    over = dict(at, B=at["T"], T=at["T"] + block.RISER_PITCH)
+    with pytest.raises(ParameterError, match="port B: no drop.*another net's Metal4"):
+        block.place_caparray(layout.create_cell("top"), cap, 0, 0, "above", at=over, flip=True)
+    # right of the array: no feed of T ends at that edge
+    right = dict(at, T=cap.bbox().width() + 2000)
+    with pytest.raises(ParameterError, match="port T: no drop.*no shape"):
+        block.place_caparray(layout.create_cell("top2"), cap, 0, 0, "above", at=right, flip=True)
+
+
+def test_two_ports_on_one_net_need_their_own_x():
+    layout = tech.new_layout()
+    cap = common_top_array(layout)
+    at = common_top_at(cap)
+    nets = {"T": "D", "BOT": "D"}
+    top = layout.create_cell("top")
+    missing = {k: v for k, v in at.items() if k != "BOT"}
+    with pytest.raises(ParameterError, match="one net D"):
+        block.place_caparray(top, cap, 0, 0, "above", nets=nets, at=missing, flip=True)
+    by_net = dict(missing, D=at["BOT"])
+    with pytest.raises(ParameterError, match="name the port"):
+        block.place_caparray(top, cap, 0, 0, "above", nets=nets, at=by_net, flip=True)
+    with pytest.raises(ParameterError, match="given twice"):
+        block.place_caparray(top, cap, 0, 0, "above", nets={"B": "S"}, at=dict(at, S=at["B"]), flip=True)
+    with pytest.raises(ParameterError, match="an x in nm"):
+        block.place_caparray(top, cap, 0, 0, "above", nets=nets, at=dict(at, BOT=float(at["BOT"])), flip=True)
+    # two drops of one net at the riser pitch pass, just closer fail
+    pitch = dict(at, T=at["BOT"] - block.RISER_PITCH)
+    placed = block.place_caparray(top, cap, 0, 0, "above", nets=nets, at=pitch, flip=True)
+    assert sorted(b.center().x for _, b in placed.pins["D"]) == [at["BOT"] - block.RISER_PITCH, at["BOT"]]
+    with pytest.raises(ParameterError, match="apart"):
+        block.place_caparray(layout.create_cell("top2"), cap, 0, 0, "above", nets=nets,
+                             at=dict(at, T=at["BOT"] - block.RISER_PITCH + 10), flip=True)
