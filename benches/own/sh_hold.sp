@@ -6,12 +6,12 @@
 .include ../../cells/sh/sh.spice
 
 Vdd vdd 0 {vdd}
-I1 0 bl pwl(0 0 4n 0 4.1n 93.9u {ts+2n} 93.9u {ts+2.1n} 200u)
+I1 0 bl pwl(0 0 4n 0 4.1n 93.9u {ts+3n} 93.9u {ts+3.1n} 200u)
 Bc bl 0 i=v(bl)/(r1+(r2-r1)*v(rd2)/vdd)
 Cbl bl 0 196f
 X1 bl s1 rd2 c1 vdd 0 sh
 Vs1 s1 0 pwl(0 {vdd} {ts} {vdd} {ts+0.1n} 0)
-Vrd2 rd2 0 pwl(0 0 {ts+2n} 0 {ts+2.1n} {vdd})
+Vrd2 rd2 0 pwl(0 0 {ts+3n} 0 {ts+3.1n} {vdd})
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from kulref import block, caparray, devices, logic, route, tech
 
-CR_SIDE = 3.365   # um, the replica XCR's MIM a side
+CR_SIDE = 2.345   # um, the replica XCR's MIM a side
 GAP = 1000        # nm between blocks in a row
 PORTS = ["BL", "RD2", "BLDIS", "BO", "VDD", "VSS"]
 # the channel's groups, bottom rows first: SLT2's nets; the tap between shield rows of VSS; the rest
@@ -21,6 +21,11 @@ def replica(layout):
     cell.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans()))
     plate = unit.cell.bbox_per_layer(layout.layer(*tech.layer("TopMetal1")))
     bottom = unit.cell.bbox_per_layer(layout.layer(*tech.layer("Metal5")))
+    # a plate smaller than TopVia2's landing grows to it about its centre, as in the arrays
+    c = plate.center()
+    plate += db.Box(c.x - caparray.PAD // 2, c.y - caparray.PAD // 2, c.x + caparray.PAD - caparray.PAD // 2,
+                    c.y + caparray.PAD - caparray.PAD // 2)
+    route.rect(cell, "TopMetal1", plate.left, plate.bottom, plate.right, plate.top)
 
     # the pad below the MIM (MIM.e) and the plate (TM1.b), the hop over the gap
     top = min(unit.mim.bottom - caparray.MIM_TO_TM1, plate.bottom - caparray.TM1_SPACE)
