@@ -41,6 +41,8 @@ X3 bla vdd 0 boa vdd 0 div
 * two more sh holding (S1 low, RD2 high) on the same source: BL's coupling onto a floating C1 (AC),
 * and the hold node's leakage and capacitance with C1 held at read 1's voltage
 X4 bla 0 vdd c1x vdd 0 sh
+* a DC path for the operating point only (2 x 10^-6 of C1's admittance at 1 MHz)
+Rc1x c1x 0 1e12
 .param vbl1=0.38
 X5 bla 0 vdd c1h vdd 0 sh
 Vc1h c1h 0 dc {vbl1} ac {sbo}

@@ -14,10 +14,10 @@ not is said). Where a part is not built, its rule stands in the reason of its ro
 |---|---|---|---|
 | R1 | R_T of the access NMOS moves 917 to 1546 ohm over the corners; one beta leaves SM1 < 0 at slow_hot. Beta selectable by temperature band (BSEL) from a table the analysis computes | the analysis's BSEL table (R_T(I) of the access device over five MOS corners, -40 to 125 C in 5 C steps and 27 C, 3.0 / 3.3 / 3.6 V: benches/own/rt_access.sp, kulref/analysis/access.py; `python3 -m kulref.analysis.bsel`, tests/test_bsel.py) and the column test at three corners x 40 samples | partly answered. The table exists (docs/analysis.md, sections 2 and 3): for the design's cell four codes, bands -40/40/85/110/125 C, worst 6.87 to 6.93 mV at the ideal betas and 6.60 to 6.88 mV at the betas of the mirror's units, against 5.39 mV for one beta (pessimistic cell: 4.69 to 4.76 mV, one beta 3.04 mV). R_T at slow_hot is 1494 ohm at I2 = 192 uA (the plan's 1546 ohm is 3 % above this deck's). Open: the column test, which needs the blocks |
 | R2 | RD1 and RD2 on one edge slew BL and C1 at 0.24 mV/ps while SLT1 conducts; AZ and SLT1 shared an edge | read bench `hold_error_mv` at three corners, sequencer ordering AZ off, SLT1 off, then I1 to I2 | open (sequencer and sample-hold not built) |
-| R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (error at LAT and at DC, the larger printed), fault `divider_unit_shorted` | open (divider not built). The resistor string and its paired form are built; the paired form misses its 12 ns ratio by far more than R3 feared (F6) |
+| R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (benches/divider.sp): a transient of the read with the extracted sh and div, alpha at LAT from V_BO and V_BL of the same read; fault `divider_unit_shorted` | answered by another design: the divider study (docs/analysis.md section 6) chose a capacitive divider with reset, so there is no resistive ratio for the tap to relax to. The tap's non-MIM load (29 fF extracted: the stand-in, the resets, the top wiring) is centred by a replica cap_cmim on the input side, with the dummies' coupling to the tap tied to the input; alpha_error mean +/- 3 sigma within about 0.25 % at three corners x 40 samples (docs/div.md, the run named there); the fault is caught by spec:alpha_error |
 | R4 | a trim search at each corner hides supply and temperature drift of I2 | the read source rcs (cells/rcs): benches/rcs_dc.inc trims TRIM<4:0> at 27 C, 3.3 V inside each run of the ratio, i2window and betaedge benches, then holds it; ratio prints the trim code, I2 at 27 C and at the corner (rows rcs_i2, rcs_trim_error); i2window I2 at the four supply and temperature extremes (rows rcs_i2_cold_*, rcs_i2_hot_*); the reference's own rows iref_* as before | answered for the read source: after one trim the real I2 holds 185.55 to 195.19 uA at every extreme of five MOS corners, 40 samples each, extracted (the `.ci/run` of 6c15b19; docs/rcs.md, Results). The trim's range stays -23 % / +22 %, not the -30 % / +40 % asked (out of reach with 5 bits and 2 % steps, signoff/pending). Open: the `column` bench |
 | R5 | nothing enforced the read-disturb limit | locked row `column_peak_current` | open (column test not built); the MTJ model prints the flip count (tests/test_mtj.py) |
-| R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the read and column benches | open (sample-hold not built) |
+| R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the divider bench (row sh_hold_error, its varying part) | partly answered: bottom-plate sampling with the bottom-plate switch closed again after the top switch opens, a slow top-switch edge and C1 of 300 fF (docs/sh.md) leave a mean of +1.7 to +4.3 mV (one-signed, for the BSEL table) and a varying part of 0.26 to 0.41 mV 3 sigma, over the 0.3 mV target at tt and fast_cold (stretch row sh_hold_error; brief:block:sample_hold on signoff/pending). The read and column benches print it again with the real amplifier |
 | R7 | CI compute budget: 7,200 core-seconds | each closing note states the CI time on 8 cores and on 2 | answered for what exists: `.ci/run` times are in each issue's closing note |
 | R8 | every read is the first after start-up: I2 must settle to 0.05 % before RD1 | benches/rcsstart.sp: I2 and I1 from PD falling, the first read (RD1 at PD + 150 ns) beside a settled read, from a 10 us VDD ramp (rows rcs_startup_i2, rcs_startup_i1, rcs_first_read_*, rcs_ramp_*); the macro's `startup` bench | answered for the read source: I1 and I2 within 0.05 % 84 to 121 ns after PD falls at three corners, extracted; the first read's I2 / I1 within 0.0014 % of a settled read's (the `.ci/run` of 6c15b19; docs/rcs.md). The architecture's first cut of power-up (100 ns or less) is not kept: the extracted reference alone takes up to 91 ns. Open: the macro's `startup` bench (`readpath:spec:startup_time*`); see also C1 |
 | R9 | with the auto-zero capacitor open the latch may never answer; a crash is not a catch | `offset` bench prints the search limit when the latch never answers; fault `autozero_cap_open` | open (sense amplifier not built) |
@@ -43,7 +43,7 @@ when the part is built.
 |---|---|---|---|
 | D1 | An auto-zero released at the end of read 1, with C1 at V_BL1 and the divider tap at 0 V, stores 0.2 to 0.4 V as offset and every cell reads 0 | the read and column benches, each read from power-down, both states, with the auto-zero taken with BL, C1 and the tap at VSS and released before the word line rises | open: the sense amplifier, divider and sequencer are not built (`brief:block:sense_amp`, `brief:block:divider`, `brief:sequencer`) |
 | D2 | A shared tail lets the C1-side input device's gate charge follow the tap in read 2: +13 to +16 mV on C1 for an 8 um^2 pair at slow_hot, straight off SM0 | the read bench's `hold_error_mv` taken with the real sense amplifier; the column test | open: the sense amplifier is not built (`brief:block:sense_amp`) |
-| D3 | Read 1's time constant left out SLT1's on-resistance and the read source's drain capacitance on BL | the analysis's settling table (docs/analysis.md section 4; `python3 -m kulref.analysis.bitline`, tests/test_bitline.py): SLT1 R_on against width at three corners (slow_hot: 4531 ohm at 0.6 um, 636 ohm at 4 um), the I1 and I2 groups' drain capacitance (21.5 and 47.6 fF at slow_hot), both in series or in parallel in the ODE, held against an ngspice transient of the same network (read 1 -2.4 %, read 2 -1.6 %). With a 4 um top switch and a 1 um bottom-plate switch, read 1 settles to 0.1 % in 12.96 ns at slow_hot for the slowest cell; the review's 0.6 um case leaves 2.79 mV at 10.5 ns (review: 3.22 mV) | answered for the analysis; the read source as drawn puts 24 to 26 fF on BL with RD2 high (row rcs_c_out, three corners, extracted), under the 47.6 fF the analysis counted; `hold_error_mv` comes with the sample switch (`brief:block:sample_hold`). Not counted: coupling of the bitline wire to its neighbours (the kit's LEF gives capacitance to ground only) |
+| D3 | Read 1's time constant left out SLT1's on-resistance and the read source's drain capacitance on BL | the analysis's settling table (docs/analysis.md section 4; `python3 -m kulref.analysis.bitline`, tests/test_bitline.py); row sh_read1_residue on the divider bench | answered: the analysis's table (section 4.3, 4.4) counts both; sh is drawn as D3 asks (top switch W 4 um, 636 ohm at slow_hot; a 1 um bottom-plate switch opening first). C1 grew to 300 fF for the hold error's varying part, so read 1 takes 21 ns to 0.1 % at slow_hot on the extracted layout (row sh_read1_residue, -0.09 %); the read source puts 24 to 26 fF on BL (row rcs_c_out). Not counted: coupling of the bitline wire to its neighbours |
 | D4 | Reading every column cell from power-down makes the column about 2.3 us of simulated time; the specification projects past 7,200 core-seconds | a column stand-in of the full length timed on 2 cores (benches/own/column_standin.sp, scripts/time_standin.sh); docs/ci-time.md, one line a bench | partly answered: at c1ffbc6 on cores 0,1 the stand-in (16 reads from power-down, 2.3 us, the 128-cell bitline, ideal blocks) takes 4.47 s a run at a 100 ps step; with the rest of the specification at the plan's targets the projection is 6,830 core-s of 7,200. With the macro's devices in the column (about 110, 0.22 s a device a run, measured with explicit devices) it is about 28.5 s a run and 9,790 core-s (136 %): D4 holds. A 1 ns maximum step (breakpoints at the phase edges, the clock in the event domain, the unselected cells lumped) measured at 0.20 of the 100 ps run with no figure moved brings it to about 6,970 core-s (97 %). Open: the real column bench must show once that the 1 ns step moves no figure against 100 ps, and each estimated line is replaced as its bench lands |
 | D5 | The 250 MHz count had no word-line lead and no discharge or reset phase: 43 ns against 40 ns | the analysis's read-time budget (docs/analysis.md section 4.5): at 500 MHz, both edges, EN sampled 2 ns, word-line lead 2 ns (assumed), read 1 13 ns, SLT1 off 2 ns, read 2 9 ns, latch 2 ns (assumed): 30 ns (15 clocks) at every corner with one set of phase counts, discharge, reset and auto-zero outside the enable-to-data path; largest C1 that fits 420 fF (divider load 170 fF), largest divider load 540 fF (C1 200 fF) | answered for the analysis; the read bench's `read_ns` row stays open until the macro is built (`readpath:spec:read_time*`) |
 
@@ -56,7 +56,7 @@ when the part is built.
 | F3 | signoff's LVS refuses a cell whose schematic holds no device, so a bare guard ring (a wire) cannot be judged | the ring cells ring_ntap_20x10 and ring_ptap_20x10 hold one probe device each (gate and source on the ring, drain on D): LVS then also shows that the ring ties the device's body | answered (primitives: LVS pass) |
 | F4 | kulref's rule check counts a closed loop of tap around a unit as its ring, so a gap in the ring's outer side beyond a tap strip that still closes the loop is no finding | tests/test_rules.py, test_gap_outside_a_closing_strip_is_no_finding; the contact check looks at the ring's outer band alone | by definition (kulref/rules.py docstring); stated here so that a stricter reading can be asked for |
 | F5 | The kit's PCell library loads each PCell module through a file of a fixed name in the temporary folder and deletes it: two processes drawing at once race, and one fails (seen in `.ci/run` on 2 cores, where signoff builds two fault copies at once) | kulref/tech.py loads the library through a temporary folder of its own; tests/test_layout.py, test_pcells_load_in_parallel (eight processes at once: fails three times in three without the change, passes with it) | answered |
-| F6 | The compensated divider of the plan (a cap_cmim unit in parallel with each resistor unit, architecture section 6.3) does not give the resistive ratio 12 ns after a step: the rhigh bodies' capacitance to the substrate (about 47 fF at each inner node for units of 2.3 um x 180 um, which the DC matching needs) is a shunt at every node of the capacitive ladder; the tap reads -79 % against 0.5. The ladder needs a shunt under 1e-4 of a unit's capacitance for 0.3 % | rstring_rhigh16c in signoff/primitives.toml (stretch row string_rhighc_ratio: -79.7 / -78.1 / -80.7 % at tt / slow_hot / fast_cold); benches/own/compensated_string.sp, three designs, held against kulref/analysis/ladder.py by tests/test_sweep.py | open: listed on signoff/pending (brief:primitive:resistor_string, brief:block:divider); R3's divider needs another way to the ratio at LAT |
+| F6 | The compensated divider of the plan (a cap_cmim unit in parallel with each resistor unit, architecture section 6.3) does not give the resistive ratio 12 ns after a step: the rhigh bodies' capacitance to the substrate (about 47 fF at each inner node for units of 2.3 um x 180 um, which the DC matching needs) is a shunt at every node of the capacitive ladder; the tap reads -79 % against 0.5. The ladder needs a shunt under 1e-4 of a unit's capacitance for 0.3 % | rstring_rhigh16c in signoff/primitives.toml (stretch row string_rhighc_ratio: -79.7 / -78.1 / -80.7 % at tt / slow_hot / fast_cold); benches/own/compensated_string.sp, three designs, held against kulref/analysis/ladder.py by tests/test_sweep.py; the divider study (docs/analysis.md section 6, candidate 4) | answered for the divider: the paired string is withdrawn and the divider is capacitive (docs/div.md). The paired string's own 12 ns ratio stays unmet and out of reach, best -18.1 %, on signoff/pending as brief:primitive:resistor_string:paired_string_12ns_ratio |
 | F7 | The kit's KLayout LVS script reads the log in its run folder, to which KLayout appends, and looks for a match first: an old match in the folder hides a new mismatch (seen while the cap array was drawn). Also, a bare instance name `XC` turned into CDL gave an unnamed C line that the deck misreads | the Makefile's klvs target empties each cell's run folder before its run, and turns XR../XC.. into RX../CX.. lines | answered |
 | F8 | In the cap array, the outer active columns alone faced the ring, so their group took more wiring capacitance: +0.97 % ratio error at tt with columns A B B A | kulref/caparray.py puts a dummy column between two neighbouring columns of one group (cap_2x8: D A B D B A D): +0.011 % | answered (primitives: cap2_ratio) |
 | F9 | A first cut of kulref's rule check asked a capacitor array for dummy rows only when it had two rows or more (so that the paired string's one row of capacitors would need only its end dummies): an array drawn as one active row with both dummy rows left out passed | kulref/rules.py now exempts only capacitors that lie over resistor bodies; tests/test_rules.py, test_one_row_cap_array_without_both_dummy_rows | answered |

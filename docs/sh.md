@@ -9,12 +9,13 @@ from kulref, and the switch SLT1 is sampled on its bottom plate.
 | BL | analog | the bitline |
 | C1 | analog out | the hold node, C1's top plate, to the sense amplifier's V_C1 input |
 | S1 | in, 3.3 V logic | high: SLT1 closed, C1 follows BL; falling: C1 holds |
-| RD2 | in, 3.3 V logic | the read-2 enable of the read source; here it closes the bottom-plate switch again (below) |
+| RD2 | in, 3.3 V logic | the read-2 enable of the read source; here, delayed by two inverters, it closes the bottom-plate switch again (below) |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 RD2 is the same pin as the read source's, so the macro adds no pin for it: the bottom-plate switch must
-close again after the top switch has opened and before the latch, and the sequencer already raises RD2
-at least half a clock after S1 falls (architecture section 6.5).
+close again after the top switch has opened and before the latch. The top switch must also be open
+before BL starts to move, so the sequencer must raise RD2 at least 3 ns after S1 falls (at slow_hot the
+top switch's gate is below 1.0 V 2.3 ns after S1, extracted).
 
 ## Topology
 
@@ -23,16 +24,16 @@ at least half a clock after S1 falls (architecture section 6.5).
 | C1 | 4 cap_cmim units of 7 um x 7 um (298.5 fF at tt), 2 x 2 in a ring of dummies; top plates on C1, bottom plates on BP | the hold error's varying part scales with 1 / C1; 200 fF leaves 0.37 mV 3 sigma at fast_cold (table below) |
 | top switch MT | sg13_hv_nmos W 4 um (2 fingers), L 0.45 um, BL to C1 | R_on 636 ohm at slow_hot (docs/analysis.md section 4.3) |
 | bottom-plate switch MB | sg13_hv_nmos W 1 um, L 0.45 um, BP to VSS | opens first, so that MT's charge finds C1 floating and goes to BL |
-| MT's gate GT | S1 through two inverters; the second pulls down through W 0.3 um, L 2 um | GT falls in about 1 ns, so most of MT's channel charge leaves through BL; below 1.2 V 1.11 ns after S1 at slow_hot |
-| MB's gate GB | S1 or RD2 (a NOR and an inverter) | MB opens at S1, closes again at RD2 |
+| MT's gate GT | S1 through two inverters; the second pulls down through W 0.6 um, L 2 um | GT falls in about 1 ns on its wiring, so most of MT's channel charge leaves through BL |
+| MB's gate GB | S1 or RD2 delayed (two inverters, a NOR and an inverter) | MB opens at S1 and closes again about 1.3 ns after RD2, with MT open by then |
 | sense amplifier input stand-in | sg13_hv_pmos W 2 um, L 1 um, gate on C1, source, drain and body on VDD | the load the amplifier will put on C1 until it is built |
 
 A read runs as follows. While S1 is high both switches conduct and C1 follows BL through MT and MB
-in series. When S1 falls, GB falls within 0.2 to 0.35 ns and MB opens, so C1's bottom plate floats and
+in series. When S1 falls, GB falls within 0.2 to 0.7 ns and MB opens, so C1's bottom plate floats and
 its charge is fixed. GT falls about 0.5 ns later, slowly, and MT opens. With the bottom plate floating,
 the hold node has only its own parasitic capacitance (and the series C1 and BP's), so nearly all of MT's
 channel charge goes back to BL, and the little that lands on C1 moves both plates together. When RD2
-rises, MB closes and BP returns to VSS. C1 then holds V_BL at the instant MB opened, less MB's own
+rises, MB closes after the delay and BP returns to VSS. C1 then holds V_BL at the instant MB opened, less MB's own
 charge injection, which is what is left in the hold error.
 
 The plain bottom-plate form, with BP left floating up to the latch, does not work here. The sense
@@ -64,34 +65,46 @@ C1 of the next table.
 
 ## Mismatch
 
-`python3 scripts/sh_mismatch.py --samples 24 --jobs 3` (benches/own/sh_hold.sp: cells/sh on the ideal
-bitline above with the drawn drivers and the amplifier stand-in, the kit's mismatch libraries, seeds 1 to
-24, schematic). The 3 sigma here is about the mean, the figure the project row gates.
+Schematic, on the ideal bitline above with the drawn drivers and the amplifier stand-in, RD2 3 ns after
+S1, the kit's mismatch libraries, seeds 1 to 24: `python3 scripts/sh_mismatch.py --samples 24 --jobs 2`
+(benches/own/sh_hold.sp, at the commit of this page). The 3 sigma is about the mean.
 
 | variant | corner | hold error mean (mV) | 3 sigma (mV) | MB off after S1 (ns) | MT's gate below 1.2 V (ns) | MB on after S1 (ns) |
 |---|---|---|---|---|---|---|
-| as drawn | tt | +0.786 | 0.200 | 0.25 | 0.76 | 2.20 |
-| as drawn | slow_hot | -0.368 | 0.154 | 0.34 | 1.11 | 2.26 |
-| as drawn | fast_cold | +1.440 | 0.255 | 0.19 | 0.54 | 2.16 |
-| C1 of 200 fF | tt | +1.175 | 0.295 | | | |
-| C1 of 200 fF | slow_hot | +0.586 | 0.235 | | | |
-| C1 of 200 fF | fast_cold | +1.739 | 0.370 | | | |
-| MT without mismatch | tt / slow_hot / fast_cold | | 0.192 / 0.143 / 0.246 | | | |
-| MB without mismatch | tt / slow_hot / fast_cold | | 0.140 / 0.118 / 0.180 | | | |
+| as drawn | tt | -1.255 | 0.284 | 0.25 | 0.48 | 3.36 |
+| as drawn | slow_hot | -1.867 | 0.223 | 0.34 | 0.71 | 3.50 |
+| as drawn | fast_cold | -1.316 | 0.370 | 0.19 | 0.34 | 3.28 |
+| C1 of 200 fF | tt / slow_hot / fast_cold | | 0.425 / 0.328 / 0.547 | | | |
+| MT without mismatch | tt / slow_hot / fast_cold | | 0.255 / 0.188 / 0.337 | | | |
+| MB without mismatch | tt / slow_hot / fast_cold | | 0.249 / 0.204 / 0.313 | | | |
 
-MB's injection is the larger part of what varies, MT's the smaller. A weaker pull-down for GT (L 3 um)
-did not lower the 3 sigma at fast_cold (0.270 mV in 24 samples) and moved the mean up by 1.4 mV, so L
-2 um stays.
+MT, MB and the drivers share what varies. The drivers enter through MT's gate edge: their wiring in the
+layout (15 to 22 fF a net, extracted) slows the edges, and the drivers were sized up for it, which made
+the schematic's edges faster than the layout's.
+
+Four designs were tried against the design target of 0.3 mV 3 sigma (architecture section 7). None
+meets it at every corner together with a read 1 short enough for the 40 ns read:
+
+| design | tt | slow_hot | fast_cold | read 1 for 0.1 % at slow_hot | where |
+|---|---|---|---|---|---|
+| C1 200 fF, MB 1 um, small drivers | 0.295 | 0.235 | 0.370 | about 17.5 ns | schematic, 24 samples (scripts/sh_mismatch.py at af030d0) |
+| C1 300 fF, MB 1 um (drawn) | 0.33 | 0.26 | 0.41 | 21 ns | extracted, 40 samples (Results) |
+| C1 300 fF, MB 0.7 um | 0.27 | 0.22 | 0.33 | 22.5 ns | extracted sh with XMB narrowed in the netlist, 20 samples, ngspice by hand |
+| C1 300 fF, MB 1 um, GT pulled down through rhigh (W 0.5 um, L 10 um) | 0.52 | 0.43 | 0.64 | | schematic with the extracted wiring as capacitors, 24 samples, by hand |
+
+The resistor's own mismatch moves MT's edge more than the MOS corners do. A larger C1 would meet the
+target at about 2 ns more of read 1 for every 50 fF. The drawn design keeps read 1 at 21 ns, and the
+row sh_hold_error stays a printed (stretch) row with this shortfall on signoff/pending.
 
 ## What C1 costs
 
 C1 loads the bitline through read 1, so it sets read 1's length: the settling ODE gives 17.42 ns to
 0.1 % at slow_hot for 300 fF against 12.96 ns for 200 fF (docs/analysis.md section 4.4, the slowest
 cell, MT 4 um, MB 1 um). The divider bench, with the cell as a plain 4.07 kohm resistor (the MTJ's
-differential resistance is lower), needs 20 ns: -0.095 % at 20 ns, -0.134 % at 19 ns (slow_hot,
-schematic). The bench therefore runs read 1 for 20 ns. By the phase count of docs/analysis.md section
-4.5 the read then takes about 37 ns of the 40 ns allowed, so the sequencer's issue will recount the
-phases from the macro's own settling.
+differential resistance is lower), needs 21 ns on the extracted layout: -0.088 % at 21 ns, -0.122 %
+at 20 ns (slow_hot). The bench therefore runs read 1 for 21 ns. By the phase count of docs/analysis.md
+section 4.5, with 3 ns from S1 to RD2, the read takes about 39 ns of the 40 ns allowed, so the
+sequencer's issue will recount the phases from the macro's own settling.
 
 ## Results
 
