@@ -38,11 +38,8 @@ Vbla bla 0 dc {vbl2} ac {1-sbo}
 Vboa boa 0 dc {vbl2/2} ac {sbo}
 .param sbo=0
 X3 bla vdd 0 boa vdd 0 div
-* two more sh holding (S1 low, RD2 high) on the same source: BL's coupling onto a floating C1 (AC),
-* and the hold node's leakage and capacitance with C1 held at read 1's voltage
-X4 bla 0 vdd c1x vdd 0 sh
-* a DC path for the operating point only (2 x 10^-6 of C1's admittance at 1 MHz)
-Rc1x c1x 0 1e12
+* a second sh holding (S1 low, RD2 high) on the same source, C1 held at read 1's voltage: the hold
+* node's leakage, its capacitance and BL's coupling onto it
 .param vbl1=0.38
 X5 bla 0 vdd c1h vdd 0 sh
 Vc1h c1h 0 dc {vbl1} ac {sbo}
@@ -54,7 +51,7 @@ Vcref cref 0 dc 0 ac {sbo}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 20p $&tend
+tran 50p $&tend
 
 * hold: C1 at LAT against BL as S1 falls; read 1's residue against I1 x R1
 meas tran vbl_s1 find v(bl) at=$&ts1
@@ -86,7 +83,7 @@ let i_hold = i(Vc1h)
 * BL's coupling onto the held C1 in the same pass; C1's own capacitance in the next
 ac lin 1 1meg 1meg
 let c_in_ff = imag(i(Vboa)) / (2 * pi * 1e6) * 1e15
-let bl_coupling_pct = real(v(c1x)) * 100
+let c_bl_c1_ff = imag(i(Vc1h)) / (2 * pi * 1e6) * 1e15
 alterparam sbo = 1
 reset
 ac lin 1 1meg 1meg
@@ -94,13 +91,14 @@ let c_tap_ff = -imag(i(Vboa)) / (2 * pi * 1e6) * 1e15
 let c_mim_ff = -imag(i(Vcref)) / (2 * pi * 1e6) * 1e15
 let cp_ff = c_tap_ff - ac1.c_in_ff - c_mim_ff
 let c_hold_ff = -imag(i(Vc1h)) / (2 * pi * 1e6) * 1e15
+let bl_coupling_pct = ac1.c_bl_c1_ff / c_hold_ff * 100
 let droop_mv = op1.i_hold * (tlat - ts1) / (c_hold_ff * 1e-15) * 1e3
 
 echo "hold_error_mv = $&tran1.hold_error_mv"
 echo "c1_residue_pct = $&tran1.c1_residue_pct"
 echo "droop_mv = $&droop_mv"
 echo "c_hold_ff = $&c_hold_ff"
-echo "bl_coupling_pct = $&ac1.bl_coupling_pct"
+echo "bl_coupling_pct = $&bl_coupling_pct"
 echo "alpha_error_pct = $&tran1.alpha_error_pct"
 echo "load_sh1_ff = $&tran1.load_sh1_ff"
 echo "load_div1_ff = $&tran1.load_div1_ff"

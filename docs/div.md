@@ -63,9 +63,12 @@ source, and a discharge switch. Times in ns:
 | I1 gives way to I2, RD2 rises | 29 |
 | LAT: read 2 of 9 ns | 38 |
 
-The tap holds for 37 ns from its release to LAT, C1 for 12 ns. A second divider and two more sh, held
-at read 2's operating point, give the tap's capacitances (AC at 1 MHz), BL's coupling onto a held C1
-and the hold node's leakage.
+The tap holds for 37 ns from its release to LAT, C1 for 12 ns. A second divider and a second sh, held
+at read 2's operating point (C1 held at read 1's voltage by a source), give the tap's capacitances, C1's
+capacitance and BL's coupling onto it (AC at 1 MHz), and the hold node's leakage (the operating point).
+The transient's largest step is 50 ps: against 20 ps it moves the hold error's mean by 0.07 to 0.13 mV
+and its 3 sigma by under 2 %, and alpha_error by under 0.002 % (40 samples a corner, extracted, ngspice
+by hand).
 
 | figure | what |
 |---|---|
