@@ -130,6 +130,18 @@ def place(top, cell, x, y, nets=None, flip=False):
 STUB_GAP = 1000     # nm from a placed block's left edge to the riser of its nearest stub
 
 
+def _placeable(top, cell, side):
+    """The box of `cell`, once it is checked to be a drawn cell other than `top` and `side` is known."""
+    if side not in ("below", "above"):
+        raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
+    if cell.cell_index() == top.cell_index():
+        raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
+    box = cell.bbox()
+    if box.empty():
+        raise ParameterError(f"cell {cell.name}: nothing drawn to place")
+    return box
+
+
 def place_block(top, cell, x, y, side, nets=None, order=None):
     """Insert a finished block `cell` into `top` to stand `side` ('below' or 'above') the channel, with
     the lower-left corner of its box and its stubs at (x, y) (nm); returns a Block.
@@ -143,13 +155,7 @@ def place_block(top, cell, x, y, side, nets=None, order=None):
     order (optional): the nets (as renamed) from the stub nearest the cell outward, each port once, so
     that a quiet net's riser can stand between two static ones; a riser then crosses the Metal4 stubs
     of the pins nearer the channel than its own that stand further out."""
-    if side not in ("below", "above"):
-        raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
-    if cell.cell_index() == top.cell_index():
-        raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
-    box = cell.bbox()
-    if box.empty():
-        raise ParameterError(f"cell {cell.name}: nothing drawn to place")
+    box = _placeable(top, cell, side)
     found, nets = pins(cell), dict(nets or {})
     for pin in nets:
         if pin not in found:
@@ -363,13 +369,7 @@ def place_caparray(top, cell, x, y, side, nets=None, at=None, flip=False):
     place() does). nets: the ports renamed to the nets they join ({"BOT": "BP"}); two ports renamed
     to one net are each dropped at the x that `at` gives it by the port's name, and the channel joins
     their taps."""
-    if side not in ("below", "above"):
-        raise ParameterError(f"side = {side!r}: 'below' or 'above' the channel")
-    if cell.cell_index() == top.cell_index():
-        raise ParameterError(f"cell {cell.name}: a cell cannot be placed into itself")
-    box = cell.bbox()
-    if box.empty():
-        raise ParameterError(f"cell {cell.name}: nothing drawn to place")
+    box = _placeable(top, cell, side)
     ports, nets = _cap_ports(cell), dict(nets or {})
     for pin in nets:
         if pin not in ports:

@@ -52,11 +52,13 @@ row.
 | layout rule check: guard rings and end dummies | kulref/rules.py, `make rules` | catches both planted faults of the read path |
 | logic row: devices abutted where a source or drain net allows, one tap strip, no dummies; the rule check treats it as logic | kulref/logic.py, cells/logic_n4, logic_p6 | SIGNOFF PASS (primitives: DRC, LVS, pex); rcs and iref draw their logic in it |
 | resistor string (rhigh, rppd), end dummies, taps on Metal2, optional paired cap_cmim units | kulref/resstring.py, cells/rstring_rhigh16, rstring_rppd16, rstring_rhigh16c | SIGNOFF PASS (primitives); the paired string's 12 ns ratio is unmet (stretch row; signoff/pending) |
-| cap_cmim unit array, common centroid, dummy ring | kulref/caparray.py, cells/cap_2x8, cap_300f | SIGNOFF PASS (primitives) |
-| block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref and rcs |
+| cap_cmim unit array, common centroid, dummy ring; optionally one common top plate with a bottom plate per group (the divider's) | kulref/caparray.py, cells/cap_2x8, cap_300f, capdiv_4x4 | SIGNOFF PASS (primitives) |
+| block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref, rcs, sh and div |
 | the read current's reference `iref`: Vgs/R with an rhigh/rppd mix, cascoded mirror, 5-bit trim, start-up, power-down | cells/iref, benches/iref.sp, benches/irefstart.sp, docs/iref.md | its rows met on the extracted layout in `signoff run signoff/readpath.toml` (SIGNOFF OPEN for the blocks not built); the trim's range and largest step are unmet (signoff/pending) |
 | the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | its rows and the planted fault mirror_unit_missized met on the extracted layout in `signoff run signoff/readpath.toml` (the `.ci/run` of 2531fd0; SIGNOFF OPEN for the blocks not built; docs/rcs.md); the trim's range and largest step stay unmet, printed by stretch rows (signoff/pending) |
-| the other read path blocks and the macro | | not built: see signoff/pending |
+| the sample switch and hold capacitor `sh`: bottom-plate sampling on C1 of 300 fF, the bottom-plate switch closed again after RD2 | cells/sh, benches/divider.sp, benches/own/sh_candidates.sp, scripts/sh_mismatch.py, docs/sh.md | its gated rows met on the extracted layout in `signoff run signoff/readpath.toml`; the hold error's varying part is over its 0.3 mV design target at tt and fast_cold (stretch row; signoff/pending) |
+| the divider `div`: two cap_cmim groups on a common top plate with reset, SLT2, a replica centring the tap's other load; the divider study | cells/div, benches/divider.sp, kulref/analysis/divider.py, docs/div.md, docs/analysis.md section 6 | alpha_error and the planted fault divider_unit_shorted met on the extracted layout in `signoff run signoff/readpath.toml` |
+| the sense amplifier, the sequencer and the macro | | not built: see signoff/pending |
 
 ## Results
 
