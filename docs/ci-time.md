@@ -14,6 +14,7 @@ were idle or nearly so, "a run" is one ngspice run of one sample.
 | 2531fd0 | 8 | **690** | 239 / 408 | 10 s build, 398 s for its 120 runs | the same |
 | 2531fd0 | 2 | **1,294** | 850 / 397 | 10 s build, 387 s for its 120 runs | the same |
 | 0c810b1 | 8 | **681** | 232 / 406 | | the same (the decks and cells of 2531fd0; documents and one deck comment since) |
+| 37c7263 | 2 | **1,572** | 1,010 / 430 | both faults, mirror_unit_missized and divider_unit_shorted, in 430 s | the same; sh and div built, alpha_error and divider_unit_shorted met |
 
 Both runs of 2531fd0 were on clean clones with an empty HOME. make test runs `make rules`, then the read
 path's sign-off beside pytest and the primitives' sign-off at nice 19 (the Makefile's test target). On 2
@@ -55,8 +56,8 @@ time (architecture section 10), less what the side jobs take from a fault phase'
 | read path drawn checks (drc, lvs, pex of iref and rcs) | | | 36 (18 s wall) | measured | the same |
 | setup (venv, osdi, gds, `make rules`) | | | 40 (29 s wall) | measured | the same |
 | primitives' sign-off and pytest, beside the fault phase | | | about 370 | measured (ended inside the fault phase) | the same |
-| divider (alpha_error) | 120 | 2 | 240 | budgeted (section 10) | not built |
-| fault divider_unit_shorted | 120 serial | 2 | 250 s wall with its build | budgeted | not built |
+| divider (alpha_error, the sh and div rows) | 120 | 1.6 to 2.2 by hand, plus signoff's 0.45 | about 290 | measured | tt, extracted, two runs at once on cores 2 and 3, run folders of `signoff sim ... divider` at 37c7263 |
+| faults mirror_unit_missized and divider_unit_shorted | 240 serial | | 430 s wall for both | measured | `.ci/run` of 37c7263, 2 cores |
 | offset (sa_offset) | 120 | 2 | 240 | budgeted | not built |
 | fault autozero_cap_open | 120 serial | 2 | 250 s wall with its build | budgeted | not built |
 | read (read_time, energy_per_read) | 123 | 4 | 492 | budgeted | not built |

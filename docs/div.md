@@ -84,3 +84,17 @@ by hand).
 
 tests/test_divider_bench.py runs the bench on the schematics at tt and holds alpha against the AC
 capacitances, the read-2 load against the series capacitance and the read-1 load against C1.
+
+## Results
+
+From `signoff run signoff/readpath.toml` in `.ci/run` on a clean clone of commit 37c7263 (2 cores,
+1,572 s; SIGNOFF OPEN only for the rows of blocks not built). Extracted layouts, 40 samples a corner.
+
+| row | limit | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| alpha_error, mean -/+ 3 sigma | +/-1 % | -0.114 / +0.206 % | -0.095 / +0.223 % | -0.170 / +0.152 % |
+| div_bl_load, largest | 540 fF | 209.1 fF | 228.4 fF | 188.6 fF |
+| sh_hold_error, 1 sigma (stretch) | 0.1 mV | 0.108 mV | 0.088 mV | 0.138 mV |
+| fault divider_unit_shorted | caught by alpha_error | | | 99.1 to 99.9 % |
+
+sh_droop, sh_read1_residue and div_bl_load pass at every sample.
