@@ -9,6 +9,13 @@ from kulref import array, block, caparray, logic, resstring, route, rules, tech
 from kulref.devices import ParameterError
 
 
+
+def assert_rule_clean(layout, top, folder):
+    """Write `top` and hold kulref's rule check to no finding and no error on it."""
+    route.write(layout, top, folder / "top.gds")
+    found, errors = rules.check_file(folder / "top.gds")
+    assert found == [] and errors == []
+
 def two_blocks(layout, top, upper_x=0):
     """An nmos pair below (nets GA DA GB DB S, ring VSS), a rppd string of 2 above (TOP = DA, BOT = DB)."""
     pair = array.array(layout, "lo", "nmosHV", [[("GA", "DA", "S"), ("GB", "DB", "S")]], 1.0, 0.5, ring_net="VSS")
@@ -52,9 +59,7 @@ def test_two_blocks_join_flat_and_clean(tmp_path):
     assert net(3, lo["DA"][0][1].center()) != net(3, lo["DB"][0][1].center())
     assert net(1, lo["VSS"][0][1].center()) == net(1, hi["VSS"][0][1].center())
     assert box.bottom > lower[0].box.top and box.top < upper[0].box.bottom
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 def test_risers_at_the_pitch_pass_and_just_closer_fail():
@@ -197,9 +202,7 @@ def test_placed_block_joins_through_its_stubs(tmp_path, side):
     assert at["GA"] == net(2, other.pins["X"][0][1].center())
     assert at["S"] == net(2, other.pins["S"][0][1].center())
     assert at["VSS"] == net(1, other.pins["VSS"][0][1].center())
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 def test_place_block_refuses():
@@ -250,9 +253,7 @@ def test_grouped_channel_puts_shields_where_it_says(tmp_path):
         assert net(4, db.Point((box.left + box.right) // 2, y)) == vss
     da = net(3, lower[0].pins["DA"][0][1].center())
     assert net(2, upper[0].pins["DA"][0][1].center()) == da != vss
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 def test_groups_without_guard_share_one_shield_row():
@@ -312,9 +313,7 @@ def test_apart_nets_get_empty_rows_and_join(tmp_path):
     lo, hi = lower[0].pins, upper[0].pins
     for name in ("DA", "DB"):
         assert net(3, lo[name][0][1].center()) == net(2, hi[name][0][1].center()) is not None, name
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 @pytest.mark.parametrize("kw, match", [
@@ -350,9 +349,7 @@ def test_flipped_block_pins_face_the_channel(tmp_path):
     for name in ("DA", "DB"):
         assert net(3, lower[0].pins[name][0][1].center()) == net(3, upper[0].pins[name][0][1].center()) is not None
     assert net(3, lower[0].pins["DA"][0][1].center()) != net(3, lower[0].pins["DB"][0][1].center())
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 # ---- place_caparray: a cap array's ports dropped from its buses and plane to taps outside it ----
@@ -424,9 +421,7 @@ def test_caparray_ports_reach_their_tracks(tmp_path, side):
     assert None not in (c, b) and c != b
     assert c == net(3, row_block.pins["C"][0][1].center())
     assert b == net(3, row_block.pins["B"][0][1].center())
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 def test_caparray_drops_at_the_pitch_pass_and_just_closer_fail():
@@ -548,9 +543,7 @@ def test_common_top_feeds_and_bus_reach_their_tracks(tmp_path):
     assert None not in (t, b, bo, bot) and t == bot and len({t, b, bo}) == 3
     trunk = {n: ps[0][1].center() for n, ps in lower[0].pins.items()}
     assert (net(3, trunk["D"]), net(3, trunk["S"]), net(3, trunk["BO"])) == (t, b, bo)
-    route.write(layout, top, tmp_path / "top.gds")
-    found, errors = rules.check_file(tmp_path / "top.gds")
-    assert found == [] and errors == []
+    assert_rule_clean(layout, top, tmp_path)
 
 
 def test_feed_lead_at_the_space_passes_and_just_closer_fails():

@@ -300,19 +300,10 @@ def test_common_top_cap_array_passes(tmp_path):
     assert findings(draw(tmp_path / "cd.gds", small_divider)) == []
 
 
-def test_common_top_cap_array_without_its_top_dummy_row(tmp_path):
+@pytest.mark.parametrize("array", [small_caps, small_divider], ids=["bottom_plane", "common_top"])
+def test_cap_array_without_its_top_dummy_row(tmp_path, array):
     def build(layout):
-        cell = small_divider(layout)
-        for i in mim_rows(cell)[-1]:
-            i.delete()
-        return cell
-    found = findings(draw(tmp_path / "cd_norow.gds", build))
-    assert any(f.startswith("MISSING END DUMMY") and "cmim" in f and "top row" in f for f in found), found
-
-
-def test_cap_array_without_its_top_dummy_row(tmp_path):
-    def build(layout):
-        cell = small_caps(layout)
+        cell = array(layout)
         for i in mim_rows(cell)[-1]:
             i.delete()
         return cell
