@@ -198,11 +198,11 @@ option temp=$tc
 * 2. the six reads, each from power-down: the margin at LAT towards the right answer (low: V_BO - V_C1;
 * high: V_C1 - V_BO) and the hold error (V_C1 at LAT less V_BL as S1 falls)
 save v(bl) v(c1) v(bo)
-set ks = 0
+* the cells by index, 1 to 3 low and 4 to 6 high (the loop's list may be cut to some of them)
+set names = ( l085 l100 l115 h085 h100 h115 )
 set mmin = 1e9
-foreach cellname l085 l100 l115 h085 h100 h115
-  let kk = $ks + 1
-  set ks = $&kk
+foreach ks 1 2 3 4 5 6
+  set cellname = $names[$ks]
   alter vsel1 dc = 0
   alter vsel2 dc = 0
   alter vsel3 dc = 0

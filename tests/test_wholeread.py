@@ -41,7 +41,7 @@ Bd BO VSS V = v(RD2) > 1.5 ? 0.5 * v(BL) : 0
 """
 
 
-def run_deck(folder, i0, hos, bsel=3, slope=4e-6):
+def run_deck(folder, i0, hos, bsel=3, slope=4e-6, cut=None):
     if not OSDI.is_file():
         pytest.fail("build/osdi/mtj.osdi is missing: run `make osdi`")
     folder.mkdir(parents=True, exist_ok=True)
@@ -50,10 +50,15 @@ def run_deck(folder, i0, hos, bsel=3, slope=4e-6):
         f.write(f"\nosdi '{OSDI}'\n")
     text = DECK.read_text().split("\n", 1)[1]
     text = re.sub(r"^\.include \.\./cells/.*$\n", "", text, flags=re.M)
-    head = (f"* wholeread on stand-ins\n.lib {KIT}/models/cornerMOShv.lib mos_tt\n.temp 27\n"
+    head = (f"* wholeread on stand-ins\n.lib {KIT}/models/cornerMOShv.lib mos_tt\n"
+            f".lib {KIT}/models/cornerRES.lib res_typ\n.lib {KIT}/models/cornerCAP.lib cap_typ\n"
+            f".lib {KIT}/models/cornerDIO.lib dio_tt\n.temp 27\n"
             + STANDINS.replace("{i0}", f"{i0:g}").replace("{slope}", f"{slope:g}").replace("{hos}", f"{hos:g}"))
     text = text.replace(".param vdd=3.3 bsel=3", f".param vdd=3.3 bsel={bsel}")
-    (folder / "run.sp").write_text(head + text)
+    text = head + text
+    if cut is not None:   # the reads cut as scripts/read_crossings.py cuts them (tt, 27 C, 3.3 V)
+        text = rc.deck_for(text, "tt", 27, 3.3, bsel, cut)
+    (folder / "run.sp").write_text(text)
     out = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                          timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
     if out.returncode != 0:
@@ -103,6 +108,17 @@ def test_an_estimate_above_walks_down(tmp_path):
     assert got["trim_solutions"] == 5
 
 
+def test_a_cut_list_reads_the_cells_it_names(tmp_path):
+    # high at s 1.15 before low at s 0.85: each margin keeps its own cell's sign and voltages
+    got = run_deck(tmp_path / "cut", 151e-6, 10e-3, cut=["h115", "l085"])
+    assert "margin_l100_mv" not in got and "margin_h085_mv" not in got
+    for cell in ("h115", "l085"):
+        low = 0.5 * got[f"vbl2_{cell}_v"] - got[f"vbl1_{cell}_v"] - 10e-3
+        assert got[f"margin_{cell}_mv"] == pytest.approx((low if cell == "l085" else -low) * 1e3, abs=0.1)
+    # the high cell's bitline lies above the low cell's: the cut did not read one cell twice
+    assert got["vbl1_h115_v"] > got["vbl1_l085_v"] + 0.05
+
+
 # ---- scripts/read_crossings.py ----
 
 TEMPLATE = """* run
@@ -113,7 +129,7 @@ TEMPLATE = """* run
 .lib /k/cornerDIO.lib dio_ff
 .temp 125
 .control
-foreach cellname l085 l100 l115 h085 h100 h115
+foreach ks 1 2 3 4 5 6
 end
 .endc
 .param vdd=3.6
@@ -125,7 +141,7 @@ def test_a_crossing_deck_takes_its_corner():
     text = rc.deck_for(TEMPLATE, "ss", -40, 3.0, 0, ["l085", "h085"])
     assert "cornerMOShv.lib mos_ss" in text and "cornerMOSlv.lib mos_ss" in text
     assert "res_wcs" in text and "cap_wcs" in text and "dio_ss" in text
-    assert ".temp -40\n" in text and "foreach cellname l085 h085\n" in text
+    assert ".temp -40\n" in text and "foreach ks 1 4\n" in text
     assert text.rstrip().endswith(".param vdd=3\n.param bsel=0\n.end")
     text = rc.deck_for(TEMPLATE, "sf", 27, 3.3, 0, ["l085"])
     assert "res_typ" in text and "cap_typ" in text and "dio_tt" in text
@@ -135,7 +151,7 @@ def test_a_template_without_a_line_it_must_change_fails():
     with pytest.raises(ValueError, match="temp"):
         rc.deck_for(TEMPLATE.replace(".temp 125\n", ""), "tt", 27, 3.3, 0, ["l085"])
     with pytest.raises(ValueError, match="foreach"):
-        rc.deck_for(TEMPLATE.replace("foreach cellname", "* foreach"), "tt", 27, 3.3, 0, ["l085"])
+        rc.deck_for(TEMPLATE.replace("foreach ks", "* foreach"), "tt", 27, 3.3, 0, ["l085"])
 
 
 def test_a_missing_or_garbled_read_fails():

@@ -9,7 +9,7 @@ PORTS = ["BL", "S1", "RD2", "C1", "VDD", "VSS"]
 # the channel's groups, bottom rows first: BL and BP; C1 between shield rows of VSS; everything else.
 # BP's track in the bottom row keeps its path from XMB's trunk to the array on Metal5, beside no other
 # riser, for all but the channel's first row.
-GROUPS = [["BL", "BP"], ["C1"], ["S1", "RD2", "R2B", "R2D", "S1B", "GT", "NB", "GB", "VDD", "VSS"]]
+GROUPS = [["BL", "BP"], ["C1"], ["S1", "RD2", "R2B", "R2D", "S1B", "GT", "NB", "GB", "GBD", "VDD", "VSS"]]
 
 
 def draw(layout):
@@ -26,13 +26,14 @@ def draw(layout):
     # trunk stands beside R2D's, which is still while BP floats before XMT opens
     nmos = logic.row(layout, "sh_N", "nmosHV", [
         ("S1B", "GT", "VSS", 0.6, 2.0), ("S1", "S1B", "VSS", 1.0, 0.5), ("S1", "NB", "VSS", 1.0, 0.5),
-        ("R2D", "NB", "VSS", 1.0, 0.5), ("NB", "GB", "VSS", 2.0, 0.5), ("GB", "BP", "VSS", 1.0, 0.45),
+        ("R2D", "NB", "VSS", 1.0, 0.5), ("NB", "GB", "VSS", 2.0, 0.5), ("GB", "BP", "VSS", 1.2, 0.45),
+        ("GB", "GBD", "VSS", 0.5, 0.5),
         ("RD2", "R2B", "VSS", 1.0, 0.5), ("R2B", "R2D", "VSS", 1.0, 0.5)],
-        tap_net="VSS", order=["BP", "R2D", "S1", "NB", "GB", "S1B", "GT", "RD2", "R2B"])
+        tap_net="VSS", order=["BP", "R2D", "S1", "NB", "GB", "GBD", "S1B", "GT", "RD2", "R2B"])
     pmos = logic.row(layout, "sh_P", "pmosHV", [
         ("S1", "S1B", "VDD", 2.0, 0.5), ("S1B", "GT", "VDD", 2.0, 0.5), ("S1", "o1", "VDD", 4.0, 0.5),
         ("R2D", "NB", "o1", 4.0, 0.5), ("NB", "GB", "VDD", 4.0, 0.5), ("RD2", "R2B", "VDD", 2.0, 0.5),
-        ("R2B", "R2D", "VDD", 2.0, 0.5)], tap_net="VDD")
+        ("R2B", "R2D", "VDD", 2.0, 0.5), ("GB", "GBD", "VDD", 1.0, 0.5)], tap_net="VDD")
     cap = caparray.caparray(layout, "sh_C1", [("C1", 4)], unit_w=7.0, unit_l=7.0, rows=2, cols=2)
 
     top = layout.create_cell("sh")

@@ -19,9 +19,12 @@ XMON1 NB S1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMON2 NB R2D VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMGBP GB NB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMGBN GB NB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+* GB inverted for the bottom plate's dummy: it turns on after the bottom-plate switch opens
+XMDP GBD GB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XMDN GBD GB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 * switches: the top switch from BL to C1, the bottom-plate switch from C1's bottom plate to VSS
 XMT BL GT C1 VSS sg13_hv_nmos w=4u l=0.45u ng=2
-XMB BP GB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMB BP GB VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1
 * the sense amplifier's input, stood in for
 XMSA VDD C1 VDD VDD sg13_hv_pmos w=2u l=1u ng=1
 * C1: four units of 7 um x 7 um, top plates on C1

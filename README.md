@@ -56,8 +56,9 @@ row.
 | block assembly: primitives placed in two rows about a routing channel, flattened, nets joined on Metal3 to Metal5; a finished block placed inside another | kulref/block.py, tests/test_block.py | used by iref, rcs, sh and div |
 | the read current's reference `iref`: Vgs/R with an rhigh/rppd mix, cascoded mirror, 5-bit trim, start-up, power-down | cells/iref, benches/iref.sp, benches/irefstart.sp, docs/iref.md | its rows met on the extracted layout in `signoff run signoff/readpath.toml` (SIGNOFF OPEN for the blocks not built); the trim's range and largest step are unmet (signoff/pending) |
 | the switched read-current source `rcs`: iref, a cascoded 4 : 28 : 13 + m/16 PMOS mirror on a buffered gate line, BSEL splitter, saturated steering pairs with make-before-break, power-down | cells/rcs, benches/ratio.sp, benches/rcsstart.sp, benches/own/rcs_op.sp, docs/rcs.md | its rows and the planted fault mirror_unit_missized met on the extracted layout in `signoff run signoff/readpath.toml` (the `.ci/run` of 2531fd0; SIGNOFF OPEN for the blocks not built; docs/rcs.md); the trim's range and largest step stay unmet, printed by stretch rows (signoff/pending) |
-| the sample switch and hold capacitor `sh`: bottom-plate sampling on C1 of 300 fF, the bottom-plate switch closed again after RD2 | cells/sh, benches/divider.sp, benches/own/sh_candidates.sp, scripts/sh_mismatch.py, docs/sh.md | its gated rows met on the extracted layout in `signoff run signoff/readpath.toml`; the hold error's varying part is over its 0.3 mV design target at tt and fast_cold (stretch row; signoff/pending) |
+| the sample switch and hold capacitor `sh`: bottom-plate sampling on C1 of 300 fF, the bottom-plate switch closed again after RD2, its gate's load setting the hold error's fixed part near 0 | cells/sh, benches/divider.sp, benches/own/sh_candidates.sp, benches/own/sh_fixed.sp, scripts/sh_mismatch.py, scripts/sh_fixed.sh, docs/sh.md | its gated rows met on the extracted layout in `signoff run signoff/readpath.toml`; the hold error's varying part is over its 0.3 mV design target at tt and fast_cold (stretch row; signoff/pending) |
 | the divider `div`: two cap_cmim groups on a common top plate with reset, SLT2, a replica centring the tap's other load; the divider study | cells/div, benches/divider.sp, kulref/analysis/divider.py, docs/div.md, docs/analysis.md section 6 | alpha_error and the planted fault divider_unit_shorted met on the extracted layout in `signoff run signoff/readpath.toml` |
+| the whole read on rcs, sh and div: six cells on the 128-cell bitline, each read from power-down with the trim found in the run, the margin at LAT; the study of every crossing of the ranges | benches/wholeread.sp, scripts/read_crossings.py, tests/test_wholeread.py, docs/wholeread.md | row read_sign met at fast_hot on the extracted layout in `signoff run signoff/readpath.toml`; every crossing reads right (docs/wholeread.md) |
 | the sense amplifier, the sequencer and the macro | | not built: see signoff/pending |
 
 ## Results

@@ -58,6 +58,7 @@ time (architecture section 10), less what the side jobs take from a fault phase'
 | primitives' sign-off and pytest, beside the fault phase | | | about 370 | measured (ended inside the fault phase) | the same |
 | divider (alpha_error, the sh and div rows) | 120 | 1.6 to 2.2 by hand, plus signoff's 0.45 | about 290 | measured | tt, extracted, two runs at once on cores 2 and 3, run folders of `signoff sim ... divider` at 37c7263 |
 | faults mirror_unit_missized and divider_unit_shorted | 240 serial | | 430 s wall for both | measured | `.ci/run` of 37c7263, 2 cores |
+| wholeread (read_sign, read_hold_fixed) | 1 (fast_hot, nominal) | 256 | 256, as one run of a core while the other benches share the rest | measured | `signoff sim signoff/readpath.toml wholeread --corner fast_hot` at the commit of the repair of sh, one core, seven others busy |
 | offset (sa_offset) | 120 | 2 | 240 | budgeted | not built |
 | fault autozero_cap_open | 120 serial | 2 | 250 s wall with its build | budgeted | not built |
 | read (read_time, energy_per_read) | 123 | 4 | 492 | budgeted | not built |
@@ -66,13 +67,13 @@ time (architecture section 10), less what the side jobs take from a fault phase'
 | column | 123 | 8 | 984 | budgeted; the stand-in with the extracted rcs takes 112 to 152 s a run on 2 cores at 1 ns (docs/column-standin-rcs.md), about 15,900 core-s | stand-in: column-rcs branch, b17457e |
 | macro drawn checks, views, the sequencer's build and own checks | | | about 180 | budgeted | not built |
 
-Projected with every line at its measure or budget: parallel 4,842 core-s, of which the 370 beside the
-fault phases fill the idle core, so (4,842 - 370) / 2 = 2,236 s, plus the three faults' 897 s of wall
-time: **3,133 s, 52.2 minutes on 2 cores**, inside the hour. With the column bench as the stand-in
+Projected with every line at its measure or budget: parallel 5,098 core-s, of which the 370 beside the
+fault phases fill the idle core, so (5,098 - 370) / 2 = 2,364 s, plus the three faults' 897 s of wall
+time: **3,261 s, 54.4 minutes on 2 cores**, inside the hour. With the column bench as the stand-in
 measures it today the projection is about 10,600 s, near three hours.
 
-So the column bench must get cheaper: the hour leaves it 3,600 - (3,133 - 492) = 959 s of wall time on 2
-cores, 1,918 core-s, **15.6 core-s a run at most, about 8 times cheaper than the stand-in's 120 s** with the
+So the column bench must get cheaper: the hour leaves it 3,600 - (3,261 - 492) = 831 s of wall time on 2
+cores, 1,662 core-s, **13.5 core-s a run at most, about 9 times cheaper than the stand-in's 120 s** with the
 extracted read source (the plan's 8 s a run needs 15 times). Most of its timepoints come from the source's
 switching and the sixteen 150 ns power-ups, not from the maximum step (a 2 ns step saves 13 % of the
 iterations and moves the high cells' margins by 0.5 mV). The other fault rows must hold their 2 s a run:

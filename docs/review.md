@@ -76,6 +76,7 @@ when the part is built.
 | F23 | Inside iref, the channel tracks of IOUT and PD lie side by side: 7.15 fF between rcs's D and PD in the extraction | nothing: iref is signed off and PD moves only at power-up, before the start-up rows' window closes | stated |
 | F24 | iref's start-up at slow_hot moved from 88.8 to 95.9 ns when its logic went into logic rows (row iref_startup, limit 100 ns): the start-up node ST coupled 35 fF to KX, which rises as PD falls, in the first channel, and now 14 fF to PB and 20 fF to G1; the kick ends sooner and NG overshoots. With every coupling of ST moved to VSS (extracted netlist edited, slow_hot) it takes 104.9 ns | irefstart on the extracted layout in the `.ci/run` of 2531fd0; the edited netlist, one run by hand | open: the row is met with 4.1 ns of room, but the start-up's length is set in part by routing coupling; a kick of a designed length (a capacitor from KX to ST, or a weaker MNS) is not tried. Inside rcs the same reference settles in 97 ns against 150 ns |
 | F25 | With the extracted read source in place of the column stand-in's ideal one, every cell's peak current comes as RD2 falls: about 230 uA into BL for about 0.1 ns, BL up 16 mV, 200.29 uA through the cell at tt with I2 at 192.36 uA (four of sixteen cells over 200 uA at a 100 ps step) | the column stand-in with the extracted rcs (docs/column-standin-rcs.md) | open: `readpath:spec:column_peak_current*` will fail for any die with I2 above about 192 uA until the edge is cut (the BL switch's gate edge, a dummy switch, or the word line's timing), a job for the column issue; stated in that row's reason on signoff/pending |
+| F26 | The hold error's fixed part raised V_C1 by 9.7 mV (ff, 3.6 V, 125 C); a low cell read wrong | row read_sign; scripts/read_crossings.py | answered: GB's load, MB 1.2 um (docs/sh.md); every crossing reads right (docs/wholeread.md) |
 
 ## Findings from the build: the reference, the read source and the hour of CI (P1 to P3, B1 to B5)
 

@@ -34,12 +34,36 @@ commit of this page (trim code 10, I2 192.53 uA):
 
 | cell | margin (mV) | hold error (mV) |
 |---|---|---|
-| low, s 0.85 | -0.90 | +8.85 |
-| low, s 1.00 | -0.18 | +8.44 |
-| low, s 1.15 | +0.49 | +8.05 |
-| high, s 0.85 | +20.96 | +7.19 |
-| high, s 1.00 | +23.94 | +6.61 |
-| high, s 1.15 | +27.02 | +6.08 |
+| low, s 0.85 | +6.27 | +1.68 |
+| low, s 1.00 | +6.96 | +1.30 |
+| low, s 1.15 | +7.61 | +0.93 |
+| high, s 0.85 | +13.88 | +0.11 |
+| high, s 1.00 | +16.90 | -0.44 |
+| high, s 1.15 | +20.01 | -0.93 |
 
-read_sign fails: the hold error's fixed part raises V_C1 by about 8 mV and the low cells' margin is
-about 8 mV. One run takes 281 s on one core (six reads, the trim's three solutions).
+read_sign is met: 6.27 mV. One run takes 256 s on one core (six reads, the trim's three solutions).
+
+## Every crossing
+
+The bench at every crossing of the specification's ranges, nominal die: MOS tt, ss, ff, sf, fs
+(resistors and capacitors wcs at ss, bcs at ff, typical otherwise), VDD 3.0 and 3.6 V, each BSEL band's
+edges in the band's code (-40 C in 0; 40 C in 0 and 1; 85 C in 1 and 2; 110 C in 2 and 3; 125 C in 3),
+and tt, 27 C, 3.3 V in code 0: 81 crossings, four reads each (low and high at s 0.85 and 1.15), 324
+reads. `python3 scripts/read_crossings.py --template DIR --jobs 7 --cells l085,h085,l115,h115` on the
+run folder of the row's run at the commit of this page; every read in docs/wholeread-crossings.txt.
+Its read at ff, 125 C, 3.6 V, BSEL 3 gives the row's figures to the last digit.
+
+| MOS | least margin, low (mV) | where | least margin, high (mV) | where | hold error (mV) |
+|---|---|---|---|---|---|
+| tt | 7.52 | s 0.85, 110 C, 3.6 V, BSEL 3 | 7.19 | s 0.85, 40 C, 3.0 V, BSEL 0 | -4.29 to +1.36 |
+| ss | 8.99 | s 0.85, 110 C, 3.6 V, BSEL 3 | 5.59 | s 0.85, 40 C, 3.0 V, BSEL 0 | -3.82 to +0.98 |
+| ff | 6.25 | s 0.85, 110 C, 3.6 V, BSEL 3 | 7.43 | s 0.85, -40 C, 3.6 V, BSEL 0 | -5.10 to +1.68 |
+| sf | 7.86 | s 0.85, 110 C, 3.6 V, BSEL 3 | 7.02 | s 0.85, 40 C, 3.0 V, BSEL 0 | -4.03 to +1.44 |
+| fs | 7.28 | s 0.85, 110 C, 3.6 V, BSEL 3 | 6.72 | s 0.85, -40 C, 3.6 V, BSEL 0 | -4.72 to +1.24 |
+
+Every read has the right sign; the least margin is 5.59 mV, a high cell at ss, 40 C, 3.0 V in code 0.
+At each crossing and state s 1.15 has the larger margin, so the s 0.85 cell bounds the spread. The
+three corners of the specification: tt (27 C, 3.3 V, BSEL 0) 11.38 / 8.10 mV low / high at s 0.85,
+slow_hot (125 C, 3.0 V, BSEL 3) 13.19 / 7.76 mV, fast_cold (-40 C, 3.6 V, BSEL 0) 10.98 / 7.44 mV.
+These margins are the nominal die's; the random terms (docs/analysis.md section 5) and the sense
+amplifier's offset come off them.
