@@ -15,8 +15,10 @@ were idle or nearly so, "a run" is one ngspice run of one sample.
 | 2531fd0 | 2 | **1,294** | 850 / 397 | 10 s build, 387 s for its 120 runs | the same |
 | 0c810b1 | 8 | **681** | 232 / 406 | | the same (the decks and cells of 2531fd0; documents and one deck comment since) |
 | 37c7263 | 2 | **1,572** | 1,010 / 430 | both faults, mirror_unit_missized and divider_unit_shorted, in 430 s | the same; sh and div built, alpha_error and divider_unit_shorted met |
+| 56162cd | 8 | **1,458** | 675 / 701 | both faults, one job each, in 701 s | the same; the wholeread bench (row read_sign met at fast_hot) and sh with the fixed part set near 0 |
 
-Both runs of 2531fd0 were on clean clones with an empty HOME. make test runs `make rules`, then the read
+On 8 cores at 56162cd the fault phase's 240 one-job runs took 701 s, against 430 s on 2 cores at
+37c7263 with the same fault benches; the cause is not looked into. Both runs of 2531fd0 were on clean clones with an empty HOME. make test runs `make rules`, then the read
 path's sign-off beside pytest and the primitives' sign-off at nice 19 (the Makefile's test target). On 2
 cores the side jobs ended 28 s before the read path, inside its fault phase, whose one job leaves the
 other core free. The spec check's 531 runs: iref 200, i2window 200, ratio 120, betaedge 5, rcsstart 3,

@@ -87,14 +87,16 @@ capacitances, the read-2 load against the series capacitance and the read-1 load
 
 ## Results
 
-From `signoff run signoff/readpath.toml` in `.ci/run` on a clean clone of commit 37c7263 (2 cores,
-1,572 s; SIGNOFF OPEN only for the rows of blocks not built). Extracted layouts, 40 samples a corner.
+From `signoff run signoff/readpath.toml` in `.ci/run` on a clean clone of commit 56162cd (8 cores,
+1,458 s; SIGNOFF OPEN only for the rows of blocks not built). Extracted layouts, 40 samples a corner.
 
 | row | limit | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
-| alpha_error, mean -/+ 3 sigma | +/-1 % | -0.114 / +0.206 % | -0.095 / +0.223 % | -0.170 / +0.152 % |
-| div_bl_load, largest | 540 fF | 209.1 fF | 228.4 fF | 188.6 fF |
-| sh_hold_error, 1 sigma (stretch) | 0.1 mV | 0.108 mV | 0.088 mV | 0.138 mV |
+| alpha_error, mean -/+ 3 sigma | +/-1 % | -0.120 / +0.179 % | -0.101 / +0.195 % | -0.178 / +0.128 % |
+| div_bl_load, largest | 540 fF | 208.6 fF | 228.1 fF | 188.2 fF |
+| sh_read1_residue, least | +/-0.1 % | -0.026 % | -0.078 % | -0.010 % |
+| sh_hold_error, 1 sigma (stretch) | 0.1 mV | 0.116 mV | 0.090 mV | 0.160 mV |
+| hold error, mean (printed) | | -2.53 mV | -0.50 mV | -5.57 mV |
 | fault divider_unit_shorted | caught by alpha_error | | | 99.1 to 99.9 % |
 
 sh_droop, sh_read1_residue and div_bl_load pass at every sample.

@@ -43,7 +43,7 @@ when the part is built.
 |---|---|---|---|
 | D1 | An auto-zero released at the end of read 1, with C1 at V_BL1 and the divider tap at 0 V, stores 0.2 to 0.4 V as offset and every cell reads 0 | the read and column benches, each read from power-down, both states, with the auto-zero taken with BL, C1 and the tap at VSS and released before the word line rises | open: the sense amplifier, divider and sequencer are not built (`brief:block:sense_amp`, `brief:block:divider`, `brief:sequencer`) |
 | D2 | A shared tail lets the C1-side input device's gate charge follow the tap in read 2: +13 to +16 mV on C1 for an 8 um^2 pair at slow_hot, straight off SM0 | the read bench's `hold_error_mv` taken with the real sense amplifier; the column test | open: the sense amplifier is not built (`brief:block:sense_amp`) |
-| D3 | Read 1's time constant left out SLT1's on-resistance and the read source's drain capacitance on BL | the analysis's settling table (docs/analysis.md section 4; `python3 -m kulref.analysis.bitline`, tests/test_bitline.py); row sh_read1_residue on the divider bench | answered: the analysis's table (section 4.3, 4.4) counts both; sh is drawn as D3 asks (top switch W 4 um, 636 ohm at slow_hot; a 1 um bottom-plate switch opening first). C1 grew to 300 fF for the hold error's varying part, so read 1 takes 21 ns to 0.1 % at slow_hot on the extracted layout (row sh_read1_residue, -0.09 %); the read source puts 24 to 26 fF on BL (row rcs_c_out). Not counted: coupling of the bitline wire to its neighbours |
+| D3 | Read 1's time constant left out SLT1's on-resistance and the read source's drain capacitance on BL | the analysis's settling table (docs/analysis.md section 4; `python3 -m kulref.analysis.bitline`, tests/test_bitline.py); row sh_read1_residue on the divider bench | answered: the analysis's table (section 4.3, 4.4) counts both; sh is drawn as D3 asks (top switch W 4 um, 636 ohm at slow_hot; a 1 um bottom-plate switch opening first). C1 grew to 300 fF for the hold error's varying part, so read 1 takes 21 ns to 0.1 % at slow_hot on the extracted layout (row sh_read1_residue, -0.08 %); the read source puts 24 to 26 fF on BL (row rcs_c_out). Not counted: coupling of the bitline wire to its neighbours |
 | D4 | Reading every column cell from power-down makes the column about 2.3 us of simulated time; the specification projects past 7,200 core-seconds | a column stand-in of the full length timed on 2 cores (benches/own/column_standin.sp, scripts/time_standin.sh); docs/ci-time.md, one line a bench | partly answered: at c1ffbc6 on cores 0,1 the stand-in (16 reads from power-down, 2.3 us, the 128-cell bitline, ideal blocks) takes 4.47 s a run at a 100 ps step; with the rest of the specification at the plan's targets the projection is 6,830 core-s of 7,200. With the macro's devices in the column (about 110, 0.22 s a device a run, measured with explicit devices) it is about 28.5 s a run and 9,790 core-s (136 %): D4 holds. A 1 ns maximum step (breakpoints at the phase edges, the clock in the event domain, the unselected cells lumped) measured at 0.20 of the 100 ps run with no figure moved brings it to about 6,970 core-s (97 %). Open: the real column bench must show once that the 1 ns step moves no figure against 100 ps, and each estimated line is replaced as its bench lands |
 | D5 | The 250 MHz count had no word-line lead and no discharge or reset phase: 43 ns against 40 ns | the analysis's read-time budget (docs/analysis.md section 4.5): at 500 MHz, both edges, EN sampled 2 ns, word-line lead 2 ns (assumed), read 1 13 ns, SLT1 off 2 ns, read 2 9 ns, latch 2 ns (assumed): 30 ns (15 clocks) at every corner with one set of phase counts, discharge, reset and auto-zero outside the enable-to-data path; largest C1 that fits 420 fF (divider load 170 fF), largest divider load 540 fF (C1 200 fF) | answered for the analysis; the read bench's `read_ns` row stays open until the macro is built (`readpath:spec:read_time*`) |
 

@@ -129,7 +129,7 @@ meets it at every corner together with a read 1 short enough for the 40 ns read:
 |---|---|---|---|---|---|
 | C1 200 fF, MB 1 um, small drivers | 0.295 | 0.235 | 0.370 | about 17.5 ns | schematic, 24 samples (scripts/sh_mismatch.py at af030d0) |
 | C1 300 fF, MB 1 um, GB unloaded | 0.33 | 0.26 | 0.41 | 21 ns | extracted, 40 samples (the `.ci/run` of 37c7263) |
-| C1 300 fF, MB 1.2 um, GB loaded (drawn) | 0.35 | 0.27 | 0.48 | 21 ns | extracted, 40 samples (`signoff sim ... divider` at the commit of this page) |
+| C1 300 fF, MB 1.2 um, GB loaded (drawn) | 0.35 | 0.27 | 0.48 | 21 ns | extracted, 40 samples (the `.ci/run` of 56162cd) |
 | C1 300 fF, MB 0.7 um | 0.27 | 0.22 | 0.33 | 22.5 ns | extracted sh with XMB narrowed in the netlist, 20 samples, ngspice by hand |
 | C1 300 fF, MB 1 um, GT pulled down through rhigh (W 0.5 um, L 10 um) | 0.52 | 0.43 | 0.64 | | schematic with the extracted wiring as capacitors, 24 samples, by hand |
 
@@ -143,9 +143,9 @@ row sh_hold_error stays a printed (stretch) row with this shortfall on signoff/p
 
 C1 loads the bitline through read 1, so it sets read 1's length: the settling ODE gives 17.42 ns to
 0.1 % at slow_hot for 300 fF against 12.96 ns for 200 fF (docs/analysis.md section 4.4, the slowest
-cell, MT 4 um, MB 1 um). The divider bench, with the cell as a plain 4.07 kohm resistor (the MTJ's
+cell, MT 4 um, MB 1 um; the drawn 1.2 um MB is a little faster). The divider bench, with the cell as a plain 4.07 kohm resistor (the MTJ's
 differential resistance is lower), needs 21 ns on the extracted layout: -0.078 % at 21 ns at slow_hot, the least of 40 samples
-(`signoff sim ... divider` at the commit of this page). The bench therefore runs read 1 for 21 ns. By the phase count of docs/analysis.md
+(the `.ci/run` of 56162cd). The bench therefore runs read 1 for 21 ns. By the phase count of docs/analysis.md
 section 4.5, with 3 ns from S1 to RD2, the read takes about 39 ns of the 40 ns allowed, so the
 sequencer's issue will recount the phases from the macro's own settling.
 
