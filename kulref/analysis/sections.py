@@ -88,7 +88,9 @@ def bsel_section(tables):
         "points), with R_T(I1) and R_T(I2) of section 2 (architecture section 3, points 3 and 4). The "
         "four bands' edges are chosen on the grid so that the bands' worst margins, sorted, are as "
         "large as possible, the least first. 'Used 5 C past its edges': the code's worst margin over "
-        "its band widened by one grid step each side, what a temperature sensor 5 C off costs.",
+        "its band widened by one grid step each side, what a temperature sensor 5 C off costs. The hold "
+        "error's fixed part (docs/sh.md) is not in these margins; docs/wholeread.md gives the whole "
+        "read's margins with it.",
         "",
     ]
     results, figures = {}, {}
@@ -160,7 +162,8 @@ def budget_section(rows, residue_measured=True):
             "4.5), the larger of read 1 and read 2 over the three corners, in %" if residue_measured
             else "the design target, 0.1 %") +
         " of V_BL1 on C1 for the high state, of alpha V_BL2 on the tap for the low state. Printed by "
-        "`python3 -m kulref.analysis` as budget<k>_* lines.",
+        "`python3 -m kulref.analysis` as budget<k>_* lines. The hold error's fixed part (docs/sh.md) "
+        "is not in these margins; docs/wholeread.md gives the whole read's margins with it.",
         "",
         "| code | band (C) | beta | worst nominal of the state shown (mV), state | beta (mV) | alpha (mV) | "
         "SA offset (mV) | hold (mV) | kT/C (mV) | I2 (mV) | RSS (mV) | settling residue (%, mV) | left (mV) |",

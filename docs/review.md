@@ -17,7 +17,7 @@ not is said). Where a part is not built, its rule stands in the reason of its ro
 | R3 | compensated divider: the tap follows the capacitive ratio at the latch; 5 fF of unmatched tap load gives -1.86 % | `divider` bench (benches/divider.sp): a transient of the read with the extracted sh and div, alpha at LAT from V_BO and V_BL of the same read; fault `divider_unit_shorted` | answered by another design: the divider study (docs/analysis.md section 6) chose a capacitive divider with reset, so there is no resistive ratio for the tap to relax to. The tap's non-MIM load (29 fF extracted: the stand-in, the resets, the top wiring) is centred by a replica cap_cmim on the input side, with the dummies' coupling to the tap tied to the input; alpha_error mean +/- 3 sigma within about 0.25 % at three corners x 40 samples (docs/div.md, the run named there); the fault is caught by spec:alpha_error |
 | R4 | a trim search at each corner hides supply and temperature drift of I2 | the read source rcs (cells/rcs): benches/rcs_dc.inc trims TRIM<4:0> at 27 C, 3.3 V inside each run of the ratio, i2window and betaedge benches, then holds it; ratio prints the trim code, I2 at 27 C and at the corner (rows rcs_i2, rcs_trim_error); i2window I2 at the four supply and temperature extremes (rows rcs_i2_cold_*, rcs_i2_hot_*); the reference's own rows iref_* as before | answered for the read source: after one trim the real I2 holds 185.55 to 195.19 uA at every extreme of five MOS corners, 40 samples each, extracted (the `.ci/run` of 6c15b19; docs/rcs.md, Results). The trim's range stays -23 % / +22 %, not the -30 % / +40 % asked (out of reach with 5 bits and 2 % steps, signoff/pending). Open: the `column` bench |
 | R5 | nothing enforced the read-disturb limit | locked row `column_peak_current` | open (column test not built); the MTJ model prints the flip count (tests/test_mtj.py) |
-| R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the divider bench (row sh_hold_error, its varying part) | partly answered: bottom-plate sampling with the bottom-plate switch closed again after the top switch opens, a slow top-switch edge and C1 of 300 fF (docs/sh.md) leave a mean of +1.7 to +4.3 mV (one-signed, for the BSEL table) and a varying part of 0.26 to 0.41 mV 3 sigma, over the 0.3 mV target at tt and fast_cold (stretch row sh_hold_error; brief:block:sample_hold on signoff/pending). The read and column benches print it again with the real amplifier |
+| R6 | SLT1 charge injection is not removed by the auto-zero | `hold_error_mv` on the divider bench (row sh_hold_error, its varying part); the `wholeread` bench (row read_sign) | partly answered: bottom-plate sampling with the bottom-plate switch closed again after the top switch opens, a slow top-switch edge and C1 of 300 fF (docs/sh.md) with a load on the bottom-plate switch's gate and that switch 1.2 um wide, leave a mean of -5.6 to -0.5 mV for the slowest cell (divider bench); the BSEL table does not take it in, and the whole read counts it: every crossing of the ranges reads right, least margin 5.59 mV (row read_sign, `wholeread` bench; docs/wholeread.md). The varying part is 0.27 to 0.48 mV 3 sigma, over the 0.3 mV target at tt and fast_cold (stretch row sh_hold_error; brief:block:sample_hold on signoff/pending). The read and column benches print it again with the real amplifier |
 | R7 | CI compute budget: 7,200 core-seconds | each closing note states the CI time on 8 cores and on 2 | answered for what exists: `.ci/run` times are in each issue's closing note |
 | R8 | every read is the first after start-up: I2 must settle to 0.05 % before RD1 | benches/rcsstart.sp: I2 and I1 from PD falling, the first read (RD1 at PD + 150 ns) beside a settled read, from a 10 us VDD ramp (rows rcs_startup_i2, rcs_startup_i1, rcs_first_read_*, rcs_ramp_*); the macro's `startup` bench | answered for the read source: I1 and I2 within 0.05 % 84 to 121 ns after PD falls at three corners, extracted; the first read's I2 / I1 within 0.0014 % of a settled read's (the `.ci/run` of 6c15b19; docs/rcs.md). The architecture's first cut of power-up (100 ns or less) is not kept: the extracted reference alone takes up to 91 ns. Open: the macro's `startup` bench (`readpath:spec:startup_time*`); see also C1 |
 | R9 | with the auto-zero capacitor open the latch may never answer; a crash is not a catch | `offset` bench prints the search limit when the latch never answers; fault `autozero_cap_open` | open (sense amplifier not built) |
