@@ -119,10 +119,12 @@ set vc = $&vcorner
 * is solved; from there the walk goes one code at a time towards 192 uA until two neighbouring codes
 * bracket it or the range ends, and the code nearest 192 uA is held. Each op makes a new plot, so what
 * carries from one solution to the next is held in variables (set).
+* (the waveforms stand at their time-0 values, set by the corner's supply: PD and BLDIS at VDD, RD2 at 0)
+let vlow = -$vc
 alter vdd dc = 3.3
 option temp=27
-alter vpdo dc = -3.3
-alter vbdo dc = -3.3
+alter vpdo dc = $&vlow
+alter vbdo dc = $&vlow
 alter vr2o dc = 3.3
 alter rtr r = 1m
 alter vcode dc = 16

@@ -14,6 +14,7 @@ whole study (exit 1).
 """
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -94,7 +95,7 @@ def run_one(template, spiceinit, work, key, cells):
     shutil.copy(template.parent / "cells.spice", d / "cells.spice")
     shutil.copy(spiceinit, d / ".spiceinit")
     p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True,
-                       env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                       env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     (d / "run.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise RuntimeError(f"{d.name}: ngspice exit {p.returncode}")
