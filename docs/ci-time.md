@@ -16,7 +16,14 @@ were idle or nearly so, "a run" is one ngspice run of one sample.
 | 0c810b1 | 8 | **681** | 232 / 406 | | the same (the decks and cells of 2531fd0; documents and one deck comment since) |
 | 37c7263 | 2 | **1,572** | 1,010 / 430 | both faults, mirror_unit_missized and divider_unit_shorted, in 430 s | the same; sh and div built, alpha_error and divider_unit_shorted met |
 | 56162cd | 8 | **1,458** | 675 / 701 | both faults, one job each, in 701 s | the same; the wholeread bench (row read_sign met at fast_hot) and sh with the fixed part set near 0 |
+| 7c9fca7 | 2 | **2,464** | 1,661 / 628 | both faults in 628 s | the same (the cells and benches of 56162cd; documents since) |
+| 26b985d | 8 | **1,382** | 630 / 677 | both faults in 677 s | the same (the whole read's trim with PD and BLDIS at 0 V) |
 
+On 2 cores at 7c9fca7 the spec check's benches ran in this order (their run folders' times): ratio
+0 to 318 s, divider to 440, iref to 806, irefstart to 858, i2window to 1,349, betaedge to 1,378,
+rcsstart to 1,523, and wholeread's one run from 1,448 to 1,656 s (208 s), beside rcsstart. The
+benches that 37c7263 also ran ended at 1,523 s against its 1,010 s, while other runs of this work used
+cores 4 to 7 (the cause is not looked into).
 On 8 cores at 56162cd the fault phase's 240 one-job runs took 701 s, against 430 s on 2 cores at
 37c7263 with the same fault benches; the cause is not looked into. Both runs of 2531fd0 were on clean clones with an empty HOME. make test runs `make rules`, then the read
 path's sign-off beside pytest and the primitives' sign-off at nice 19 (the Makefile's test target). On 2
@@ -73,6 +80,12 @@ Projected with every line at its measure or budget: parallel 5,098 core-s, of wh
 fault phases fill the idle core, so (5,098 - 370) / 2 = 2,364 s, plus the three faults' 897 s of wall
 time: **3,261 s, 54.4 minutes on 2 cores**, inside the hour. With the column bench as the stand-in
 measures it today the projection is about 10,600 s, near three hours.
+
+The `.ci/run` of 7c9fca7 on 2 cores measured 2,464 s for what is built. The lines not built yet, at
+their budgets above, add (240 + 492 + 480 + 80 + 984 + 180) / 2 = 1,228 s of parallel time and the
+fault autozero_cap_open's 250 s: 3,942 s, over the hour. The per-run figures above, from 2531fd0 and
+37c7263, are lower than what that run measured; by this count the hour on 2 cores is exceeded once those
+benches are built at their budgets, unless the built benches get cheaper.
 
 So the column bench must get cheaper: the hour leaves it 3,600 - (3,261 - 492) = 831 s of wall time on 2
 cores, 1,662 core-s, **13.5 core-s a run at most, about 9 times cheaper than the stand-in's 120 s** with the
