@@ -19,7 +19,7 @@ XMON1 NB S1 VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMON2 NB R2D VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMGBP GB NB VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XMGBN GB NB VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
-* GB inverted for the bottom plate's dummy: it turns on after the bottom-plate switch opens
+* GB's load, its output GBD driving nothing: its input and Miller capacitance slow GB's last 0.2 V
 XMDP GBD GB VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMDN GBD GB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 * switches: the top switch from BL to C1, the bottom-plate switch from C1's bottom plate to VSS
